@@ -94,6 +94,19 @@ def read_rules(path=None):
 
 
 def rule(rules, name):
+    """A rule value in um; the PCell technology writes device limits as strings such as '0.15u'."""
     if name not in rules:
         raise KitError(f"the kit's PCell technology has no rule {name}")
-    return float(rules[name])
+    value = rules[name]
+    if isinstance(value, str):
+        text = value.strip()
+        scale = 1.0
+        if text.endswith("u"):
+            text = text[:-1]
+        elif text.endswith("n"):
+            text, scale = text[:-1], 1e-3
+        try:
+            return float(text) * scale
+        except ValueError:
+            raise KitError(f"the kit's rule {name} = {value!r} is not a length") from None
+    return float(value)

@@ -1,0 +1,43 @@
+PYTHON ?= python3
+ZITRIM = $(PYTHON) -m zitrim.cli
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+CELLS := $(filter-out template,$(basename $(notdir $(wildcard cells/*.toml))))
+STAGE = @start=$$(date +%s) && $(MAKE) --no-print-directory $(1) && echo "stage $(1): $$(( $$(date +%s) - start )) s"
+
+.PHONY: library views install test unit signoff review-cases clean
+
+# LIBRARY
+
+library:
+	$(ZITRIM) template
+	$(ZITRIM) size
+	$(ZITRIM) layout
+	$(ZITRIM) lef
+	$(SIGNOFF) extract signoff/zitrim.toml $(CELLS)
+
+# Committed copies of the generated views. Sign-off compares each with its build/ copy, so CI never runs this.
+views:
+	cp build/template.toml cells/template.toml
+	cp build/cdl/*.cdl cdl/
+	cp build/lef/*.lef lef/
+
+# TESTS AND SIGN-OFF
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+unit:
+	$(PYTHON) -m pytest -q
+
+test:
+	$(call STAGE,install)
+	$(call STAGE,unit)
+	$(call STAGE,library)
+	$(call STAGE,signoff)
+
+signoff:
+	$(SIGNOFF) run signoff/zitrim.toml
+
+clean:
+	rm -rf build

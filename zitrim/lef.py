@@ -1,0 +1,367 @@
+import re
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+from .errors import StepError
+
+METALS = ("Metal1", "Metal2")
+CUT = "Via1"
+UPPER_LAYERS = ("Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+                "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+USES = {"signal": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}
+PORT_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def arguments(parser):
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to write, every cells/<cell>.toml by default")
+
+
+def run(args):
+    build = Path(args.build)
+    paths = pick_descriptions(Path("cells"), args.cells)
+    layers = kit.read_layers()
+    site = read_site()
+
+    texts = {}
+    for path in paths:
+        cell = read_description(path)
+        gds = build / "gds" / f"{cell['name']}.gds"
+        texts[cell["name"]] = macro_text(cell, gds, layers, site)
+
+    folder = build / "lef"
+    for name, text in texts.items():
+        target = folder / f"{name}.lef"
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            target.write_text(text)
+        except OSError as error:
+            raise StepError(f"cannot write {shown(target)}: {error.strerror}") from None
+        print(f"wrote {shown(target)}")
+
+
+# CELL DESCRIPTIONS
+
+def pick_descriptions(folder, names=None):
+    if names:
+        paths = []
+        for name in names:
+            path = folder / f"{name}.toml"
+            if name == "template":
+                raise StepError(f"{path} is the row template, not a cell description")
+            if not path.is_file():
+                raise StepError(f"there is no cell description {path}")
+            paths.append(path)
+        return paths
+    paths = sorted(path for path in folder.glob("*.toml") if path.stem != "template")
+    if not paths:
+        raise StepError(f"there are no cell descriptions in {folder}")
+    return paths
+
+
+def read_description(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise StepError(f"cannot read {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise StepError(f"{path} is not valid TOML: {error}") from None
+
+    name = data.get("name")
+    if name != Path(path).stem:
+        raise StepError(f"{path} names the cell {name!r}, not {Path(path).stem!r}")
+
+    ports = data.get("ports")
+    if not isinstance(ports, list) or not ports:
+        raise StepError(f"{path} has no list of ports")
+    for port in ports:
+        if not isinstance(port, str) or not PORT_NAME.match(port):
+            raise StepError(f"{path} has a port {port!r} that is not a plain name")
+    if len(set(ports)) != len(ports):
+        raise StepError(f"{path} lists a port twice")
+
+    table = data.get("pins")
+    if not isinstance(table, dict):
+        raise StepError(f"{path} has no [pins] table")
+    extra = sorted(set(table) - set(ports))
+    if extra:
+        raise StepError(f"{path} describes pins {', '.join(extra)} that are not among its ports")
+
+    pins = []
+    for port in ports:
+        entry = table.get(port)
+        if not isinstance(entry, dict):
+            raise StepError(f"{path} has no [pins.{port}] table")
+        direction = entry.get("direction")
+        if direction not in DIRECTIONS:
+            raise StepError(f"pin {port} of {path} has direction {direction!r}, "
+                            f"not one of {', '.join(DIRECTIONS)}")
+        use = entry.get("use", "signal")
+        if use not in USES:
+            raise StepError(f"pin {port} of {path} has use {use!r}, not one of {', '.join(USES)}")
+        pins.append({"name": port, "direction": direction, "use": use})
+    return {"name": name, "pins": pins}
+
+
+# KIT SITE
+
+def read_site(path=None):
+    path = Path(path) if path else kit.stdcell_lef()
+    match = re.search(r"^SITE\s+(\S+)\s*$(.*?)^END\s+\1\s*$", path.read_text(), re.M | re.S)
+    size = match and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(2))
+    if not size:
+        raise kit.KitError(f"no SITE with a SIZE could be read from {path}")
+    return {"name": match.group(1),
+            "width": round(float(size.group(1)) * 1000),
+            "height": round(float(size.group(2)) * 1000)}
+
+
+# GDS READING
+
+def read_top(gds, name):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise StepError(f"{shown(gds)} is missing")
+    with gds.open("rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise StepError(f"{shown(gds)} is not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise StepError(f"{shown(gds)} cannot be read: {error}") from None
+
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [name]:
+        found = ", ".join(tops) if tops else "none"
+        raise StepError(f"{shown(gds)} must have the single top cell {name}, found {found}")
+    top = layout.cell(name)
+    if top.child_cells():
+        raise StepError(f"{shown(gds)} is not flat, {name} places other cells")
+    return layout, top
+
+
+def shapes_region(layout, top, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return db.Region()
+    return db.Region(top.shapes(index))
+
+
+def labels(layout, top, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return []
+    found = []
+    for shape in top.shapes(index).each(db.Shapes.STexts):
+        position = shape.text_pos
+        found.append((shape.text_string, db.Point(position.x, position.y)))
+    return found
+
+
+def boundary_box(layout, top, layers, gds):
+    region = shapes_region(layout, top, kit.layer(layers, "prBoundary", "boundary"))
+    polygons = list(region.each())
+    if not polygons:
+        raise StepError(f"{shown(gds)} has no prBoundary")
+    if len(polygons) > 1 or not polygons[0].is_box():
+        raise StepError(f"the prBoundary of {shown(gds)} is not a single box")
+    return polygons[0].bbox()
+
+
+# GEOMETRY
+
+class Grid:
+    def __init__(self, dbu, gds):
+        self.dbu = dbu
+        self.gds = gds
+
+    def nm(self, value):
+        exact = value * self.dbu * 1000
+        whole = round(exact)
+        if abs(exact - whole) > 1e-6:
+            raise StepError(f"{shown(self.gds)} has a coordinate {value * self.dbu:g} um "
+                            f"off the 1 nm grid")
+        return whole
+
+    def where(self, box):
+        return f"({um(self.nm(box.left))}, {um(self.nm(box.bottom))}; " \
+               f"{um(self.nm(box.right))}, {um(self.nm(box.top))})"
+
+    def rectangles(self, region, what):
+        crooked = region.non_rectilinear()
+        if not crooked.is_empty():
+            raise StepError(f"{shown(self.gds)} has a non-Manhattan {what} shape at "
+                            f"{self.where(crooked.bbox())}")
+        boxes = set()
+        for polygon in region.each_merged():
+            for piece in polygon.decompose_convex(db.Polygon.PO_any):
+                box = piece.bbox()
+                boxes.add((self.nm(box.left), self.nm(box.bottom),
+                           self.nm(box.right), self.nm(box.top)))
+        return sorted(boxes)
+
+
+def um(nanometres):
+    sign = "-" if nanometres < 0 else ""
+    whole, fraction = divmod(abs(nanometres), 1000)
+    if fraction == 0:
+        return f"{sign}{whole}"
+    return f"{sign}{whole}." + f"{fraction:03d}".rstrip("0")
+
+
+# PINS AND OBSTRUCTIONS
+
+def collect(layout, top, layers, ports, gds, grid):
+    pins = {port: {} for port in ports}
+    obstructions = {}
+    found = []
+    for metal in METALS:
+        found += [(metal, text, point) for text, point in labels(layout, top, kit.layer(layers, metal, "text"))]
+    if not found:
+        raise StepError(f"{shown(gds)} has no pin label on {' or '.join(METALS)}")
+    for metal, text, point in found:
+        if text not in ports:
+            raise StepError(f"{shown(gds)} has a {metal} label {text!r} at "
+                            f"{grid.where(db.Box(point, point))} that is not a port")
+
+    for metal in METALS:
+        drawing = shapes_region(layout, top, kit.layer(layers, metal))
+        pin_shapes = shapes_region(layout, top, kit.layer(layers, metal, "pin"))
+        grid.rectangles(drawing, metal)
+        grid.rectangles(pin_shapes, f"{metal} pin")
+        bare = pin_shapes - drawing
+        if not bare.is_empty():
+            raise StepError(f"{shown(gds)} has a {metal} pin shape beyond the {metal} drawing "
+                            f"at {grid.where(bare.bbox())}")
+
+        pieces = list(pin_shapes.each_merged())
+        for layer_name, text, point in found:
+            if layer_name == metal and not any(piece.inside(point) for piece in pieces):
+                raise StepError(f"{shown(gds)} has the {metal} label {text} at "
+                                f"{grid.where(db.Box(point, point))} outside every {metal} pin shape")
+        for piece in pieces:
+            names = sorted({text for layer_name, text, point in found
+                            if layer_name == metal and piece.inside(point)})
+            if not names:
+                raise StepError(f"{shown(gds)} has a {metal} pin shape at "
+                                f"{grid.where(piece.bbox())} with no label")
+            if len(names) > 1:
+                raise StepError(f"{shown(gds)} has one {metal} pin shape at "
+                                f"{grid.where(piece.bbox())} labelled {' and '.join(names)}")
+            pins[names[0]].setdefault(metal, db.Region()).insert(piece)
+
+        obstructions[metal] = drawing - pin_shapes
+
+    missing = [port for port in ports if not pins[port]]
+    if missing:
+        raise StepError(f"{shown(gds)} has no label for pin {', '.join(missing)}")
+
+    # Pin vias
+    # A Via1 cut joins a pin's port only when the pin's shapes cover it on both
+    # metals, otherwise it stays an obstruction.
+    cuts = shapes_region(layout, top, kit.layer(layers, CUT))
+    grid.rectangles(cuts, CUT)
+    left = cuts.dup()
+    for port in ports:
+        if all(metal in pins[port] for metal in METALS):
+            held = cuts.inside(pins[port][METALS[0]]).inside(pins[port][METALS[1]])
+            if not held.is_empty():
+                pins[port][CUT] = held
+                left -= held
+    obstructions[CUT] = left
+    return pins, obstructions
+
+
+def check_upper_layers(layout, top, layers, gds):
+    for name in UPPER_LAYERS:
+        key = f"{name}.drawing"
+        if key in layers and not shapes_region(layout, top, layers[key]).is_empty():
+            raise StepError(f"{shown(gds)} draws on {name}, but the LEF covers only "
+                            f"{', '.join(METALS[:1] + (CUT,) + METALS[1:])}")
+
+
+# LEF TEXT
+
+def macro_text(cell, gds, layers, site):
+    name = cell["name"]
+    ports = [pin["name"] for pin in cell["pins"]]
+    layout, top = read_top(gds, name)
+    grid = Grid(layout.dbu, gds)
+
+    box = boundary_box(layout, top, layers, gds)
+    left, bottom, width, height = (grid.nm(box.left), grid.nm(box.bottom),
+                                   grid.nm(box.width()), grid.nm(box.height()))
+    if left or bottom:
+        raise StepError(f"the prBoundary of {shown(gds)} starts at "
+                        f"({um(left)}, {um(bottom)}), not at the origin")
+    if height != site["height"] or width % site["width"]:
+        raise StepError(f"the prBoundary of {shown(gds)} is {um(width)} by {um(height)} um, "
+                        f"not whole {site['name']} sites of {um(site['width'])} by "
+                        f"{um(site['height'])} um")
+
+    check_upper_layers(layout, top, layers, gds)
+    pins, obstructions = collect(layout, top, layers, ports, gds, grid)
+    order = (METALS[0], CUT, METALS[1])
+
+    lines = [
+        f"# Generated by zitrim lef from {shown(gds)}",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {um(width)} BY {um(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site['name']} ;",
+    ]
+
+    for pin in cell["pins"]:
+        lines += [
+            f"  PIN {pin['name']}",
+            f"    DIRECTION {DIRECTIONS[pin['direction']]} ;",
+            f"    USE {USES[pin['use']]} ;",
+        ]
+        if pin["use"] in ("power", "ground"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer_name in order:
+            if layer_name in pins[pin["name"]]:
+                lines.append(f"      LAYER {layer_name} ;")
+                lines += rect_lines(grid.rectangles(pins[pin["name"]][layer_name], layer_name), 8)
+        lines += ["    END", f"  END {pin['name']}"]
+
+    blocked = [(layer_name, grid.rectangles(obstructions[layer_name], layer_name))
+               for layer_name in order]
+    blocked = [(layer_name, boxes) for layer_name, boxes in blocked if boxes]
+    if blocked:
+        lines.append("  OBS")
+        for layer_name, boxes in blocked:
+            lines.append(f"    LAYER {layer_name} ;")
+            lines += rect_lines(boxes, 6)
+        lines.append("  END")
+
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def rect_lines(boxes, indent):
+    return [" " * indent + "RECT " + " ".join(um(value) for value in box) + " ;" for box in boxes]
+
+
+def shown(path):
+    path = Path(path)
+    if path.is_absolute():
+        try:
+            return path.relative_to(Path.cwd()).as_posix()
+        except ValueError:
+            return path.as_posix()
+    return path.as_posix()

@@ -1,0 +1,47 @@
+# zitrim
+
+zitrim is a Python package on klayout.db that sizes, folds, draws and characterises sub-threshold standard cells for IHP SG13G2. The cells run at 0.30 V, below the threshold of sg13_lv_nmos and sg13_lv_pmos, on the kit's 3.78 um CoreSite row, and abut the kit's sg13g2_stdcell cells. Each cell is compared for area, delay and power with the kit cell of the same function at the same supply.
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| tt_0p30V_25C | cornerMOSlv.lib mos_tt | 0.30 V | 25 C |
+| ss_0p30V_25C | cornerMOSlv.lib mos_ss | 0.30 V | 25 C |
+
+## Commands
+
+Both commands run from the repository's root on a fresh machine of the project's kind and do their own set-up.
+
+| Command | What it does |
+|---|---|
+| `make library` | builds the library under build/: template, sizing and CDL, layout, LEF and the extracted netlists |
+| `make test` | installs the Python packages, runs the unit tests, builds the library and runs `signoff run signoff/zitrim.toml` |
+
+`make views` copies the generated files that we commit (cells/template.toml, cdl/, lef/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
+
+## Tools
+
+The project needs these tools on the PATH. The versions are the ones found on the machine where the library was built.
+
+| Tool | Version | Used for |
+|---|---|---|
+| signoff | 1.6c | DRC, abutment, LVS, extraction, LEF, originality and the project checks |
+| ngspice | 45 | sizing benches, with the kit's PSP models through its .spiceinit |
+| KLayout | 0.30.8, Python module 0.30.12 | template, PCells, GDS and LEF |
+| Magic | 8.3.629 | extraction inside signoff |
+| netgen | 1.5.321 | LVS inside signoff |
+| Python | 3.11 | the zitrim package and pytest |
+
+The kit is ihp-sg13g2 under PDK_ROOT (default /opt/pdk). ngspice runs with PDK=ihp-sg13g2, which each bench sets itself. Every package that we use was served under its own name, so no substitute is installed.
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which CI prints, and no release is made while a row stands.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| zitrim/ | the package: one module for each step of `zitrim`, PCells in zitrim/pcells |
+| cells/ | one description for each cell, and the committed template |
+| cdl/, lef/ | committed views, copied from build/ by `make views` |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | engineering notes, among them the design review table |
+| tests/ | unit tests, with written inputs in tests/cases/ and outside files in tests/fixtures/ |
