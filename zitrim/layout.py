@@ -75,4 +75,4 @@ def run(args):
         layout = draw(name, pcell, type(declaration).parameters(devices), template)
         output = build / "gds" / f"{name}.gds"
         write(layout, output)
-        print(f"{name}: {output}, {layout.top_cell().bbox().width() * layout.dbu:.3f} um wide")
+        print(f"{name}: wrote {output}")

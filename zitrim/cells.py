@@ -1,0 +1,433 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import StepError
+
+DIRECTIONS = ("input", "output", "inout")
+USES = ("power", "ground")
+STAGE_KINDS = ("complementary", "transmission", "clocked")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+PIN_CLASSES = {"input": "I", "output": "O", "inout": "B"}
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+# NETWORKS
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    gate: str
+
+
+@dataclass(frozen=True)
+class Series:
+    terms: tuple
+
+
+@dataclass(frozen=True)
+class Parallel:
+    branches: tuple
+
+
+def transistors(network):
+    if isinstance(network, Transistor):
+        return [network]
+    parts = network.terms if isinstance(network, Series) else network.branches
+    return [device for part in parts for device in transistors(part)]
+
+
+def conducts(network, values, kind):
+    if isinstance(network, Transistor):
+        return values[network.gate] == (1 if kind == "nmos" else 0)
+    if isinstance(network, Series):
+        return all(conducts(term, values, kind) for term in network.terms)
+    return any(conducts(branch, values, kind) for branch in network.branches)
+
+
+class ExpressionError(ValueError):
+    pass
+
+
+def tokenize(text):
+    tokens = []
+    for piece in re.split(r"([&|()])", text):
+        piece = piece.strip()
+        if not piece:
+            continue
+        if piece in "&|()":
+            tokens.append(piece)
+            continue
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*:\s*([A-Za-z_][A-Za-z0-9_]*)", piece)
+        if not match:
+            raise ExpressionError(f"'{piece}' is not a device written as NAME:GATE")
+        tokens.append(Transistor(match.group(1), match.group(2)))
+    return tokens
+
+
+def parse_network(text):
+    """Series-parallel network; '&' binds tighter than '|', as in Boolean algebra."""
+    if not isinstance(text, str):
+        raise ExpressionError("a network must be a string")
+    tokens = tokenize(text)
+    if not tokens:
+        raise ExpressionError("the network is empty")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        token = peek()
+        position += 1
+        return token
+
+    def parallel():
+        branches = [series()]
+        while peek() == "|":
+            take()
+            branches.append(series())
+        return flatten(Parallel, branches)
+
+    def series():
+        terms = [atom()]
+        while peek() == "&":
+            take()
+            terms.append(atom())
+        return flatten(Series, terms)
+
+    def atom():
+        token = take()
+        if isinstance(token, Transistor):
+            return token
+        if token == "(":
+            inner = parallel()
+            if take() != ")":
+                raise ExpressionError("a parenthesis is not closed")
+            return inner
+        found = "the end" if token is None else f"'{token}'"
+        raise ExpressionError(f"a device or '(' was expected, found {found}")
+
+    network = parallel()
+    if peek() is not None:
+        raise ExpressionError(f"'{peek()}' follows a complete network")
+    return network
+
+
+def flatten(kind, parts):
+    if len(parts) == 1:
+        return parts[0]
+    flat = []
+    for part in parts:
+        if isinstance(part, kind):
+            flat.extend(part.terms if kind is Series else part.branches)
+        else:
+            flat.append(part)
+    return kind(tuple(flat))
+
+
+# CELL DESCRIPTION
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    use: str | None = None
+    function: str | None = None
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    stage: int
+
+    @property
+    def model(self):
+        return MODELS[self.type]
+
+
+@dataclass(frozen=True)
+class Stage:
+    kind: str
+    output: str
+    pull_down: object
+    pull_up: object
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    function: str
+    neighbour: str
+    ports: tuple
+    pins: dict
+    stages: tuple
+    devices: tuple
+    path: str
+
+    def pins_with(self, direction):
+        return [name for name in self.ports if self.pins[name].direction == direction]
+
+    @property
+    def inputs(self):
+        return self.pins_with("input")
+
+    @property
+    def outputs(self):
+        return self.pins_with("output")
+
+    @property
+    def power(self):
+        return next(name for name in self.ports if self.pins[name].use == "power")
+
+    @property
+    def ground(self):
+        return next(name for name in self.ports if self.pins[name].use == "ground")
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise StepError(f"{self.name} has no device {name}")
+
+    def evaluate(self, values):
+        """Logic levels of every stage output for 0/1 levels on the inputs."""
+        levels = dict(values)
+        for index, stage in enumerate(self.stages):
+            try:
+                down = conducts(stage.pull_down, levels, "nmos")
+                up = conducts(stage.pull_up, levels, "pmos")
+            except KeyError as missing:
+                raise StepError(f"{self.name} stage {index + 1} reads {missing} before it is driven") from None
+            if down == up:
+                state = "fights" if down else "floats"
+                raise StepError(f"{self.name} stage {index + 1} {state} for inputs {values}")
+            levels[stage.output] = 1 if up else 0
+        return levels
+
+
+def load_cell(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"the cell description {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise StepError(f"{path}: not valid TOML ({error})") from None
+
+    def fail(text):
+        raise StepError(f"{path}: {text}")
+
+    def required(table, key, where, kind=str):
+        if key not in table:
+            fail(f"{where} has no key '{key}'")
+        value = table[key]
+        if not isinstance(value, kind):
+            fail(f"{where} key '{key}' has the wrong type")
+        return value
+
+    name = required(data, "name", "the cell")
+    function = required(data, "function", "the cell")
+    neighbour = required(data, "neighbour", "the cell")
+    ports = required(data, "ports", "the cell", list)
+    pin_tables = required(data, "pins", "the cell", dict)
+    stage_tables = required(data, "stage", "the cell", list)
+    if not NAME.match(name):
+        fail(f"'{name}' is not a valid cell name")
+
+    # PINS
+    pins = {}
+    for pin_name, table in pin_tables.items():
+        where = f"pin {pin_name}"
+        if not NAME.match(pin_name):
+            fail(f"'{pin_name}' is not a valid pin name")
+        if not isinstance(table, dict):
+            fail(f"{where} is not a table")
+        direction = required(table, "direction", where)
+        if direction not in DIRECTIONS:
+            fail(f"{where} has an unknown direction '{direction}' (not one of {', '.join(DIRECTIONS)})")
+        use = table.get("use")
+        if use is not None and use not in USES:
+            fail(f"{where} has an unknown use '{use}' (not one of {', '.join(USES)})")
+        if use is not None and direction != "inout":
+            fail(f"{where} is a supply and must have direction inout")
+        pin_function = required(table, "function", where) if direction == "output" else None
+        pins[pin_name] = Pin(pin_name, direction, use, pin_function)
+    for use in USES:
+        count = sum(pin.use == use for pin in pins.values())
+        if count != 1:
+            fail(f"the cell needs exactly one {use} pin, it has {count}")
+
+    if not all(isinstance(port, str) for port in ports):
+        fail("the ports must be pin names")
+    if len(set(ports)) != len(ports):
+        fail("a port is listed twice")
+    if set(ports) != set(pins):
+        fail(f"the ports {sorted(ports)} and the pins {sorted(pins)} differ")
+
+    # STAGES
+    if not stage_tables:
+        fail("the cell has no stage")
+    stages = []
+    outputs = {}
+    for index, table in enumerate(stage_tables):
+        where = f"stage {index + 1}"
+        if not isinstance(table, dict):
+            fail(f"{where} is not a table")
+        kind = table.get("kind", "complementary")
+        if kind not in STAGE_KINDS:
+            fail(f"{where} has an unknown kind '{kind}' (not one of {', '.join(STAGE_KINDS)})")
+        if kind != "complementary":
+            fail(f"{where} is of kind '{kind}', which is not supported yet")
+        output = required(table, "output", where)
+        networks = {}
+        for key in ("pull_down", "pull_up"):
+            text = required(table, key, where)
+            try:
+                networks[key] = parse_network(text)
+            except ExpressionError as error:
+                fail(f"{where} {key} '{text}' is garbled: {error}")
+        if not NAME.match(output):
+            fail(f"{where} output '{output}' is not a valid net name")
+        if output in pins and pins[output].direction != "output":
+            fail(f"{where} drives pin {output}, which is not an output")
+        if output in outputs:
+            fail(f"{where} drives {output}, which stage {outputs[output] + 1} drives already")
+        outputs[output] = index
+        stages.append(Stage(kind, output, networks["pull_down"], networks["pull_up"]))
+    for pin in pins.values():
+        if pin.direction == "output" and pin.name not in outputs:
+            fail(f"no stage drives output {pin.name}")
+
+    # DEVICES
+    ground = next(pin.name for pin in pins.values() if pin.use == "ground")
+    power = next(pin.name for pin in pins.values() if pin.use == "power")
+    inputs = {pin.name for pin in pins.values() if pin.direction == "input"}
+    devices = []
+    for index, stage in enumerate(stages):
+        for network, kind, rail in ((stage.pull_down, "nmos", ground), (stage.pull_up, "pmos", power)):
+            for transistor in transistors(network):
+                if transistor.gate not in inputs and transistor.gate not in outputs:
+                    fail(f"device {transistor.name} has gate {transistor.gate}, "
+                         "which is neither an input nor a stage output")
+                if transistor.gate == stage.output:
+                    fail(f"device {transistor.name} is gated by the output of its own stage")
+            devices.extend(expand(network, stage.output, rail, kind, rail, index))
+    seen = set()
+    for device in devices:
+        if not device.name.upper().startswith("M"):
+            fail(f"the device name {device.name} must begin with M, the CDL letter of a MOS device")
+        if device.name in seen:
+            fail(f"the device name {device.name} is used twice")
+        if device.name in pins or device.name in outputs:
+            fail(f"the device name {device.name} is also a net name")
+        seen.add(device.name)
+    known = set(pins) | set(outputs)
+    internal = set()
+    for device in devices:
+        for net in (device.drain, device.source):
+            if net not in known:
+                internal.add(net)
+    clashes = internal & known
+    if clashes:
+        fail(f"internal nets {sorted(clashes)} clash with pins or stage outputs")
+
+    return Cell(name, function, neighbour, tuple(ports), pins, tuple(stages), tuple(devices), str(path))
+
+
+def first_device(network):
+    return transistors(network)[0].name
+
+
+def expand(network, top, bottom, kind, bulk, stage):
+    """Devices of a network between the top net (the stage output side) and the bottom net."""
+    if isinstance(network, Transistor):
+        return [Device(network.name, kind, top, network.gate, bottom, bulk, stage)]
+    if isinstance(network, Parallel):
+        return [device for branch in network.branches
+                for device in expand(branch, top, bottom, kind, bulk, stage)]
+    nets = [top]
+    for upper, lower in zip(network.terms, network.terms[1:]):
+        nets.append(f"n_{first_device(upper)}_{first_device(lower)}")
+    nets.append(bottom)
+    devices = []
+    for term, upper, lower in zip(network.terms, nets, nets[1:]):
+        devices.extend(expand(term, upper, lower, kind, bulk, stage))
+    return devices
+
+
+# NETLISTS
+
+def grid_text(value_um, what):
+    """A length in um on the 5 nm grid, printed from integer nanometres."""
+    steps = round(value_um * 200)
+    if steps <= 0 or abs(value_um * 200 - steps) > 1e-6:
+        raise StepError(f"{what} {value_um} um is not a positive value on the 5 nm grid")
+    nanometres = steps * 5
+    text = f"{nanometres // 1000}.{nanometres % 1000:03d}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def size_fields(cell, sizes):
+    extra = set(sizes) - {device.name for device in cell.devices}
+    if extra:
+        raise StepError(f"sizes name devices that {cell.name} does not have: {sorted(extra)}")
+    fields = {}
+    for device in cell.devices:
+        if device.name not in sizes:
+            raise StepError(f"no size is given for {cell.name} device {device.name}")
+        size = tuple(sizes[device.name])
+        if len(size) not in (2, 3):
+            raise StepError(f"the size of {device.name} must be (w, l) or (w, l, fingers)")
+        fingers = size[2] if len(size) == 3 else 1
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in size[:2]):
+            raise StepError(f"the width and length of {device.name} must be numbers in um")
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise StepError(f"the finger count of {device.name} must be a positive integer")
+        width = grid_text(size[0], f"the width of {device.name}")
+        length = grid_text(size[1], f"the length of {device.name}")
+        fields[device.name] = f"w={width} l={length} ng={fingers}"
+    return fields
+
+
+def subckt_lines(cell, fields, prefix=""):
+    """Subcircuit lines with one device line per device and its field text."""
+    classes = []
+    for direction in DIRECTIONS:
+        classes += [f"{name}:{PIN_CLASSES[direction]}" for name in cell.pins_with(direction)]
+    lines = [f".SUBCKT {cell.name} {' '.join(cell.ports)}", f"*.PININFO {' '.join(classes)}"]
+    for device in cell.devices:
+        nets = f"{device.drain} {device.gate} {device.source} {device.bulk}"
+        lines.append(f"{prefix}{device.name} {nets} {device.model} {fields[device.name]}")
+    lines.append(".ENDS")
+    return lines
+
+
+def cdl_text(cell, sizes, command="zitrim size"):
+    lines = [f"* Generated by {command}"] + subckt_lines(cell, size_fields(cell, sizes))
+    return "\n".join(lines) + "\n"
+
+
+def spice_text(cell, sizes, command="zitrim size"):
+    """The same subcircuit for ngspice, whose kit devices are subcircuits and take an X prefix."""
+    lines = [f"* Generated by {command}"] + subckt_lines(cell, size_fields(cell, sizes), prefix="X")
+    return "\n".join(lines) + "\n"
+
+
+def write_cdl(cell, sizes, path, command="zitrim size"):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cdl_text(cell, sizes, command))
+
+
+def write_spice(cell, sizes, path, command="zitrim size"):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(spice_text(cell, sizes, command))

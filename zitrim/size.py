@@ -1,0 +1,465 @@
+import itertools
+import json
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .cells import load_cell, subckt_lines, write_cdl
+from .errors import StepError
+from .spice import CORNERS, Job, corner_lines, deck_text, point_lines, run_jobs
+
+COMMAND = "zitrim size"
+METHOD = "nominal balance"
+FANOUT = 4
+LENGTH_CHOICES = (13, 20, 30, 40, 50)
+MAX_ROUNDS = 16
+SLOW_CORNER = "ss_0p30V_25C"
+
+# Scores closer than this (in ln of the ratio, about 1%) count as equal and go
+# to the smaller ss delay, since the 10 nm width grid cannot resolve finer.
+TIE = 0.01
+
+# Bench timing per corner. The edge window is long enough for the weakest
+# candidate within the limits, and the time step stays fixed because the
+# step control of ngspice lets steps grow past the edges on these tiny charges.
+EDGE_SCALE = {"tt_0p30V_25C": 100e-9, "ss_0p30V_25C": 1e-6}
+WINDOW = 50
+STEPS_PER_SCALE = 20
+
+MEASURES = ("delay_rise", "delay_fall")
+
+
+# GRID
+
+def grid_floor(micron):
+    return math.floor(micron * 100 + 1e-6)
+
+
+def grid_ceil(micron):
+    return math.ceil(micron * 100 - 1e-6)
+
+
+def micron(units):
+    return units / 100
+
+
+# LIMITS
+
+@dataclass(frozen=True)
+class Limits:
+    n_height: int
+    p_height: int
+    n_width_min: int
+    p_width_min: int
+    length_min: int
+    length_max: int
+    lengths: tuple
+
+
+def read_template(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"the template {path} is missing (zitrim template writes it)")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise StepError(f"{path}: not valid TOML ({error})") from None
+    diffusion = data.get("diffusion")
+    if not isinstance(diffusion, dict):
+        raise StepError(f"{path} has no [diffusion] table")
+    heights = {}
+    for key in ("n_height_max", "p_height_max"):
+        value = diffusion.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise StepError(f"{path} [diffusion] {key} is missing or not a positive number")
+        heights[key] = float(value)
+    return heights
+
+
+def neighbour_width(lef_text, name):
+    match = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      lef_text, re.M | re.S)
+    if not match:
+        raise StepError(f"the kit's LEF has no cell {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise StepError(f"the kit's LEF gives no SIZE for {name}")
+    return float(size.group(1))
+
+
+def gate_columns(cell):
+    columns = 0
+    for index in range(len(cell.stages)):
+        devices = [device for device in cell.devices if device.stage == index]
+        columns += max(sum(device.type == kind for device in devices) for kind in ("nmos", "pmos"))
+    return columns
+
+
+def largest_length(rules, cell_width, columns):
+    """Longest gate whose diffusion strip, with Act_b to the neighbour's strip, fits the cell width."""
+    fixed = (kit.rule(rules, "Act_b") + 2 * kit.rule(rules, "Cnt_c")
+             + (columns + 1) * kit.rule(rules, "Cnt_a") + 2 * columns * kit.rule(rules, "Cnt_f"))
+    return (cell_width - fixed) / columns
+
+
+def cell_limits(cell, heights, rules, lef_text):
+    width = neighbour_width(lef_text, cell.neighbour)
+    length_max = grid_floor(largest_length(rules, width, gate_columns(cell)))
+    length_min = grid_ceil(max(kit.rule(rules, "nmos_minL"), kit.rule(rules, "pmos_minL")))
+    lengths = tuple(length for length in LENGTH_CHOICES if length_min <= length <= length_max)
+    if not lengths:
+        raise StepError(f"{cell.name}: no gate length fits {width:g} um (largest {micron(length_max):g} um)")
+    active = kit.rule(rules, "Act_a")
+    limits = Limits(
+        n_height=grid_floor(heights["n_height_max"]),
+        p_height=grid_floor(heights["p_height_max"]),
+        n_width_min=grid_ceil(max(kit.rule(rules, "nmos_minW"), active)),
+        p_width_min=grid_ceil(max(kit.rule(rules, "pmos_minW"), active)),
+        length_min=length_min,
+        length_max=length_max,
+        lengths=lengths,
+    )
+    if limits.n_width_min > limits.n_height or limits.p_width_min > limits.p_height:
+        raise StepError(f"{cell.name}: the template's heights are below the kit's least device width")
+    return limits
+
+
+# CANDIDATES
+
+@dataclass(frozen=True, order=True)
+class Candidate:
+    n_length: int
+    p_length: int
+    n_width: int
+    p_width: int
+
+    def with_width(self, kind, width):
+        if kind == "nmos":
+            return Candidate(self.n_length, self.p_length, width, self.p_width)
+        return Candidate(self.n_length, self.p_length, self.n_width, width)
+
+    def size(self, kind):
+        if kind == "nmos":
+            return self.n_width, self.n_length
+        return self.p_width, self.p_length
+
+
+def fits(candidate, limits):
+    return (limits.n_width_min <= candidate.n_width <= limits.n_height
+            and limits.p_width_min <= candidate.p_width <= limits.p_height
+            and limits.length_min <= candidate.n_length <= limits.length_max
+            and limits.length_min <= candidate.p_length <= limits.length_max)
+
+
+def log_ratio(delays):
+    """ln(rise / fall); an edge measured at or below zero counts as infinitely fast."""
+    rise, fall = delays["rise"], delays["fall"]
+    if fall <= 0:
+        return math.inf
+    if rise <= 0:
+        return -math.inf
+    return math.log(rise / fall)
+
+
+def balance(figures):
+    return sum(log_ratio(delays) for delays in figures.values())
+
+
+def score(figures):
+    return max(abs(log_ratio(delays)) for delays in figures.values())
+
+
+def slow_delay(figures):
+    return max(figures[SLOW_CORNER]["rise"], figures[SLOW_CORNER]["fall"])
+
+
+def choose(results, limits):
+    """The allowed candidate whose log ratio lies most evenly between the corners."""
+    scored = []
+    for candidate, figures in results.items():
+        if SLOW_CORNER not in figures:
+            raise StepError(f"candidate {candidate} has no figures at {SLOW_CORNER}")
+        if fits(candidate, limits) and math.isfinite(score(figures)):
+            scored.append((score(figures), slow_delay(figures), candidate))
+    if not scored:
+        raise StepError("no simulated candidate fits the limits with positive delays")
+    best = min(entry[0] for entry in scored)
+    near = [entry for entry in scored if entry[0] <= best + TIE]
+    return min(near, key=lambda entry: (entry[1], entry[0], entry[2]))[2]
+
+
+def search(limits, simulate, rounds=MAX_ROUNDS):
+    """Bisection of one width for every pair of lengths, all pairs advancing together.
+
+    The device that must be the stronger one stays at its largest height. The other
+    width is bisected on the 10 nm grid to where ln r_tt + ln r_ss changes sign.
+    """
+    results = {}
+
+    def run(candidates):
+        fresh = sorted(set(candidates) - set(results))
+        if fresh:
+            figures = simulate(fresh)
+            missing = [candidate for candidate in fresh if candidate not in figures]
+            if missing:
+                raise StepError(f"the bench returned no figures for {missing[0]}")
+            results.update({candidate: figures[candidate] for candidate in fresh})
+
+    starts = {
+        (n_length, p_length): Candidate(n_length, p_length, limits.n_height, limits.p_height)
+        for n_length in limits.lengths for p_length in limits.lengths
+    }
+    run(starts.values())
+
+    # Brackets with the strong side high
+    brackets = {}
+    for pair, start in starts.items():
+        # A slow rise keeps the pmos at its height and shrinks the nmos
+        if balance(results[start]) >= 0:
+            brackets[pair] = ("nmos", limits.n_width_min - 1, limits.n_height)
+        else:
+            brackets[pair] = ("pmos", limits.p_width_min - 1, limits.p_height)
+
+    for _ in range(rounds):
+        probes = {}
+        for pair, (kind, low, high) in brackets.items():
+            if high - low > 1:
+                probes[pair] = starts[pair].with_width(kind, (low + high) // 2)
+        if not probes:
+            return results
+        run(probes.values())
+        for pair, probe in probes.items():
+            kind, low, high = brackets[pair]
+            value = balance(results[probe])
+            middle = (low + high) // 2
+            strong = value >= 0 if kind == "nmos" else value <= 0
+            brackets[pair] = (kind, low, middle) if strong else (kind, middle, high)
+    raise StepError(f"the width bisection did not settle in {rounds} rounds")
+
+
+# BENCH
+
+def bench_cell(cell):
+    """Input, output and polarity of a cell that the nominal balance can size."""
+    if len(cell.stages) != 1 or len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        raise StepError(f"{cell.name}: the nominal balance sizes single-stage cells "
+                        "with one input and one output so far")
+    source, output = cell.inputs[0], cell.outputs[0]
+    low = cell.evaluate({source: 0})[output]
+    high = cell.evaluate({source: 1})[output]
+    if low == high:
+        raise StepError(f"{cell.name}: output {output} does not follow input {source}")
+    return source, output, low == 1
+
+
+def parameter_text(units):
+    return f"{units * 10}n"
+
+
+def candidate_parameters(cell, candidate):
+    parameters = {}
+    for device in cell.devices:
+        width, length = candidate.size(device.type)
+        parameters[f"w_{device.name}"] = parameter_text(width)
+        parameters[f"l_{device.name}"] = parameter_text(length)
+    return parameters
+
+
+def instance(cell, name, nets):
+    return f"X{name} {' '.join(nets[port] for port in cell.ports)} {cell.name}"
+
+
+def bench_deck(cell, corner_name, candidates):
+    corner = CORNERS[corner_name]
+    if corner_name not in EDGE_SCALE:
+        raise StepError(f"the sizing bench has no time scale for {corner_name}")
+    scale = EDGE_SCALE[corner_name]
+    source, output, inverting = bench_cell(cell)
+    supplies = {cell.power: "vdd", cell.ground: "vss"}
+
+    fields = {device.name: f"w={{w_{device.name}}} l={{l_{device.name}}} ng=1" for device in cell.devices}
+    first = candidate_parameters(cell, candidates[0])
+    netlist = corner_lines(corner)
+    netlist.append(".param " + " ".join(f"{name}={value}" for name, value in first.items()))
+    netlist += subckt_lines(cell, fields, prefix="X")
+
+    # Driver, device under test and its fanout
+    vdd = corner.vdd
+    start, ramp, window = scale, scale, WINDOW * scale
+    second = start + ramp + window
+    netlist += [
+        f"Vvdd vdd 0 {vdd:g}",
+        "Vvss vss 0 0",
+        f"Vsource source 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} {vdd:g} "
+        f"{second:.6g} {vdd:g} {second + ramp:.6g} 0)",
+        instance(cell, "driver", {source: "source", output: "dut_in", **supplies}),
+        instance(cell, "dut", {source: "dut_in", output: "dut_out", **supplies}),
+    ]
+    for index in range(1, FANOUT + 1):
+        netlist.append(instance(cell, f"load{index}", {source: "dut_out", output: f"load_out{index}", **supplies}))
+
+    # Output rising follows a falling input when the cell inverts
+    half = f"{vdd / 2:g}"
+    before_rise = "fall" if inverting else "rise"
+    before_fall = "rise" if inverting else "fall"
+    measures = [
+        ("delay_rise", f"trig v(dut_in) val={half} {before_rise}=1 targ v(dut_out) val={half} rise=1"),
+        ("delay_fall", f"trig v(dut_in) val={half} {before_fall}=1 targ v(dut_out) val={half} fall=1"),
+    ]
+    step = scale / STEPS_PER_SCALE
+    stop = second + ramp + window
+    points = [point_lines(index, candidate_parameters(cell, candidate), step, stop, measures)
+              for index, candidate in enumerate(candidates)]
+    return deck_text(COMMAND, netlist, points)
+
+
+def measure(cell, candidates, folder, corners=tuple(CORNERS), jobs=2, label="run"):
+    """Rise and fall delays in ns of each candidate at each corner."""
+    candidates = list(candidates)
+    chunks = max(1, jobs // len(corners))
+    size = math.ceil(len(candidates) / chunks)
+    work = []
+    for corner_name in corners:
+        for chunk in range(chunks):
+            part = candidates[chunk * size:(chunk + 1) * size]
+            if part:
+                folder_name = Path(folder) / f"{label}_{corner_name}_{chunk}"
+                deck = bench_deck(cell, corner_name, part)
+                work.append((corner_name, part, Job(folder_name, deck, len(part), MEASURES)))
+    figures = run_jobs([job for _, _, job in work], workers=jobs)
+    results = {candidate: {} for candidate in candidates}
+    for (corner_name, part, _), points in zip(work, figures):
+        for candidate, point in zip(part, points):
+            results[candidate][corner_name] = {
+                "rise": point["delay_rise"] * 1e9,
+                "fall": point["delay_fall"] * 1e9,
+            }
+    return results
+
+
+# STEP
+
+def size_cell(cell, limits, folder, jobs):
+    bench_cell(cell)
+    counter = itertools.count()
+
+    def simulate(candidates):
+        return measure(cell, candidates, folder, jobs=jobs, label=f"round{next(counter):02d}")
+
+    results = search(limits, simulate)
+    return choose(results, limits), results
+
+
+def rounded(value, digits):
+    return round(value, digits) + 0.0
+
+
+def figures_record(figures):
+    return {
+        "ratio": {corner: rounded(delays["rise"] / delays["fall"], 4) if delays["fall"] > 0 else None
+                  for corner, delays in figures.items()},
+        "delay_ns": {corner: {edge: rounded(delays[edge], 3) for edge in ("rise", "fall")}
+                     for corner, delays in figures.items()},
+    }
+
+
+def device_record(cell, candidate):
+    records = {}
+    for device in cell.devices:
+        width, length = candidate.size(device.type)
+        records[device.name] = {"type": device.type, "w": micron(width), "l": micron(length), "fingers": 1}
+    return records
+
+
+def sizing_text(cell, chosen, results, limits):
+    candidates = []
+    for candidate in sorted(results):
+        figures = results[candidate]
+        entry = {
+            "n": {"w": micron(candidate.n_width), "l": micron(candidate.n_length)},
+            "p": {"w": micron(candidate.p_width), "l": micron(candidate.p_length)},
+            "score": rounded(score(figures), 4) if math.isfinite(score(figures)) else None,
+        }
+        entry.update(figures_record(results[candidate]))
+        candidates.append(entry)
+    document = {
+        "cell": cell.name,
+        "method": METHOD,
+        "devices": device_record(cell, chosen),
+        "limits": {
+            "n_height_max": micron(limits.n_height),
+            "p_height_max": micron(limits.p_height),
+            "n_width_min": micron(limits.n_width_min),
+            "p_width_min": micron(limits.p_width_min),
+            "length_max": micron(limits.length_max),
+            "lengths": [micron(length) for length in limits.lengths],
+        },
+        "candidates": candidates,
+    }
+    document.update(figures_record(results[chosen]))
+    body = json.dumps(document, sort_keys=True, indent=1)
+    # JSON has no comments, so the generator is the first key on the first line
+    return '{"generator": "' + COMMAND + '",\n' + body[2:] + "\n"
+
+
+def summary(cell, chosen, figures):
+    lines = [f"{cell.name}", f"  {'device':<8}{'type':<6}{'w (um)':>8}{'l (um)':>8}"]
+    for name, record in device_record(cell, chosen).items():
+        lines.append(f"  {name:<8}{record['type']:<6}{record['w']:>8.2f}{record['l']:>8.2f}")
+    lines.append(f"  {'corner':<14}{'rise (ns)':>11}{'fall (ns)':>11}{'ratio':>8}")
+    for corner, delays in figures.items():
+        ratio = delays["rise"] / delays["fall"]
+        lines.append(f"  {corner:<14}{delays['rise']:>11.2f}{delays['fall']:>11.2f}{ratio:>8.3f}")
+    return "\n".join(lines)
+
+
+def descriptions(folder, names):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise StepError(f"the cell folder {folder} is missing")
+    paths = {path.stem: path for path in sorted(folder.glob("*.toml")) if path.name != "template.toml"}
+    if names:
+        unknown = [name for name in names if name not in paths]
+        if unknown:
+            raise StepError(f"no description for {', '.join(unknown)} in {folder}")
+        paths = {name: paths[name] for name in names}
+    if not paths:
+        raise StepError(f"no cell descriptions in {folder}")
+    return list(paths.values())
+
+
+def arguments(parser):
+    parser.add_argument("--cells", nargs="+", metavar="CELL", help="size only these cells")
+    parser.add_argument("--cell-folder", default="cells", help="folder of the cell descriptions")
+    parser.add_argument("--template", help="template to read instead of <build>/template.toml")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+
+
+def run(args):
+    build = Path(args.build)
+    heights = read_template(args.template or build / "template.toml")
+    if args.jobs < 1:
+        raise StepError("--jobs must be at least 1")
+    rules = kit.read_rules()
+    lef_text = kit.stdcell_lef().read_text()
+    cells = []
+    for path in descriptions(args.cell_folder, args.cells):
+        cell = load_cell(path)
+        if cell.name != path.stem:
+            raise StepError(f"{path} describes {cell.name}, so its views would not carry the file's name")
+        bench_cell(cell)
+        cells.append(cell)
+    for cell in cells:
+        limits = cell_limits(cell, heights, rules, lef_text)
+        chosen, results = size_cell(cell, limits, build / "sizing" / "runs" / cell.name, args.jobs)
+        sizing = build / "sizing" / f"{cell.name}.json"
+        sizing.parent.mkdir(parents=True, exist_ok=True)
+        sizing.write_text(sizing_text(cell, chosen, results, limits))
+        sizes = {name: (record["w"], record["l"], record["fingers"])
+                 for name, record in device_record(cell, chosen).items()}
+        write_cdl(cell, sizes, build / "cdl" / f"{cell.name}.cdl", COMMAND)
+        print(summary(cell, chosen, results[chosen]))
+        print(f"  {len(results)} candidates simulated at {len(CORNERS)} corners")
