@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import math
 import tomllib
@@ -142,7 +143,7 @@ def test_inverter_limits_from_the_kit_and_template():
     assert size.neighbour_width(lef_text, "sg13g2_inv_1") == 1.44
     assert size.largest_length(rules, 1.44, 1) == pytest.approx(0.55)
     limits = size.cell_limits(cell, {"n_height_max": 1.06, "p_height_max": 1.34}, rules, lef_text)
-    assert limits == LIMITS
+    assert limits == dataclasses.replace(LIMITS, n_width_min=30, p_width_min=30)
 
 
 def test_a_narrower_neighbour_drops_the_longest_gate():

@@ -112,7 +112,8 @@ def cell_limits(cell, heights, rules, lef_text):
     lengths = tuple(length for length in LENGTH_CHOICES if length_min <= length <= length_max)
     if not lengths:
         raise StepError(f"{cell.name}: no gate length fits {width:g} um (largest {micron(length_max):g} um)")
-    active = kit.rule(rules, "Act_a")
+    # Our PCells draw no dogbone, so a diffusion must hold a contact with its Activ enclosure.
+    active = max(kit.rule(rules, "Act_a"), kit.rule(rules, "Cnt_a") + 2 * kit.rule(rules, "Cnt_c"))
     limits = Limits(
         n_height=grid_floor(heights["n_height_max"]),
         p_height=grid_floor(heights["p_height_max"]),
