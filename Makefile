@@ -37,7 +37,7 @@ test:
 	$(call STAGE,signoff)
 
 signoff:
-	$(SIGNOFF) run signoff/zitrim.toml
+	$(SIGNOFF) run -v signoff/zitrim.toml
 
 clean:
 	rm -rf build
