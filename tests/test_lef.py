@@ -475,9 +475,9 @@ def test_cells_option_picks_cells_and_rejects_unknown_ones(tmp_path, monkeypatch
     written = project(tmp_path, monkeypatch, inverter(), names=["zt_inv_1"])
     assert written.read_text() == INV_LEF
     assert not (tmp_path / "build" / "lef" / "zt_nand2_1.lef").exists()
-    with pytest.raises(StepError, match="no cell description cells/zt_nor2_1.toml"):
+    with pytest.raises(StepError, match="no description for zt_nor2_1 in cells"):
         project(tmp_path, monkeypatch, inverter(), names=["zt_nor2_1"])
-    with pytest.raises(StepError, match="cells/template.toml is the row template"):
+    with pytest.raises(StepError, match="no description for template in cells"):
         project(tmp_path, monkeypatch, inverter(), names=["template"])
 
 

@@ -107,17 +107,30 @@ def write(path, text):
     return path
 
 
+def template_text(n_height="1.06", p_height="1.34"):
+    """The committed template with its largest heights replaced, or dropped where None."""
+    lines = []
+    for line in (ROOT / "cells" / "template.toml").read_text().splitlines():
+        for key, value in (("n_height_max", n_height), ("p_height_max", p_height)):
+            if line.startswith(f"{key} ="):
+                line = None if value is None else f"{key} = {value}"
+        if line is not None:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def test_template_heights_are_read(tmp_path):
-    path = write(tmp_path / "template.toml", "[diffusion]\nn_height_max = 1.06\np_height_max = 1.34\n")
+    path = write(tmp_path / "template.toml", template_text())
     assert size.read_template(path) == {"n_height_max": 1.06, "p_height_max": 1.34}
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "is missing"),
-    ("[diffusion]\nn_height_max = 1.06\n", "p_height_max is missing"),
-    ("[diffusion]\nn_height_max = 1.06\np_height_max = \"wide\"\n", "p_height_max is missing"),
-    ("[rails]\nwidth = 0.44\n", "no \\[diffusion\\]"),
-    ("[diffusion\n", "not valid TOML"),
+    (template_text(p_height=None), "lacks \\[diffusion\\] p_height_max"),
+    (template_text(p_height='"wide"'), "lacks \\[diffusion\\] p_height_max"),
+    (template_text(p_height="0"), "p_height_max is not a positive number"),
+    ("[rails]\nwidth = 0.44\n", "lacks .*\\[diffusion\\]"),
+    ("[diffusion\n", "cannot be read"),
 ])
 def test_faulty_template_fails(tmp_path, text, message):
     path = tmp_path / "template.toml"
@@ -312,7 +325,7 @@ def test_step_writes_stable_sizing_and_cdl(tmp_path, monkeypatch):
     simulate = model({"tt_0p30V_25C": (lambda length: 1.25, lambda length: 1.0),
                       "ss_0p30V_25C": (lambda length: 2.5, lambda length: 1.0)})
     monkeypatch.setattr(size, "measure", lambda cell, candidates, *rest, **options: simulate(candidates))
-    template = write(tmp_path / "template.toml", "[diffusion]\nn_height_max = 1.06\np_height_max = 1.34\n")
+    template = write(tmp_path / "template.toml", template_text())
     size.run(step_arguments(tmp_path, str(template)))
     sizing = tmp_path / "build" / "sizing" / "zt_inv_1.json"
     cdl = tmp_path / "build" / "cdl" / "zt_inv_1.cdl"
@@ -342,7 +355,7 @@ def test_step_refuses_cells_the_bench_cannot_size():
 
 
 def test_description_named_unlike_its_file_fails(tmp_path):
-    template = write(tmp_path / "template.toml", "[diffusion]\nn_height_max = 1.06\np_height_max = 1.34\n")
+    template = write(tmp_path / "template.toml", template_text())
     arguments = step_arguments(tmp_path, str(template))
     arguments.cell_folder, arguments.cells = str(CASES), ["nand2"]
     with pytest.raises(StepError, match="describes case_nand2"):

@@ -171,6 +171,7 @@ class Cell:
     stages: tuple
     devices: tuple
     path: str
+    pcell: str = None
 
     def pins_with(self, direction):
         return [name for name in self.ports if self.pins[name].direction == direction]
@@ -339,7 +340,26 @@ def load_cell(path):
     if clashes:
         fail(f"internal nets {sorted(clashes)} clash with pins or stage outputs")
 
-    return Cell(name, function, neighbour, tuple(ports), pins, tuple(stages), tuple(devices), str(path))
+    pcell = data.get("pcell")
+    if pcell is not None and not isinstance(pcell, str):
+        fail("the cell key 'pcell' has the wrong type")
+    return Cell(name, function, neighbour, tuple(ports), pins, tuple(stages), tuple(devices), str(path), pcell)
+
+
+def descriptions(folder, names=None):
+    """Paths of the cell descriptions in folder, every one or those named; the row template is none."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise StepError(f"the cell folder {folder} is missing")
+    paths = {path.stem: path for path in sorted(folder.glob("*.toml")) if path.name != "template.toml"}
+    if names:
+        unknown = [name for name in names if name not in paths]
+        if unknown:
+            raise StepError(f"no description for {', '.join(unknown)} in {folder}")
+        paths = {name: paths[name] for name in names}
+    if not paths:
+        raise StepError(f"no cell descriptions in {folder}")
+    return list(paths.values())
 
 
 def first_device(network):

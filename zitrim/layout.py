@@ -1,9 +1,9 @@
 import json
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
+from .cells import descriptions, load_cell
 from .errors import StepError
 from .pcells import library
 
@@ -12,19 +12,6 @@ def arguments(parser):
     parser.add_argument("--cells", nargs="*", help="cells to draw (default: every cells/*.toml)")
     parser.add_argument("--descriptions", default="cells", help="folder of cell descriptions")
     parser.add_argument("--template", help="template (default: <build>/template.toml)")
-
-
-def descriptions(folder, names=None):
-    folder = Path(folder)
-    found = {path.stem: path for path in sorted(folder.glob("*.toml")) if path.stem != "template"}
-    if names:
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise StepError(f"no description in {folder} for {', '.join(missing)}")
-        return {name: found[name] for name in names}
-    if not found:
-        raise StepError(f"no cell descriptions in {folder}")
-    return found
 
 
 def draw(name, pcell, parameters, template):
@@ -59,13 +46,13 @@ def run(args):
     template = Path(args.template) if args.template else build / "template.toml"
     if not template.is_file():
         raise StepError(f"there is no template {template}; run zitrim template first")
-    for name, path in descriptions(args.descriptions, args.cells).items():
-        with open(path, "rb") as handle:
-            cell = tomllib.load(handle)
+    for path in descriptions(args.descriptions, args.cells):
+        cell = load_cell(path)
+        name = cell.name
         sizing = build / "sizing" / f"{name}.json"
         if not sizing.is_file():
             raise StepError(f"there is no sizing result {sizing}; run zitrim size first")
-        pcell = cell.get("pcell")
+        pcell = cell.pcell
         if not pcell:
             raise StepError(f"{path} names no pcell")
         declaration = library().layout().pcell_declaration(pcell)

@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kit
+from .cells import descriptions
 from .errors import StepError
 
 METALS = ("Metal1", "Metal2")
@@ -24,7 +25,7 @@ def arguments(parser):
 
 def run(args):
     build = Path(args.build)
-    paths = pick_descriptions(Path("cells"), args.cells)
+    paths = descriptions(Path("cells"), args.cells)
     layers = kit.read_layers()
     site = read_site()
 
@@ -46,23 +47,6 @@ def run(args):
 
 
 # CELL DESCRIPTIONS
-
-def pick_descriptions(folder, names=None):
-    if names:
-        paths = []
-        for name in names:
-            path = folder / f"{name}.toml"
-            if name == "template":
-                raise StepError(f"{path} is the row template, not a cell description")
-            if not path.is_file():
-                raise StepError(f"there is no cell description {path}")
-            paths.append(path)
-        return paths
-    paths = sorted(path for path in folder.glob("*.toml") if path.stem != "template")
-    if not paths:
-        raise StepError(f"there are no cell descriptions in {folder}")
-    return paths
-
 
 def read_description(path):
     try:

@@ -6,8 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
-from .cells import load_cell, subckt_lines, write_cdl
+from . import kit, template
+from .cells import descriptions, load_cell, subckt_lines, write_cdl
 from .errors import StepError
 from .spice import CORNERS, Job, corner_lines, deck_text, point_lines, run_jobs
 
@@ -60,22 +60,11 @@ class Limits:
 
 
 def read_template(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"the template {path} is missing (zitrim template writes it)")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"{path}: not valid TOML ({error})") from None
-    diffusion = data.get("diffusion")
-    if not isinstance(diffusion, dict):
-        raise StepError(f"{path} has no [diffusion] table")
-    heights = {}
-    for key in ("n_height_max", "p_height_max"):
-        value = diffusion.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise StepError(f"{path} [diffusion] {key} is missing or not a positive number")
-        heights[key] = float(value)
+    diffusion = template.load(path)["diffusion"]
+    heights = {key: float(diffusion[key]) for key in ("n_height_max", "p_height_max")}
+    for key, value in heights.items():
+        if value <= 0:
+            raise StepError(f"{path} [diffusion] {key} is not a positive number")
     return heights
 
 
@@ -415,21 +404,6 @@ def summary(cell, chosen, figures):
         ratio = delays["rise"] / delays["fall"]
         lines.append(f"  {corner:<14}{delays['rise']:>11.2f}{delays['fall']:>11.2f}{ratio:>8.3f}")
     return "\n".join(lines)
-
-
-def descriptions(folder, names):
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise StepError(f"the cell folder {folder} is missing")
-    paths = {path.stem: path for path in sorted(folder.glob("*.toml")) if path.name != "template.toml"}
-    if names:
-        unknown = [name for name in names if name not in paths]
-        if unknown:
-            raise StepError(f"no description for {', '.join(unknown)} in {folder}")
-        paths = {name: paths[name] for name in names}
-    if not paths:
-        raise StepError(f"no cell descriptions in {folder}")
-    return list(paths.values())
 
 
 def arguments(parser):
