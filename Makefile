@@ -39,5 +39,10 @@ test:
 signoff:
 	$(SIGNOFF) run -v signoff/zitrim.toml
 
+# STUDIES OUTSIDE CI
+
+review-cases:
+	$(PYTHON) benches/review/run.py
+
 clean:
 	rm -rf build

@@ -18,6 +18,8 @@ Both commands run from the repository's root on a fresh machine of the project's
 
 `make views` copies the generated files that we commit (cells/template.toml, cdl/, lef/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
 
+Studies that CI does not rebuild have targets of their own. `make review-cases` runs the decks in benches/review/ on the kit's cells and prints the tables that doc/design_review.rst quotes.
+
 ## Tools
 
 The project needs these tools on the PATH. The versions are the ones found on the machine where the library was built.
