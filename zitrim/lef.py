@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds as gds_file
 from . import kit
 from .cells import descriptions
 from .errors import StepError
@@ -15,7 +16,6 @@ UPPER_LAYERS = ("Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 USES = {"signal": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}
 PORT_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 def arguments(parser):
@@ -108,17 +108,7 @@ def read_site(path=None):
 # GDS READING
 
 def read_top(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise StepError(f"{shown(gds)} is missing")
-    with gds.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise StepError(f"{shown(gds)} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise StepError(f"{shown(gds)} cannot be read: {error}") from None
+    layout = gds_file.read(gds, shown(gds))
 
     tops = [cell.name for cell in layout.top_cells()]
     if tops != [name]:
@@ -128,13 +118,6 @@ def read_top(gds, name):
     if top.child_cells():
         raise StepError(f"{shown(gds)} is not flat, {name} places other cells")
     return layout, top
-
-
-def shapes_region(layout, top, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(top.shapes(index))
 
 
 def labels(layout, top, number):
@@ -149,7 +132,7 @@ def labels(layout, top, number):
 
 
 def boundary_box(layout, top, layers, gds):
-    region = shapes_region(layout, top, kit.layer(layers, "prBoundary", "boundary"))
+    region = gds_file.region(layout, top, kit.layer(layers, "prBoundary", "boundary"))
     polygons = list(region.each())
     if not polygons:
         raise StepError(f"{shown(gds)} has no prBoundary")
@@ -215,8 +198,8 @@ def collect(layout, top, layers, ports, gds, grid):
                             f"{grid.where(db.Box(point, point))} that is not a port")
 
     for metal in METALS:
-        drawing = shapes_region(layout, top, kit.layer(layers, metal))
-        pin_shapes = shapes_region(layout, top, kit.layer(layers, metal, "pin"))
+        drawing = gds_file.region(layout, top, kit.layer(layers, metal))
+        pin_shapes = gds_file.region(layout, top, kit.layer(layers, metal, "pin"))
         grid.rectangles(drawing, metal)
         grid.rectangles(pin_shapes, f"{metal} pin")
         bare = pin_shapes - drawing
@@ -249,7 +232,7 @@ def collect(layout, top, layers, ports, gds, grid):
     # Pin vias
     # A Via1 cut joins a pin's port only when the pin's shapes cover it on both
     # metals, otherwise it stays an obstruction.
-    cuts = shapes_region(layout, top, kit.layer(layers, CUT))
+    cuts = gds_file.region(layout, top, kit.layer(layers, CUT))
     grid.rectangles(cuts, CUT)
     left = cuts.dup()
     for port in ports:
@@ -265,7 +248,7 @@ def collect(layout, top, layers, ports, gds, grid):
 def check_upper_layers(layout, top, layers, gds):
     for name in UPPER_LAYERS:
         key = f"{name}.drawing"
-        if key in layers and not shapes_region(layout, top, layers[key]).is_empty():
+        if key in layers and not gds_file.region(layout, top, layers[key]).is_empty():
             raise StepError(f"{shown(gds)} draws on {name}, but the LEF covers only "
                             f"{', '.join(METALS[:1] + (CUT,) + METALS[1:])}")
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds as gds_file
 from . import kit
 from .errors import StepError
 
@@ -101,25 +102,6 @@ def read_layer_numbers(path=None):
     return {key: kit.layer(layers, name, purpose) for key, (name, purpose) in LAYERS.items()}
 
 
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"the GDS {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise StepError(f"the GDS {path} cannot be read: {error}") from None
-    return layout
-
-
-def region(layout, cell, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def full_width_bands(shapes, left, right):
     """The y intervals over which the shapes cover the whole span left..right."""
     extent = shapes.bbox()
@@ -159,7 +141,7 @@ def survey_cell(layout, name, numbers):
         return round(value * scale)
 
     # outline
-    outline = [p for p in region(layout, cell, numbers["prBoundary"]).each_merged()]
+    outline = [p for p in gds_file.region(layout, cell, numbers["prBoundary"]).each_merged()]
     if len(outline) != 1 or not outline[0].is_box():
         raise StepError(f"{name} has {len(outline)} prBoundary shapes on {numbers['prBoundary']}, expected one box")
     outline = outline[0].bbox()
@@ -170,7 +152,7 @@ def survey_cell(layout, name, numbers):
     edges["row"]["height"] = nm(outline.height())
 
     # rails
-    rails = full_width_bands(region(layout, cell, numbers["Metal1"]), 0, width)
+    rails = full_width_bands(gds_file.region(layout, cell, numbers["Metal1"]), 0, width)
     if len(rails) != 2:
         raise StepError(f"{name} has {len(rails)} Metal1 bands across its width, expected the VSS and VDD rails")
     (vss_bottom, vss_top), (vdd_bottom, vdd_top) = rails
@@ -182,7 +164,7 @@ def survey_cell(layout, name, numbers):
     edges["rail"]["vdd_centre"] = nm(vdd_bottom + vdd_top) / 2
 
     # taps
-    activ = region(layout, cell, numbers["Activ"])
+    activ = gds_file.region(layout, cell, numbers["Activ"])
     taps = full_width_bands(activ, 0, width)
     if len(taps) != 2:
         raise StepError(f"{name} has {len(taps)} Activ bands across its width, expected the VSS and VDD taps")
@@ -191,7 +173,7 @@ def survey_cell(layout, name, numbers):
         edges["tap"][f"{rail}_top"] = nm(top)
 
     # site from the tap contacts
-    contacts = boxes(region(layout, cell, numbers["Cont"]))
+    contacts = boxes(gds_file.region(layout, cell, numbers["Cont"]))
     rows = [sorted(nm(box.left + box.right) / 2 for box in contacts if box.bottom >= bottom and box.top <= top)
             for bottom, top in taps]
     try:
@@ -209,7 +191,7 @@ def survey_cell(layout, name, numbers):
         return nm(left)
 
     # NWell
-    nwell = region(layout, cell, numbers["NWell"])
+    nwell = gds_file.region(layout, cell, numbers["NWell"])
     wells = [p for p in nwell.each_merged()]
     if len(wells) != 1 or not wells[0].is_box():
         raise StepError(f"{name} has {len(wells)} NWell shapes, expected one box")
@@ -219,7 +201,7 @@ def survey_cell(layout, name, numbers):
     edges["nwell"]["overhang"] = overhang(well, "NWell")
 
     # pSD over the VSS tap and over the P devices
-    implants = [p for p in region(layout, cell, numbers["pSD"]).each_merged()]
+    implants = [p for p in gds_file.region(layout, cell, numbers["pSD"]).each_merged()]
     if len(implants) != 2 or not all(p.is_box() for p in implants):
         raise StepError(f"{name} has {len(implants)} pSD shapes, expected two boxes")
     tap_implant, p_implant = sorted((p.bbox() for p in implants), key=lambda box: box.bottom)
@@ -414,7 +396,7 @@ class Template:
 
 def build(gds=None, layers=None, cells=REFERENCE_CELLS, rules=None):
     numbers = read_layer_numbers(layers)
-    layout = read_layout(gds if gds is not None else kit.stdcell_gds())
+    layout = gds_file.read(gds if gds is not None else kit.stdcell_gds())
     lengths = rule_lengths(rules if rules is not None else kit.read_rules())
     surveys = {name: survey_cell(layout, name, numbers) for name in cells}
     edges = agree(surveys)
