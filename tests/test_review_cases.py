@@ -75,7 +75,7 @@ def test_an_empty_measure_leaves_a_short_line_that_fails():
 
 def test_a_missing_spiceinit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(run.BenchError, match="start file"):
+    with pytest.raises(run.BenchError, match="not installed under"):
         run.spiceinit()
 
 
@@ -85,7 +85,7 @@ def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
     (kit / ".spiceinit").write_text("* start\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(run.BenchError, match="not on the PATH"):
+    with pytest.raises(run.BenchError, match="ngspice was not found on PATH"):
         run.simulate("aoi21_side_states", tmp_path / "build")
 
 

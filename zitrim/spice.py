@@ -84,11 +84,12 @@ def ngspice_binary():
     return binary
 
 
-def run_job(job):
+def run_deck(folder, deck, timeout=TIMEOUT):
+    """Runs one deck in its own folder with the kit's start file and returns what ngspice printed."""
     binary = ngspice_binary()
-    folder = Path(job.folder)
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(job.deck)
+    (folder / "deck.sp").write_text(deck)
     shutil.copyfile(kit.spice_init(), folder / ".spiceinit")
     log = folder / "ngspice.log"
     if log.exists():
@@ -97,10 +98,10 @@ def run_job(job):
     try:
         result = subprocess.run(
             [binary, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=job.timeout,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout,
         )
     except subprocess.TimeoutExpired:
-        raise StepError(f"ngspice ran past its time-out of {job.timeout:g} s in {folder}") from None
+        raise StepError(f"ngspice ran past its time-out of {timeout:g} s in {folder}") from None
     except OSError as error:
         raise StepError(f"ngspice could not be started in {folder}: {error}") from None
     text = result.stdout.decode("utf-8", errors="replace")
@@ -111,7 +112,12 @@ def run_job(job):
         raise StepError(f"ngspice exited with code {result.returncode} in {folder}{detail}")
     if problems:
         raise StepError(f"ngspice reported a problem in {folder}: {problems[0]}")
-    return read_points(text, job.points, job.measures, folder)
+    return text
+
+
+def run_job(job):
+    text = run_deck(job.folder, job.deck, job.timeout)
+    return read_points(text, job.points, job.measures, job.folder)
 
 
 def read_points(text, count, measures, where="the log"):

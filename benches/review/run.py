@@ -1,15 +1,18 @@
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-KIT = "ihp-sg13g2"
+sys.path.insert(0, str(HERE.parents[1]))
+
+from zitrim import spice
+from zitrim.errors import StepError
+
+KIT = spice.kit.KIT
 VDD = 0.30
 PERIOD = 1 / 32768
 PUSHOUT = 0.10
@@ -27,43 +30,24 @@ class BenchError(Exception):
 # SIMULATION
 
 def spiceinit():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise BenchError(f"the kit's ngspice start file {path} is missing")
-    return path
+    try:
+        return spice.kit.spice_init()
+    except spice.kit.KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(deck, build):
     source = HERE / f"{deck}.sp"
     if not source.is_file():
         raise BenchError(f"the deck {source} is missing")
-    start = spiceinit()
-    program = shutil.which("ngspice")
-    if program is None:
-        raise BenchError("ngspice is not on the PATH")
     folder = Path(build) / "review" / deck
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(source, folder / source.name)
-    shutil.copy(start, folder / ".spiceinit")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(
-            [program, "-b", source.name],
-            cwd=folder,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=TIMEOUT,
-        )
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice did not finish within {TIMEOUT} s")
-    (folder / "ngspice.out").write_text(done.stdout)
-    (folder / "ngspice.err").write_text(done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{deck}: ngspice ended with exit status {done.returncode}, see {folder}/ngspice.err")
-    return done.stdout, done.stderr
+        text = spice.run_deck(folder, source.read_text(), TIMEOUT)
+    except StepError as error:
+        raise BenchError(f"{deck}: {error}") from None
+    return text, ""
 
 
 # PARSING
