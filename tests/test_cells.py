@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from zitrim.cells import cdl_text, load_cell, parse_network, spice_text, write_cdl
+from zitrim.cli import parser
 from zitrim.errors import StepError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -158,3 +159,12 @@ def test_spice_form_uses_subcircuit_instances_without_multipliers():
     assert "XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1" in lines
     assert "XMP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1" in lines
     assert all(" m=" not in line for line in lines)
+
+
+# STEP OPTIONS
+
+@pytest.mark.parametrize("step", ["size", "layout", "lef"])
+def test_every_step_reads_descriptions_from_the_same_option(step):
+    arguments = parser().parse_args([step, "--cell-folder", "elsewhere"])
+    assert arguments.cell_folder == "elsewhere"
+    assert parser().parse_args([step]).cell_folder == "cells"

@@ -1,4 +1,5 @@
 import json
+import re
 
 import klayout.db as db
 import pytest
@@ -68,14 +69,80 @@ def test_inverter_needs_one_device_of_each_type():
 
 # STEP
 
+def sizing_record(build, text=None, **changes):
+    record = {"generator": "zitrim size", "cell": "zt_inv_1", "devices": SIZING, **changes}
+    path = build / "sizing" / "zt_inv_1.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) if text is None else text)
+    return path
+
+
+def refused(build, template, capsys, message):
+    """Runs the layout step, which must end in a step error with the message and draw nothing."""
+    capsys.readouterr()
+    assert main(["--build", str(build), "layout", "--cells", "zt_inv_1", "--template", str(template)]) == 1
+    error = capsys.readouterr().err
+    assert re.search(message, error), error
+    assert not (build / "gds").exists()
+
+
+def with_device_field(device, field, value=None):
+    devices = json.loads(json.dumps(SIZING))
+    if value is None:
+        del devices[device][field]
+    else:
+        devices[device][field] = value
+    return devices
+
+
 def test_layout_step_writes_flat_gds(template, tmp_path):
     build = tmp_path / "build"
-    (build / "sizing").mkdir(parents=True)
-    (build / "sizing" / "zt_inv_1.json").write_text(json.dumps({"devices": SIZING}))
+    sizing_record(build)
     assert main(["--build", str(build), "layout", "--cells", "zt_inv_1", "--template", str(template)]) == 0
     written = db.Layout()
     written.read(str(build / "gds" / "zt_inv_1.gds"))
     assert [cell.name for cell in written.each_cell()] == ["zt_inv_1"]
+
+
+def test_truncated_sizing_record_fails(template, tmp_path, capsys):
+    whole = json.dumps({"generator": "zitrim size", "cell": "zt_inv_1", "devices": SIZING}, indent=1)
+    path = sizing_record(tmp_path, text=whole[: len(whole) // 2])
+    refused(tmp_path, template, capsys, f"{re.escape(str(path))} is not a whole JSON record")
+
+
+def test_sizing_record_of_another_cell_fails(template, tmp_path, capsys):
+    path = sizing_record(tmp_path, cell="zt_inv_2")
+    refused(tmp_path, template, capsys, f"{re.escape(str(path))}: the field cell names 'zt_inv_2', not zt_inv_1")
+
+
+@pytest.mark.parametrize("generator", ["zitrim fold", None])
+def test_sizing_record_from_another_generator_fails(template, tmp_path, capsys, generator):
+    path = sizing_record(tmp_path, generator=generator)
+    refused(tmp_path, template, capsys, f"{re.escape(str(path))}: the field generator is .*, not 'zitrim size'")
+
+
+@pytest.mark.parametrize("device", ["MN0", "MP0"])
+def test_sizing_record_without_fingers_fails(template, tmp_path, capsys, device):
+    path = sizing_record(tmp_path, devices=with_device_field(device, "fingers"))
+    refused(tmp_path, template, capsys, f"{re.escape(str(path))}: the field devices.{device}.fingers is missing")
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("fingers", 0, "devices.MN0.fingers is 0, not a positive whole number"),
+    ("fingers", 1.0, "devices.MN0.fingers is 1.0, not a positive whole number"),
+    ("w", 0, "devices.MN0.w is 0, not a positive length"),
+    ("w", float("nan"), "devices.MN0.w is nan, not a positive length"),
+    ("l", "0.13", "devices.MN0.l is '0.13', not a positive length"),
+    ("type", "pmos", "devices.MN0.type is 'pmos', while zt_inv_1 makes MN0 a nmos"),
+])
+def test_sizing_record_with_a_bad_device_field_fails(template, tmp_path, capsys, field, value, message):
+    sizing_record(tmp_path, devices=with_device_field("MN0", field, value))
+    refused(tmp_path, template, capsys, message)
+
+
+def test_sizing_record_with_another_device_list_fails(template, tmp_path, capsys):
+    sizing_record(tmp_path, devices={"MN0": SIZING["MN0"], "MP9": SIZING["MP0"]})
+    refused(tmp_path, template, capsys, "the field devices lists MN0, MP9, while zt_inv_1 has MN0, MP0")
 
 
 def test_layout_step_without_sizing_fails(template, tmp_path):

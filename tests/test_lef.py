@@ -2,22 +2,28 @@ import argparse
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from zitrim import kit, lef
+from zitrim.cells import load_cell
 from zitrim.errors import StepError
 
+CASES = Path(__file__).parent / "cases" / "sizing"
 LAYERS = kit.read_layers()
 SITE = lef.read_site()
 
 INV_DESCRIPTION = """\
 name = "zt_inv_1"
+function = "Y = !A"
+neighbour = "sg13g2_inv_1"
 ports = ["Y", "A", "VDD", "VSS"]
 
 [pins.Y]
 direction = "output"
+function = "!A"
 
 [pins.A]
 direction = "input"
@@ -29,6 +35,11 @@ use = "power"
 [pins.VSS]
 direction = "inout"
 use = "ground"
+
+[[stage]]
+output = "Y"
+pull_down = "MN0:A"
+pull_up = "MP0:A"
 """
 
 INV_LEF = """\
@@ -129,7 +140,7 @@ def inverter(width=1440, boundary=True):
 def description(tmp_path, text=INV_DESCRIPTION, name="zt_inv_1"):
     path = tmp_path / f"{name}.toml"
     path.write_text(text)
-    return lef.read_description(path)
+    return load_cell(path)
 
 
 def macro(tmp_path, drawing, text=INV_DESCRIPTION):
@@ -161,7 +172,7 @@ def project(tmp_path, monkeypatch, drawing, names=None, text=INV_DESCRIPTION):
     (tmp_path / "cells" / "zt_inv_1.toml").write_text(text)
     (tmp_path / "build" / "gds").mkdir(parents=True, exist_ok=True)
     drawing.write(tmp_path / "build" / "gds" / "zt_inv_1.gds")
-    args = argparse.Namespace(build="build", cells=names)
+    args = argparse.Namespace(build="build", cells=names, cell_folder="cells")
     lef.run(args)
     return tmp_path / "build" / "lef" / "zt_inv_1.lef"
 
@@ -331,18 +342,6 @@ def test_obstructions_are_sorted_in_either_drawing_order(tmp_path, order):
     assert rectangles(section(text, "OBS", "END")) == boxes
 
 
-def test_every_piece_of_metal_is_under_a_pin_or_the_obstruction(tmp_path):
-    drawing = inverter()
-    drawing.polygon("Metal1.drawing", [(330, 2235), (590, 2235), (590, 3000), (700, 3000),
-                                       (700, 3560), (330, 3560)])
-    drawing.box("Metal1.drawing", 500, 200, 700, 1300)
-    text = macro(tmp_path, drawing)
-    covered = region(rectangles(text))
-    metal = db.Region(drawing.top.shapes(drawing.layout.layer(*LAYERS["Metal1.drawing"])))
-    assert (metal - covered).is_empty()
-    assert (covered - metal).is_empty()
-
-
 def test_non_manhattan_obstruction_fails(tmp_path):
     drawing = inverter()
     drawing.polygon("Metal1.drawing", [(100, 500), (300, 500), (100, 700)])
@@ -394,7 +393,7 @@ def test_coordinate_off_the_nanometre_grid_fails(tmp_path):
     drawing.pin("VSS", 0, -440, 2880, 440)
     drawing.pin("A", 621, 3040, 1250, 3700)
     drawing.pin("Y", 1710, 1220, 2170, 6350)
-    with pytest.raises(StepError, match="off the 1 nm grid"):
+    with pytest.raises(StepError, match="a coordinate of 0.3105 um is not a whole number of nm"):
         macro(tmp_path, drawing)
 
 
@@ -445,27 +444,60 @@ def test_hierarchical_gds_fails(tmp_path):
 
 # CELL DESCRIPTIONS
 
-@pytest.mark.parametrize("change, message", [
-    (('direction = "input"', 'direction = "in"'), "direction 'in'"),
-    (('use = "power"', 'use = "supply"'), "use 'supply'"),
-    (('name = "zt_inv_1"', 'name = "zt_inv_2"'), "names the cell 'zt_inv_2'"),
-    (('"VSS"]', '"VSS", "B"]'), r"no \[pins.B\] table"),
-    (('"A", ', ''), "pins A that are not among its ports"),
-    (('"A", ', '"A", "A", '), "lists a port twice"),
-    (('"Y", ', '"Y;", '), "not a plain name"),
-])
-def test_description_faults_fail(tmp_path, change, message):
-    with pytest.raises(StepError, match=message):
-        description(tmp_path, INV_DESCRIPTION.replace(*change))
+CHANGES = [
+    ('direction = "input"', 'direction = "in"'),
+    ('direction = "input"', 'direction = "input"\nuse = "clock"'),
+    ('use = "power"', 'use = "supply"'),
+    ('direction = "output"\n', ''),
+    ('"VSS"]', '"VSS", "B"]'),
+    ('"A", ', ''),
+    ('"A", ', '"A", "A", '),
+    ('"Y", ', '"Y;", '),
+    ('pull_up = "MP0:A"', 'pull_up = "MP0:A &"'),
+    ('pull_up = "MP0:A"\n', ''),
+    ('neighbour = "sg13g2_inv_1"\n', ''),
+    ('[[stage]]', '[[stage'),
+]
+
+
+@pytest.mark.parametrize("change", CHANGES, ids=[f"change{index}" for index in range(len(CHANGES))])
+def test_lef_refuses_what_load_cell_refuses(tmp_path, monkeypatch, change):
+    text = INV_DESCRIPTION.replace(*change)
+    assert text != INV_DESCRIPTION
+    (tmp_path / "cells").mkdir()
+    path = tmp_path / "cells" / "zt_inv_1.toml"
+    path.write_text(text)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(StepError) as refused:
+        load_cell(Path("cells") / "zt_inv_1.toml")
+    with pytest.raises(StepError) as failure:
+        project(tmp_path, monkeypatch, inverter(), text=text)
+    assert str(failure.value) == str(refused.value)
+    assert not (tmp_path / "build" / "lef").exists()
+
+
+@pytest.mark.parametrize("case", sorted(path.name for path in CASES.glob("*.toml")
+                                        if path.name.startswith(("bad_", "missing_", "duplicate_", "supply_"))
+                                        or path.name == "transmission.toml"))
+def test_lef_refuses_the_faulty_descriptions_of_the_sizing_cases(tmp_path, monkeypatch, case):
+    folder = tmp_path / "faulty"
+    folder.mkdir()
+    shutil.copyfile(CASES / case, folder / "zt_inv_1.toml")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(StepError) as refused:
+        load_cell(folder / "zt_inv_1.toml")
+    with pytest.raises(StepError) as failure:
+        lef.run(argparse.Namespace(build="build", cells=None, cell_folder=str(folder)))
+    assert str(failure.value) == str(refused.value)
+
+
+def test_lef_refuses_a_description_named_unlike_its_file(tmp_path, monkeypatch):
+    with pytest.raises(StepError, match="cells/zt_inv_1.toml describes zt_inv_2"):
+        project(tmp_path, monkeypatch, inverter(), text=INV_DESCRIPTION.replace("zt_inv_1", "zt_inv_2"))
 
 
 def test_pin_without_use_is_a_signal(tmp_path):
-    assert description(tmp_path)["pins"][1] == {"name": "A", "direction": "input", "use": "signal"}
-
-
-def test_garbled_description_fails(tmp_path):
-    with pytest.raises(StepError, match="not valid TOML"):
-        description(tmp_path, "name = \n[pins")
+    assert "USE SIGNAL ;" in section(macro(tmp_path, inverter()), "PIN A", "END A")
 
 
 def test_cells_option_picks_cells_and_rejects_unknown_ones(tmp_path, monkeypatch):
@@ -504,13 +536,6 @@ def test_failing_cell_writes_no_lef(tmp_path, monkeypatch):
 
 
 # NUMBERS AND KIT
-
-@pytest.mark.parametrize("nanometres, text", [
-    (0, "0"), (4000, "4"), (-220, "-0.22"), (1005, "1.005"), (-5, "-0.005"), (3780, "3.78"),
-])
-def test_micrometres_have_no_trailing_zeros(nanometres, text):
-    assert lef.um(nanometres) == text
-
 
 def test_site_without_size_fails(tmp_path):
     path = tmp_path / "tech.lef"

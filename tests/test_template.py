@@ -73,11 +73,12 @@ def test_written_template_reads_back_and_rebuilds_identically(written, tmp_path)
     assert again.read_bytes() == written.read_bytes()
 
 
-def test_lengths_lie_on_the_grid(written):
-    data = template.load(written)
-    for section in ("row", "rail", "nwell", "psd", "tap", "diffusion"):
-        for key, value in data[section].items():
-            assert round(value * 1000) % 5 == 0, f"[{section}] {key} = {value}"
+@pytest.mark.parametrize("key, value", [("vss_centre", 2.5), ("vdd_centre", 3781)])
+def test_render_refuses_a_value_off_the_grid(key, value):
+    built = template.build()
+    built.values["rail"][key] = value
+    with pytest.raises(StepError, match=rf"\[rail\] {key} = .* um is off the kit's 5 nm grid"):
+        template.render(built)
 
 
 # FAILURES LEAVE NO TEMPLATE
@@ -133,13 +134,35 @@ def copy_reference_cells(path, edit=None):
     return path
 
 
-def move_nwell(layout, name, bottom=0, left=0, right=0):
+def move_nwell(layout, name, bottom=0, left=0, right=0, top=0):
     number = template.read_layer_numbers()["NWell"]
     shapes = layout.cell(name).shapes(layout.find_layer(*number))
     boxes = [shape for shape in shapes.each() if shape.is_box()]
     assert len(boxes) == 1
     box = boxes[0].box
-    boxes[0].box = db.Box(box.left + left, box.bottom + bottom, box.right + right, box.top)
+    boxes[0].box = db.Box(box.left + left, box.bottom + bottom, box.right + right, box.top + top)
+
+
+@pytest.mark.parametrize("step", [1, 3, 4, -2])
+def test_nwell_top_off_the_grid_names_cell_layer_and_edge(tmp_path, step):
+    assert kit.read_rules()["grid"] == 0.005
+    gds = copy_reference_cells(tmp_path / "off.gds", lambda layout: move_nwell(layout, "sg13g2_nand2_1", top=step))
+    output = stale(tmp_path)
+    with pytest.raises(StepError, match=rf"sg13g2_nand2_1's NWell top at {(4170 + step) / 1000} um "
+                                        "is off the kit's 5 nm grid"):
+        template.run(arguments(tmp_path, gds=gds))
+    assert not output.exists()
+
+
+def test_nwell_top_one_grid_step_higher_everywhere_is_written(tmp_path):
+    def higher(layout):
+        for name in template.REFERENCE_CELLS:
+            move_nwell(layout, name, top=5)
+
+    gds = copy_reference_cells(tmp_path / "higher.gds", higher)
+    output = tmp_path / "higher.toml"
+    template.run(arguments(tmp_path, gds=gds, output=output))
+    assert "\ntop = 4.175\n" in output.read_text()
 
 
 def test_unchanged_copy_of_the_reference_cells_builds(tmp_path, written):

@@ -3,6 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import kit, units
 from .errors import StepError
 
 DIRECTIONS = ("input", "output", "inout")
@@ -192,12 +193,6 @@ class Cell:
     def ground(self):
         return next(name for name in self.ports if self.pins[name].use == "ground")
 
-    def device(self, name):
-        for device in self.devices:
-            if device.name == name:
-                return device
-        raise StepError(f"{self.name} has no device {name}")
-
     def evaluate(self, values):
         """Logic levels of every stage output for 0/1 levels on the inputs."""
         levels = dict(values)
@@ -346,6 +341,17 @@ def load_cell(path):
     return Cell(name, function, neighbour, tuple(ports), pins, tuple(stages), tuple(devices), str(path), pcell)
 
 
+def load_cells(folder, names=None):
+    """The cells described in folder, every one or those named, each in the file of its own name."""
+    cells = []
+    for path in descriptions(folder, names):
+        cell = load_cell(path)
+        if cell.name != path.stem:
+            raise StepError(f"{path} describes {cell.name}, so its views would not carry the file's name")
+        cells.append(cell)
+    return cells
+
+
 def descriptions(folder, names=None):
     """Paths of the cell descriptions in folder, every one or those named; the row template is none."""
     folder = Path(folder)
@@ -386,13 +392,12 @@ def expand(network, top, bottom, kind, bulk, stage):
 # NETLISTS
 
 def grid_text(value_um, what):
-    """A length in um on the 5 nm grid, printed from integer nanometres."""
-    steps = round(value_um * 200)
-    if steps <= 0 or abs(value_um * 200 - steps) > 1e-6:
-        raise StepError(f"{what} {value_um} um is not a positive value on the 5 nm grid")
-    nanometres = steps * 5
-    text = f"{nanometres // 1000}.{nanometres % 1000:03d}".rstrip("0").rstrip(".")
-    return f"{text}u"
+    """A length in um on the kit's grid, printed from whole database units."""
+    grid = kit.grid()
+    steps = value_um * units.UNITS_PER_MICRON / grid
+    if round(steps) <= 0 or abs(steps - round(steps)) > units.TOLERANCE:
+        raise StepError(f"{what} {value_um} um is not a positive value on the {grid} nm grid")
+    return units.text(round(steps) * grid) + "u"
 
 
 def size_fields(cell, sizes):
@@ -446,8 +451,3 @@ def write_cdl(cell, sizes, path, command="zitrim size"):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(cdl_text(cell, sizes, command))
 
-
-def write_spice(cell, sizes, path, command="zitrim size"):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(spice_text(cell, sizes, command))

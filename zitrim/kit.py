@@ -1,7 +1,10 @@
+import functools
 import json
 import os
 import re
 from pathlib import Path
+
+from . import units
 
 KIT = "ihp-sg13g2"
 
@@ -110,3 +113,9 @@ def rule(rules, name):
         except ValueError:
             raise KitError(f"the kit's rule {name} = {value!r} is not a length") from None
     return float(value)
+
+
+@functools.cache
+def grid():
+    """The kit's manufacturing grid in database units."""
+    return units.database_units(rule(read_rules(), "grid"), "the kit's grid")

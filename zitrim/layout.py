@@ -1,22 +1,23 @@
-import json
 from pathlib import Path
 
 import klayout.db as db
 
-from .cells import descriptions, load_cell
+from . import units
+from .cells import load_cells
 from .errors import StepError
 from .pcells import library
+from .size import read_record
 
 
 def arguments(parser):
-    parser.add_argument("--cells", nargs="*", help="cells to draw (default: every cells/*.toml)")
-    parser.add_argument("--descriptions", default="cells", help="folder of cell descriptions")
+    parser.add_argument("--cells", nargs="*", help="cells to draw, every described cell by default")
+    parser.add_argument("--cell-folder", default="cells", help="folder of the cell descriptions")
     parser.add_argument("--template", help="template (default: <build>/template.toml)")
 
 
 def draw(name, pcell, parameters, template):
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = units.DATABASE_UNIT
     top = layout.create_cell(name)
     zitrim = library()
     declaration = zitrim.layout().pcell_declaration(pcell)
@@ -46,20 +47,14 @@ def run(args):
     template = Path(args.template) if args.template else build / "template.toml"
     if not template.is_file():
         raise StepError(f"there is no template {template}; run zitrim template first")
-    for path in descriptions(args.descriptions, args.cells):
-        cell = load_cell(path)
-        name = cell.name
-        sizing = build / "sizing" / f"{name}.json"
-        if not sizing.is_file():
-            raise StepError(f"there is no sizing result {sizing}; run zitrim size first")
-        pcell = cell.pcell
-        if not pcell:
-            raise StepError(f"{path} names no pcell")
-        declaration = library().layout().pcell_declaration(pcell)
+    for cell in load_cells(args.cell_folder, args.cells):
+        if not cell.pcell:
+            raise StepError(f"{cell.path} names no pcell")
+        declaration = library().layout().pcell_declaration(cell.pcell)
         if declaration is None:
-            raise StepError(f"the zitrim library has no PCell {pcell}")
-        devices = json.loads(sizing.read_text())["devices"]
-        layout = draw(name, pcell, type(declaration).parameters(devices), template)
-        output = build / "gds" / f"{name}.gds"
+            raise StepError(f"the zitrim library has no PCell {cell.pcell}")
+        record = read_record(build / "sizing" / f"{cell.name}.json", cell)
+        layout = draw(cell.name, cell.pcell, type(declaration).parameters(record["devices"]), template)
+        output = build / "gds" / f"{cell.name}.gds"
         write(layout, output)
-        print(f"{name}: wrote {output}")
+        print(f"{cell.name}: wrote {output}")

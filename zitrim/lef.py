@@ -1,12 +1,11 @@
 import re
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 from . import gds as gds_file
-from . import kit
-from .cells import descriptions
+from . import kit, units
+from .cells import load_cells
 from .errors import StepError
 
 METALS = ("Metal1", "Metal2")
@@ -14,26 +13,25 @@ CUT = "Via1"
 UPPER_LAYERS = ("Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
                 "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
-USES = {"signal": "SIGNAL", "clock": "CLOCK", "power": "POWER", "ground": "GROUND"}
-PORT_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+USES = {None: "SIGNAL", "power": "POWER", "ground": "GROUND"}
 
 
 def arguments(parser):
     parser.add_argument("--cells", nargs="+", metavar="CELL",
-                        help="cells to write, every cells/<cell>.toml by default")
+                        help="cells to write, every described cell by default")
+    parser.add_argument("--cell-folder", default="cells", help="folder of the cell descriptions")
 
 
 def run(args):
     build = Path(args.build)
-    paths = descriptions(Path("cells"), args.cells)
+    cells = load_cells(args.cell_folder, args.cells)
     layers = kit.read_layers()
     site = read_site()
 
     texts = {}
-    for path in paths:
-        cell = read_description(path)
-        gds = build / "gds" / f"{cell['name']}.gds"
-        texts[cell["name"]] = macro_text(cell, gds, layers, site)
+    for cell in cells:
+        gds = build / "gds" / f"{cell.name}.gds"
+        texts[cell.name] = macro_text(cell, gds, layers, site)
 
     folder = build / "lef"
     for name, text in texts.items():
@@ -46,52 +44,6 @@ def run(args):
         print(f"wrote {shown(target)}")
 
 
-# CELL DESCRIPTIONS
-
-def read_description(path):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise StepError(f"cannot read {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"{path} is not valid TOML: {error}") from None
-
-    name = data.get("name")
-    if name != Path(path).stem:
-        raise StepError(f"{path} names the cell {name!r}, not {Path(path).stem!r}")
-
-    ports = data.get("ports")
-    if not isinstance(ports, list) or not ports:
-        raise StepError(f"{path} has no list of ports")
-    for port in ports:
-        if not isinstance(port, str) or not PORT_NAME.match(port):
-            raise StepError(f"{path} has a port {port!r} that is not a plain name")
-    if len(set(ports)) != len(ports):
-        raise StepError(f"{path} lists a port twice")
-
-    table = data.get("pins")
-    if not isinstance(table, dict):
-        raise StepError(f"{path} has no [pins] table")
-    extra = sorted(set(table) - set(ports))
-    if extra:
-        raise StepError(f"{path} describes pins {', '.join(extra)} that are not among its ports")
-
-    pins = []
-    for port in ports:
-        entry = table.get(port)
-        if not isinstance(entry, dict):
-            raise StepError(f"{path} has no [pins.{port}] table")
-        direction = entry.get("direction")
-        if direction not in DIRECTIONS:
-            raise StepError(f"pin {port} of {path} has direction {direction!r}, "
-                            f"not one of {', '.join(DIRECTIONS)}")
-        use = entry.get("use", "signal")
-        if use not in USES:
-            raise StepError(f"pin {port} of {path} has use {use!r}, not one of {', '.join(USES)}")
-        pins.append({"name": port, "direction": direction, "use": use})
-    return {"name": name, "pins": pins}
-
-
 # KIT SITE
 
 def read_site(path=None):
@@ -101,8 +53,8 @@ def read_site(path=None):
     if not size:
         raise kit.KitError(f"no SITE with a SIZE could be read from {path}")
     return {"name": match.group(1),
-            "width": round(float(size.group(1)) * 1000),
-            "height": round(float(size.group(2)) * 1000)}
+            "width": units.database_units(float(size.group(1)), f"the width of {match.group(1)}"),
+            "height": units.database_units(float(size.group(2)), f"the height of {match.group(1)}")}
 
 
 # GDS READING
@@ -149,16 +101,11 @@ class Grid:
         self.gds = gds
 
     def nm(self, value):
-        exact = value * self.dbu * 1000
-        whole = round(exact)
-        if abs(exact - whole) > 1e-6:
-            raise StepError(f"{shown(self.gds)} has a coordinate {value * self.dbu:g} um "
-                            f"off the 1 nm grid")
-        return whole
+        return units.from_layout(value, self.dbu, f"{shown(self.gds)}: a coordinate")
 
     def where(self, box):
-        return f"({um(self.nm(box.left))}, {um(self.nm(box.bottom))}; " \
-               f"{um(self.nm(box.right))}, {um(self.nm(box.top))})"
+        return f"({units.text(self.nm(box.left))}, {units.text(self.nm(box.bottom))}; " \
+               f"{units.text(self.nm(box.right))}, {units.text(self.nm(box.top))})"
 
     def rectangles(self, region, what):
         crooked = region.non_rectilinear()
@@ -172,14 +119,6 @@ class Grid:
                 boxes.add((self.nm(box.left), self.nm(box.bottom),
                            self.nm(box.right), self.nm(box.top)))
         return sorted(boxes)
-
-
-def um(nanometres):
-    sign = "-" if nanometres < 0 else ""
-    whole, fraction = divmod(abs(nanometres), 1000)
-    if fraction == 0:
-        return f"{sign}{whole}"
-    return f"{sign}{whole}." + f"{fraction:03d}".rstrip("0")
 
 
 # PINS AND OBSTRUCTIONS
@@ -256,8 +195,8 @@ def check_upper_layers(layout, top, layers, gds):
 # LEF TEXT
 
 def macro_text(cell, gds, layers, site):
-    name = cell["name"]
-    ports = [pin["name"] for pin in cell["pins"]]
+    name = cell.name
+    ports = list(cell.ports)
     layout, top = read_top(gds, name)
     grid = Grid(layout.dbu, gds)
 
@@ -266,11 +205,11 @@ def macro_text(cell, gds, layers, site):
                                    grid.nm(box.width()), grid.nm(box.height()))
     if left or bottom:
         raise StepError(f"the prBoundary of {shown(gds)} starts at "
-                        f"({um(left)}, {um(bottom)}), not at the origin")
+                        f"({units.text(left)}, {units.text(bottom)}), not at the origin")
     if height != site["height"] or width % site["width"]:
-        raise StepError(f"the prBoundary of {shown(gds)} is {um(width)} by {um(height)} um, "
-                        f"not whole {site['name']} sites of {um(site['width'])} by "
-                        f"{um(site['height'])} um")
+        raise StepError(f"the prBoundary of {shown(gds)} is {units.text(width)} by {units.text(height)} um, "
+                        f"not whole {site['name']} sites of {units.text(site['width'])} by "
+                        f"{units.text(site['height'])} um")
 
     check_upper_layers(layout, top, layers, gds)
     pins, obstructions = collect(layout, top, layers, ports, gds, grid)
@@ -286,25 +225,26 @@ def macro_text(cell, gds, layers, site):
         "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
-        f"  SIZE {um(width)} BY {um(height)} ;",
+        f"  SIZE {units.text(width)} BY {units.text(height)} ;",
         "  SYMMETRY X Y ;",
         f"  SITE {site['name']} ;",
     ]
 
-    for pin in cell["pins"]:
+    for port in ports:
+        pin = cell.pins[port]
         lines += [
-            f"  PIN {pin['name']}",
-            f"    DIRECTION {DIRECTIONS[pin['direction']]} ;",
-            f"    USE {USES[pin['use']]} ;",
+            f"  PIN {port}",
+            f"    DIRECTION {DIRECTIONS[pin.direction]} ;",
+            f"    USE {USES[pin.use]} ;",
         ]
-        if pin["use"] in ("power", "ground"):
+        if pin.use is not None:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for layer_name in order:
-            if layer_name in pins[pin["name"]]:
+            if layer_name in pins[port]:
                 lines.append(f"      LAYER {layer_name} ;")
-                lines += rect_lines(grid.rectangles(pins[pin["name"]][layer_name], layer_name), 8)
-        lines += ["    END", f"  END {pin['name']}"]
+                lines += rect_lines(grid.rectangles(pins[port][layer_name], layer_name), 8)
+        lines += ["    END", f"  END {port}"]
 
     blocked = [(layer_name, grid.rectangles(obstructions[layer_name], layer_name))
                for layer_name in order]
@@ -321,7 +261,7 @@ def macro_text(cell, gds, layers, site):
 
 
 def rect_lines(boxes, indent):
-    return [" " * indent + "RECT " + " ".join(um(value) for value in box) + " ;" for box in boxes]
+    return [" " * indent + "RECT " + " ".join(units.text(value) for value in box) + " ;" for box in boxes]
 
 
 def shown(path):

@@ -2,12 +2,11 @@ import itertools
 import json
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, template
-from .cells import descriptions, load_cell, subckt_lines, write_cdl
+from . import kit, template, units
+from .cells import load_cells, subckt_lines, write_cdl
 from .errors import StepError
 from .spice import CORNERS, Job, corner_lines, deck_text, point_lines, run_jobs
 
@@ -29,21 +28,8 @@ EDGE_SCALE = {"tt_0p30V_25C": 100e-9, "ss_0p30V_25C": 1e-6}
 WINDOW = 50
 STEPS_PER_SCALE = 20
 
+EDGES = ("rise", "fall")
 MEASURES = ("delay_rise", "delay_fall")
-
-
-# GRID
-
-def grid_floor(micron):
-    return math.floor(micron * 100 + 1e-6)
-
-
-def grid_ceil(micron):
-    return math.ceil(micron * 100 - 1e-6)
-
-
-def micron(units):
-    return units / 100
 
 
 # LIMITS
@@ -96,18 +82,19 @@ def largest_length(rules, cell_width, columns):
 
 def cell_limits(cell, heights, rules, lef_text):
     width = neighbour_width(lef_text, cell.neighbour)
-    length_max = grid_floor(largest_length(rules, width, gate_columns(cell)))
-    length_min = grid_ceil(max(kit.rule(rules, "nmos_minL"), kit.rule(rules, "pmos_minL")))
+    length_max = units.steps_below(largest_length(rules, width, gate_columns(cell)))
+    length_min = units.steps_above(max(kit.rule(rules, "nmos_minL"), kit.rule(rules, "pmos_minL")))
     lengths = tuple(length for length in LENGTH_CHOICES if length_min <= length <= length_max)
     if not lengths:
-        raise StepError(f"{cell.name}: no gate length fits {width:g} um (largest {micron(length_max):g} um)")
+        raise StepError(f"{cell.name}: no gate length fits {width:g} um "
+                        f"(largest {units.step_microns(length_max):g} um)")
     # Our PCells draw no dogbone, so a diffusion must hold a contact with its Activ enclosure.
     active = max(kit.rule(rules, "Act_a"), kit.rule(rules, "Cnt_a") + 2 * kit.rule(rules, "Cnt_c"))
     limits = Limits(
-        n_height=grid_floor(heights["n_height_max"]),
-        p_height=grid_floor(heights["p_height_max"]),
-        n_width_min=grid_ceil(max(kit.rule(rules, "nmos_minW"), active)),
-        p_width_min=grid_ceil(max(kit.rule(rules, "pmos_minW"), active)),
+        n_height=units.steps_below(heights["n_height_max"]),
+        p_height=units.steps_below(heights["p_height_max"]),
+        n_width_min=units.steps_above(max(kit.rule(rules, "nmos_minW"), active)),
+        p_width_min=units.steps_above(max(kit.rule(rules, "pmos_minW"), active)),
         length_min=length_min,
         length_max=length_max,
         lengths=lengths,
@@ -136,6 +123,11 @@ class Candidate:
             return self.n_width, self.n_length
         return self.p_width, self.p_length
 
+    def __str__(self):
+        n_width, n_length, p_width, p_length = (units.step_microns(value) for value in
+                                                (self.n_width, self.n_length, self.p_width, self.p_length))
+        return f"the candidate with N {n_width:g}/{n_length:g} um and P {p_width:g}/{p_length:g} um"
+
 
 def fits(candidate, limits):
     return (limits.n_width_min <= candidate.n_width <= limits.n_height
@@ -144,14 +136,26 @@ def fits(candidate, limits):
             and limits.length_min <= candidate.p_length <= limits.length_max)
 
 
+def check_delays(candidate, figures):
+    """Stops on a delay that is missing, not a number, zero or negative, naming the candidate and corner."""
+    if not isinstance(figures, dict):
+        raise StepError(f"the bench returned no delays for {candidate}")
+    for corner in CORNERS:
+        delays = figures.get(corner)
+        if not isinstance(delays, dict):
+            raise StepError(f"the bench returned no delays for {candidate} at {corner}")
+        for edge in EDGES:
+            if edge not in delays:
+                raise StepError(f"the bench returned no {edge} delay for {candidate} at {corner}")
+            value = delays[edge]
+            number = isinstance(value, (int, float)) and not isinstance(value, bool)
+            if not number or not math.isfinite(value) or value <= 0:
+                raise StepError(f"the bench read a {edge} delay of {value!r} ns for {candidate} at {corner}, "
+                                "which is not a positive number")
+
+
 def log_ratio(delays):
-    """ln(rise / fall); an edge measured at or below zero counts as infinitely fast."""
-    rise, fall = delays["rise"], delays["fall"]
-    if fall <= 0:
-        return math.inf
-    if rise <= 0:
-        return -math.inf
-    return math.log(rise / fall)
+    return math.log(delays["rise"] / delays["fall"])
 
 
 def balance(figures):
@@ -168,14 +172,12 @@ def slow_delay(figures):
 
 def choose(results, limits):
     """The allowed candidate whose log ratio lies most evenly between the corners."""
-    scored = []
     for candidate, figures in results.items():
-        if SLOW_CORNER not in figures:
-            raise StepError(f"candidate {candidate} has no figures at {SLOW_CORNER}")
-        if fits(candidate, limits) and math.isfinite(score(figures)):
-            scored.append((score(figures), slow_delay(figures), candidate))
+        check_delays(candidate, figures)
+    scored = [(score(figures), slow_delay(figures), candidate)
+              for candidate, figures in results.items() if fits(candidate, limits)]
     if not scored:
-        raise StepError("no simulated candidate fits the limits with positive delays")
+        raise StepError("no simulated candidate fits the limits")
     best = min(entry[0] for entry in scored)
     near = [entry for entry in scored if entry[0] <= best + TIE]
     return min(near, key=lambda entry: (entry[1], entry[0], entry[2]))[2]
@@ -193,9 +195,8 @@ def search(limits, simulate, rounds=MAX_ROUNDS):
         fresh = sorted(set(candidates) - set(results))
         if fresh:
             figures = simulate(fresh)
-            missing = [candidate for candidate in fresh if candidate not in figures]
-            if missing:
-                raise StepError(f"the bench returned no figures for {missing[0]}")
+            for candidate in fresh:
+                check_delays(candidate, figures.get(candidate))
             results.update({candidate: figures[candidate] for candidate in fresh})
 
     starts = {
@@ -245,8 +246,8 @@ def bench_cell(cell):
     return source, output, low == 1
 
 
-def parameter_text(units):
-    return f"{units * 10}n"
+def parameter_text(steps):
+    return f"{steps * units.SIZING_STEP}n"
 
 
 def candidate_parameters(cell, candidate):
@@ -349,9 +350,8 @@ def rounded(value, digits):
 
 def figures_record(figures):
     return {
-        "ratio": {corner: rounded(delays["rise"] / delays["fall"], 4) if delays["fall"] > 0 else None
-                  for corner, delays in figures.items()},
-        "delay_ns": {corner: {edge: rounded(delays[edge], 3) for edge in ("rise", "fall")}
+        "ratio": {corner: rounded(delays["rise"] / delays["fall"], 4) for corner, delays in figures.items()},
+        "delay_ns": {corner: {edge: rounded(delays[edge], 3) for edge in EDGES}
                      for corner, delays in figures.items()},
     }
 
@@ -360,7 +360,8 @@ def device_record(cell, candidate):
     records = {}
     for device in cell.devices:
         width, length = candidate.size(device.type)
-        records[device.name] = {"type": device.type, "w": micron(width), "l": micron(length), "fingers": 1}
+        records[device.name] = {"type": device.type, "w": units.step_microns(width),
+                                "l": units.step_microns(length), "fingers": 1}
     return records
 
 
@@ -369,9 +370,9 @@ def sizing_text(cell, chosen, results, limits):
     for candidate in sorted(results):
         figures = results[candidate]
         entry = {
-            "n": {"w": micron(candidate.n_width), "l": micron(candidate.n_length)},
-            "p": {"w": micron(candidate.p_width), "l": micron(candidate.p_length)},
-            "score": rounded(score(figures), 4) if math.isfinite(score(figures)) else None,
+            "n": {"w": units.step_microns(candidate.n_width), "l": units.step_microns(candidate.n_length)},
+            "p": {"w": units.step_microns(candidate.p_width), "l": units.step_microns(candidate.p_length)},
+            "score": rounded(score(figures), 4),
         }
         entry.update(figures_record(results[candidate]))
         candidates.append(entry)
@@ -380,12 +381,12 @@ def sizing_text(cell, chosen, results, limits):
         "method": METHOD,
         "devices": device_record(cell, chosen),
         "limits": {
-            "n_height_max": micron(limits.n_height),
-            "p_height_max": micron(limits.p_height),
-            "n_width_min": micron(limits.n_width_min),
-            "p_width_min": micron(limits.p_width_min),
-            "length_max": micron(limits.length_max),
-            "lengths": [micron(length) for length in limits.lengths],
+            "n_height_max": units.step_microns(limits.n_height),
+            "p_height_max": units.step_microns(limits.p_height),
+            "n_width_min": units.step_microns(limits.n_width_min),
+            "p_width_min": units.step_microns(limits.p_width_min),
+            "length_max": units.step_microns(limits.length_max),
+            "lengths": [units.step_microns(length) for length in limits.lengths],
         },
         "candidates": candidates,
     }
@@ -393,6 +394,52 @@ def sizing_text(cell, chosen, results, limits):
     body = json.dumps(document, sort_keys=True, indent=1)
     # JSON has no comments, so the generator is the first key on the first line
     return '{"generator": "' + COMMAND + '",\n' + body[2:] + "\n"
+
+
+def read_record(path, cell):
+    """The sizing record of one cell, refused where a field that the later steps read is wrong."""
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"there is no sizing result {path}; run zitrim size first")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise StepError(f"{path} is not a whole JSON record: {error}") from None
+
+    def fail(field, text):
+        raise StepError(f"{path}: the field {field} {text}")
+
+    if not isinstance(record, dict):
+        raise StepError(f"{path} holds no JSON object")
+    if record.get("generator") != COMMAND:
+        fail("generator", f"is {record.get('generator')!r}, not '{COMMAND}'")
+    if record.get("cell") != cell.name:
+        fail("cell", f"names {record.get('cell')!r}, not {cell.name}")
+    devices = record.get("devices")
+    if not isinstance(devices, dict):
+        fail("devices", "is missing or not a table")
+    names = [device.name for device in cell.devices]
+    if sorted(devices) != sorted(names):
+        fail("devices", f"lists {', '.join(sorted(devices))}, while {cell.name} has {', '.join(sorted(names))}")
+
+    for device in cell.devices:
+        entry = devices[device.name]
+        field = f"devices.{device.name}"
+        if not isinstance(entry, dict):
+            fail(field, "is not a table")
+        for key in ("type", "w", "l", "fingers"):
+            if key not in entry:
+                fail(f"{field}.{key}", "is missing")
+        if entry["type"] != device.type:
+            fail(f"{field}.type", f"is {entry['type']!r}, while {cell.name} makes {device.name} a {device.type}")
+        for key in ("w", "l"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                fail(f"{field}.{key}", f"is {value!r}, not a positive length in um")
+        fingers = entry["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            fail(f"{field}.fingers", f"is {fingers!r}, not a positive whole number")
+    return record
 
 
 def summary(cell, chosen, figures):
@@ -420,13 +467,9 @@ def run(args):
         raise StepError("--jobs must be at least 1")
     rules = kit.read_rules()
     lef_text = kit.stdcell_lef().read_text()
-    cells = []
-    for path in descriptions(args.cell_folder, args.cells):
-        cell = load_cell(path)
-        if cell.name != path.stem:
-            raise StepError(f"{path} describes {cell.name}, so its views would not carry the file's name")
+    cells = load_cells(args.cell_folder, args.cells)
+    for cell in cells:
         bench_cell(cell)
-        cells.append(cell)
     for cell in cells:
         limits = cell_limits(cell, heights, rules, lef_text)
         chosen, results = size_cell(cell, limits, build / "sizing" / "runs" / cell.name, args.jobs)

@@ -31,12 +31,6 @@ CORNERS = {
 }
 
 
-def corner(name):
-    if name not in CORNERS:
-        raise StepError(f"unknown corner {name} (known: {', '.join(CORNERS)})")
-    return CORNERS[name]
-
-
 def corner_lines(corner):
     temperature = f"{corner.temperature:g}"
     return [

@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from ..errors import StepError
-from ..kit import rule
 from ..template import load
-from .parts import Canvas, nm, up
+from ..units import UNITS_PER_MICRON, ceil_to, database_units, text
+from .parts import Canvas
 
 
 class ZtInv(db.PCellDeclarationHelper):
@@ -43,7 +43,7 @@ class ZtInv(db.PCellDeclarationHelper):
         if set(kinds) != {"nmos", "pmos"}:
             raise StepError("ZtInv needs one nmos and one pmos")
         for device in kinds.values():
-            if int(device.get("fingers", 1)) != 1:
+            if device["fingers"] != 1:
                 raise StepError("ZtInv draws single-finger devices")
         return {"wn": kinds["nmos"]["w"], "ln": kinds["nmos"]["l"],
                 "wp": kinds["pmos"]["w"], "lp": kinds["pmos"]["l"]}
@@ -56,27 +56,28 @@ def draw_inverter(layout, cell, template, wn, ln, wp, lp, sites=0, rules=None):
 
     # heights against the template
     diffusion = template["diffusion"]
-    wn, ln, wp, lp = nm(wn), nm(ln), nm(wp), nm(lp)
-    if wn > nm(diffusion["n_height_max"]) or wp > nm(diffusion["p_height_max"]):
-        raise StepError(f"a width of wn {wn / 1000} or wp {wp / 1000} um is taller than the row allows "
+    wn, ln = database_units(wn, "the N width"), database_units(ln, "the N length")
+    wp, lp = database_units(wp, "the P width"), database_units(lp, "the P length")
+    if wn > database_units(diffusion["n_height_max"]) or wp > database_units(diffusion["p_height_max"]):
+        raise StepError(f"a width of wn {text(wn)} or wp {text(wp)} um is taller than the row allows "
                         "and needs folding")
-    n_top = nm(diffusion["n_top"])
+    n_top = database_units(diffusion["n_top"])
     n_bottom = n_top - wn
-    p_bottom = nm(diffusion["p_bottom"])
+    p_bottom = database_units(diffusion["p_bottom"])
     p_top = p_bottom + wp
-    gate_y = nm(diffusion["gate_contact_centre"])
+    gate_y = database_units(diffusion["gate_contact_centre"])
 
     # columns around one gate, centred in the cell
     length = max(ln, lp)
     contact = canvas.rule("Cnt_a")
     reach = length // 2 + canvas.rule("Cnt_f") + contact // 2
-    reach = up(reach / 1000)
+    reach = ceil_to(reach, canvas.grid)
     edge = reach + contact // 2 + canvas.rule("Cnt_c")
-    margin = up(canvas.rule("Act_b") / 2000)
+    margin = ceil_to(canvas.rule("Act_b") / 2, canvas.grid)
     least = -(-(2 * (edge + margin)) // canvas.site)
     sites = sites or least
     if sites < least:
-        raise StepError(f"a gate of {length / 1000} um needs {least} sites, not {sites}")
+        raise StepError(f"a gate of {text(length)} um needs {least} sites, not {sites}")
     width = sites * canvas.site
     gate_x = width // 2
     gate_x -= gate_x % 5
@@ -94,9 +95,9 @@ def draw_inverter(layout, cell, template, wn, ln, wp, lp, sites=0, rules=None):
     canvas.box("GatPoly", gate_x - lp // 2, gate_y, gate_x + lp // 2, p_top + extension)
 
     # sources to the rails
-    half_rail = nm(template["rail"]["width"]) // 2
-    vss = nm(template["rail"]["vss_centre"])
-    vdd = nm(template["rail"]["vdd_centre"])
+    half_rail = database_units(template["rail"]["width"]) // 2
+    vss = database_units(template["rail"]["vss_centre"])
+    vdd = database_units(template["rail"]["vdd_centre"])
     canvas.box("Metal1", n_metal[0].left, vss + half_rail - 5, n_metal[0].right, n_metal[0].top)
     canvas.box("Metal1", p_metal[0].left, p_metal[0].bottom, p_metal[0].right, vdd - half_rail + 5)
 
@@ -128,12 +129,15 @@ def draw_inverter(layout, cell, template, wn, ln, wp, lp, sites=0, rules=None):
 
 
 def device_limits(canvas, width, length, kind):
-    least_width = nm(rule(canvas.rules, f"{kind}_minW"))
-    least_length = nm(rule(canvas.rules, f"{kind}_minL"))
-    if nm(width) < least_width:
-        raise StepError(f"{kind} width {width} um is below the kit's least {least_width / 1000} um")
-    if nm(length) < least_length:
-        raise StepError(f"{kind} length {length} um is below the kit's least {least_length / 1000} um")
+    least_width = canvas.rule(f"{kind}_minW")
+    least_length = canvas.rule(f"{kind}_minL")
+    for value, what in ((width, "width"), (length, "length")):
+        if database_units(value, f"the {kind} {what}") % canvas.grid:
+            raise StepError(f"{kind} {what} {value} um is off the kit's {canvas.grid} nm grid")
+    if database_units(width) < least_width:
+        raise StepError(f"{kind} width {width} um is below the kit's least {text(least_width)} um")
+    if database_units(length) < least_length:
+        raise StepError(f"{kind} length {length} um is below the kit's least {text(least_length)} um")
 
 
 def access_half_width(canvas):
@@ -144,8 +148,8 @@ def access_half_width(canvas):
 def pad_width(canvas):
     """Least Metal1 width for a pad of Cnt_a plus end caps that meets the Metal1 area rule M1_d."""
     height = canvas.rule("Cnt_a") + 2 * canvas.rule("M1_c1")
-    area = canvas.rules["M1_d"] * 1e6
-    return up(area / height / 1000)
+    area = canvas.rules["M1_d"] * UNITS_PER_MICRON ** 2
+    return ceil_to(round(area / height), canvas.grid)
 
 
 def check_gap(pad, neighbours, spacing):
@@ -153,5 +157,5 @@ def check_gap(pad, neighbours, spacing):
         if box.left < pad.right and pad.left < box.right:
             gap = max(box.bottom - pad.top, pad.bottom - box.top)
             if gap < spacing:
-                raise StepError(f"the input pad lies {gap / 1000} um from a source contact's Metal1, "
+                raise StepError(f"the input pad lies {text(gap)} um from a source contact's Metal1, "
                                 f"closer than M1_b")

@@ -2,18 +2,7 @@ import klayout.db as db
 
 from ..errors import StepError
 from ..kit import read_rules, rule
-
-GRID = 5
-
-
-def nm(value):
-    """Length in um to whole nm on the kit's 5 nm grid, rounding away from zero only past half a step."""
-    return int(round(value * 1000 / GRID)) * GRID
-
-
-def up(value):
-    steps = -(-int(round(value * 1000)) // GRID)
-    return steps * GRID
+from ..units import database_units, text
 
 
 class Canvas:
@@ -26,11 +15,12 @@ class Canvas:
         self.rules = rules if rules is not None else read_rules()
         self.layers = {name: layout.layer(number, datatype)
                        for name, (number, datatype) in template["layers"].items()}
-        self.site = nm(template["row"]["site_width"])
-        self.height = nm(template["row"]["height"])
+        self.site = database_units(template["row"]["site_width"])
+        self.height = database_units(template["row"]["height"])
+        self.grid = self.rule("grid")
 
     def rule(self, name):
-        return nm(rule(self.rules, name))
+        return database_units(rule(self.rules, name), f"the rule {name}")
 
     def box(self, layer, left, bottom, right, top):
         if right <= left or top <= bottom:
@@ -45,9 +35,9 @@ class Canvas:
 
     def frame(self, width):
         template = self.template
-        half_rail = nm(template["rail"]["width"]) // 2
-        vss = nm(template["rail"]["vss_centre"])
-        vdd = nm(template["rail"]["vdd_centre"])
+        half_rail = database_units(template["rail"]["width"]) // 2
+        vss = database_units(template["rail"]["vss_centre"])
+        vdd = database_units(template["rail"]["vdd_centre"])
 
         self.box("prBoundary", 0, 0, width, self.height)
 
@@ -58,20 +48,19 @@ class Canvas:
         # well ties under the rails, one contact a site
         tap = template["tap"]
         for bottom, top in ((tap["vss_bottom"], tap["vss_top"]), (tap["vdd_bottom"], tap["vdd_top"])):
-            bottom, top = nm(bottom), nm(top)
+            bottom, top = database_units(bottom), database_units(top)
             self.box("Activ", 0, bottom, width, top)
             middle = (bottom + top) // 2
             for site in range(width // self.site):
                 self.contact(site * self.site + self.site // 2, middle)
 
         # wells and implants
-        well = template["nwell"]
-        overhang = nm(well["overhang"])
-        self.box("NWell", -overhang, nm(well["bottom"]), width + overhang, nm(well["top"]))
-        implant = template["psd"]
-        overhang = nm(implant["overhang"])
-        self.box("pSD", -overhang, nm(implant["tap_bottom"]), width + overhang, nm(implant["tap_top"]))
-        self.box("pSD", -overhang, nm(implant["p_bottom"]), width + overhang, nm(implant["p_top"]))
+        well = {key: database_units(value) for key, value in template["nwell"].items()}
+        self.box("NWell", -well["overhang"], well["bottom"], width + well["overhang"], well["top"])
+        implant = {key: database_units(value) for key, value in template["psd"].items()}
+        overhang = implant["overhang"]
+        self.box("pSD", -overhang, implant["tap_bottom"], width + overhang, implant["tap_top"])
+        self.box("pSD", -overhang, implant["p_bottom"], width + overhang, implant["p_top"])
 
     # CONTACTS
 
@@ -85,10 +74,10 @@ class Canvas:
         pitch = size + self.rule("Cnt_b")
         room = top - bottom - 2 * self.rule("Cnt_c")
         if room < size:
-            raise StepError(f"diffusion of {(top - bottom) / 1000} um has no room for a contact (Cnt_a, Cnt_c)")
+            raise StepError(f"diffusion of {text(top - bottom)} um has no room for a contact (Cnt_a, Cnt_c)")
         count = (room - size) // pitch + 1
         first = (bottom + top) // 2 - ((count - 1) * pitch) // 2
-        first -= first % GRID
+        first -= first % self.grid
         for index in range(count):
             self.contact(x, first + index * pitch)
         cap = self.rule("M1_c1")
