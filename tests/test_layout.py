@@ -53,6 +53,20 @@ def test_length_below_kit_least_fails(template):
         layout_step.draw("zt_inv_1", "ZtInv", ZtInv.parameters(sizing), template)
 
 
+@pytest.mark.parametrize("device, field, value", [("MN0", "w", 0.313), ("MP0", "l", 0.132)])
+def test_size_off_the_kit_grid_fails(template, device, field, value):
+    sizing = json.loads(json.dumps(SIZING))
+    sizing[device][field] = value
+    with pytest.raises(StepError, match=f"{value} um is off the kit's 5 nm grid"):
+        layout_step.draw("zt_inv_1", "ZtInv", ZtInv.parameters(sizing), template)
+
+
+def test_size_on_the_kit_grid_draws(template):
+    sizing = json.loads(json.dumps(SIZING))
+    sizing["MN0"]["w"] = 0.315
+    assert not layout_step.draw("zt_inv_1", "ZtInv", ZtInv.parameters(sizing), template).top_cell().bbox().empty()
+
+
 def test_width_past_row_height_fails(template):
     sizing = json.loads(json.dumps(SIZING))
     sizing["MP0"]["w"] = 3.0
