@@ -57,7 +57,7 @@ def test_length_below_kit_least_fails(template):
 def test_size_off_the_kit_grid_fails(template, device, field, value):
     sizing = json.loads(json.dumps(SIZING))
     sizing[device][field] = value
-    with pytest.raises(StepError, match=f"{value} um is off the kit's 5 nm grid"):
+    with pytest.raises(StepError, match=f"[np]mos {field}[a-z]* {value} um is off the 5 nm grid"):
         layout_step.draw("zt_inv_1", "ZtInv", ZtInv.parameters(sizing), template)
 
 

@@ -149,7 +149,7 @@ def test_nwell_top_off_the_grid_names_cell_layer_and_edge(tmp_path, step):
     gds = copy_reference_cells(tmp_path / "off.gds", lambda layout: move_nwell(layout, "sg13g2_nand2_1", top=step))
     output = stale(tmp_path)
     with pytest.raises(StepError, match=rf"sg13g2_nand2_1's NWell top at {(4170 + step) / 1000} um "
-                                        "is off the kit's 5 nm grid"):
+                                        "is off the 5 nm grid"):
         template.run(arguments(tmp_path, gds=gds))
     assert not output.exists()
 

@@ -393,11 +393,10 @@ def expand(network, top, bottom, kind, bulk, stage):
 
 def grid_text(value_um, what):
     """A length in um on the kit's grid, printed from whole database units."""
-    grid = kit.grid()
-    steps = value_um * units.UNITS_PER_MICRON / grid
-    if round(steps) <= 0 or abs(steps - round(steps)) > units.TOLERANCE:
-        raise StepError(f"{what} {value_um} um is not a positive value on the {grid} nm grid")
-    return units.text(round(steps) * grid) + "u"
+    length = units.on_grid(value_um, kit.grid(), what)
+    if length <= 0:
+        raise StepError(f"{what} {value_um} um is not a positive value on the {kit.grid()} nm grid")
+    return units.text(length) + "u"
 
 
 def size_fields(cell, sizes):

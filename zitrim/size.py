@@ -136,6 +136,10 @@ def fits(candidate, limits):
             and limits.length_min <= candidate.p_length <= limits.length_max)
 
 
+def positive_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < math.inf
+
+
 def check_delays(candidate, figures):
     """Stops on a delay that is missing, not a number, zero or negative, naming the candidate and corner."""
     if not isinstance(figures, dict):
@@ -148,8 +152,7 @@ def check_delays(candidate, figures):
             if edge not in delays:
                 raise StepError(f"the bench returned no {edge} delay for {candidate} at {corner}")
             value = delays[edge]
-            number = isinstance(value, (int, float)) and not isinstance(value, bool)
-            if not number or not math.isfinite(value) or value <= 0:
+            if not positive_number(value):
                 raise StepError(f"the bench read a {edge} delay of {value!r} ns for {candidate} at {corner}, "
                                 "which is not a positive number")
 
@@ -434,7 +437,7 @@ def read_record(path, cell):
             fail(f"{field}.type", f"is {entry['type']!r}, while {cell.name} makes {device.name} a {device.type}")
         for key in ("w", "l"):
             value = entry[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            if not positive_number(value):
                 fail(f"{field}.{key}", f"is {value!r}, not a positive length in um")
         fingers = entry["fingers"]
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:

@@ -118,11 +118,7 @@ def survey_cell(layout, name, numbers, grid):
 
     # A kit edge off the manufacturing grid stops the survey rather than being rounded onto it.
     def edge(value, layer, which):
-        where = f"{name}'s {layer} {which}"
-        length = units.from_layout(value, layout.dbu, where)
-        if length % grid:
-            raise StepError(f"{where} at {units.text(length)} um is off the kit's {grid} nm grid")
-        return length
+        return units.on_grid(value * layout.dbu, grid, f"{name}'s {layer} {which} at")
 
     # outline
     outline = [p for p in gds_file.region(layout, cell, numbers["prBoundary"]).each_merged()]

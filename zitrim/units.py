@@ -55,10 +55,12 @@ def ceil_to(value, grid):
 
 def on_grid(microns_value, grid, what="a length"):
     """A length in um as database units, failing where it is off a grid of that many units."""
-    units = database_units(microns_value, what)
-    if units % grid:
-        raise StepError(f"{what} of {microns_value!r} um is off the {grid} nm grid")
-    return units
+    steps = microns_value * UNITS_PER_MICRON / grid
+    if abs(steps - round(steps)) > TOLERANCE:
+        exact = microns_value * UNITS_PER_MICRON
+        shown = text(round(exact)) if abs(exact - round(exact)) <= TOLERANCE else repr(microns_value)
+        raise StepError(f"{what} {shown} um is off the {grid} nm grid")
+    return round(steps) * grid
 
 
 # SIZING STEPS

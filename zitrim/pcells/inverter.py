@@ -2,7 +2,7 @@ import klayout.db as db
 
 from ..errors import StepError
 from ..template import load
-from ..units import UNITS_PER_MICRON, ceil_to, database_units, text
+from ..units import UNITS_PER_MICRON, ceil_to, database_units, on_grid, text
 from .parts import Canvas
 
 
@@ -131,9 +131,8 @@ def draw_inverter(layout, cell, template, wn, ln, wp, lp, sites=0, rules=None):
 def device_limits(canvas, width, length, kind):
     least_width = canvas.rule(f"{kind}_minW")
     least_length = canvas.rule(f"{kind}_minL")
-    for value, what in ((width, "width"), (length, "length")):
-        if database_units(value, f"the {kind} {what}") % canvas.grid:
-            raise StepError(f"{kind} {what} {value} um is off the kit's {canvas.grid} nm grid")
+    on_grid(width, canvas.grid, f"{kind} width")
+    on_grid(length, canvas.grid, f"{kind} length")
     if database_units(width) < least_width:
         raise StepError(f"{kind} width {width} um is below the kit's least {text(least_width)} um")
     if database_units(length) < least_length:
