@@ -89,7 +89,7 @@ Findings of the design review
      - The CI budget left one minute of margin against stages that each overran.
      - medium
      - The budget was recomputed with the fit at 10 minutes, our cells only in characterisation, and the spread study and kit Liberty out of CI, which leaves 7 minutes.
-     - The minutes of each CI stage, which ``make test`` prints in every CI run. The fit, characterisation and block stages are not built yet, so the budget is not yet measured whole.
+     - The minutes of each CI stage, which ``make test`` prints in every CI run. Characterisation runs inside the library stage. The fit and block stages are not built yet, so the budget is not yet measured whole.
 
 Cases from the second review
 ----------------------------

@@ -446,7 +446,7 @@ def test_kit_inverter_in_our_bench_matches_the_planning_runs(tmp_path):
     kit_sizes = Candidate(13, 13, 74, 112)
     weak_p = Candidate(13, 13, 74, 30)
     weak_n = Candidate(13, 13, 20, 112)
-    results = size.measure(cell, [kit_sizes, weak_p, weak_n], tmp_path, corners=("tt_0p30V_25C",))
+    results = size.measure(cell, [kit_sizes, weak_p, weak_n], tmp_path, corner_names=("tt_0p30V_25C",))
     typical = results[kit_sizes]["tt_0p30V_25C"]
     assert typical["rise"] == pytest.approx(85.0, rel=0.2)
     assert typical["fall"] == pytest.approx(108.0, rel=0.2)

@@ -12,7 +12,7 @@ STEPS = {
     "fold": (None, "fold the library's devices on the fixed row"),
     "layout": ("layout", "draw each cell and write build/gds"),
     "lef": ("lef", "write build/lef from the drawn GDS"),
-    "characterise": (None, "characterise the extracted cells into build/lib and build/verilog"),
+    "characterise": ("characterise", "characterise the extracted cells into build/lib and build/verilog"),
     "block-spice": (None, "write ngspice decks of the routed timer"),
     "datasheets": (None, "write one page for each cell from Liberty and the sign-off report"),
 }

@@ -5,10 +5,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, template, units
+from . import corners, kit, template, units
 from .cells import load_cells, subckt_lines, write_cdl
 from .errors import StepError
-from .spice import CORNERS, Job, corner_lines, deck_text, point_lines, run_jobs
+from .spice import Job, deck_text, point_lines, run_jobs
 
 COMMAND = "zitrim size"
 METHOD = "nominal balance"
@@ -144,7 +144,7 @@ def check_delays(candidate, figures):
     """Stops on a delay that is missing, not a number, zero or negative, naming the candidate and corner."""
     if not isinstance(figures, dict):
         raise StepError(f"the bench returned no delays for {candidate}")
-    for corner in CORNERS:
+    for corner in corners.library():
         delays = figures.get(corner)
         if not isinstance(delays, dict):
             raise StepError(f"the bench returned no delays for {candidate} at {corner}")
@@ -267,16 +267,16 @@ def instance(cell, name, nets):
 
 
 def bench_deck(cell, corner_name, candidates):
-    corner = CORNERS[corner_name]
-    if corner_name not in EDGE_SCALE:
+    if corner_name not in corners.library() or corner_name not in EDGE_SCALE:
         raise StepError(f"the sizing bench has no time scale for {corner_name}")
+    corner = corners.library()[corner_name]
     scale = EDGE_SCALE[corner_name]
     source, output, inverting = bench_cell(cell)
     supplies = {cell.power: "vdd", cell.ground: "vss"}
 
     fields = {device.name: f"w={{w_{device.name}}} l={{l_{device.name}}} ng=1" for device in cell.devices}
     first = candidate_parameters(cell, candidates[0])
-    netlist = corner_lines(corner)
+    netlist = corners.lines(corner)
     netlist.append(".param " + " ".join(f"{name}={value}" for name, value in first.items()))
     netlist += subckt_lines(cell, fields, prefix="X")
 
@@ -310,13 +310,14 @@ def bench_deck(cell, corner_name, candidates):
     return deck_text(COMMAND, netlist, points)
 
 
-def measure(cell, candidates, folder, corners=tuple(CORNERS), jobs=2, label="run"):
+def measure(cell, candidates, folder, corner_names=None, jobs=2, label="run"):
     """Rise and fall delays in ns of each candidate at each corner."""
     candidates = list(candidates)
-    chunks = max(1, jobs // len(corners))
+    corner_names = list(corner_names or corners.library())
+    chunks = max(1, jobs // len(corner_names))
     size = math.ceil(len(candidates) / chunks)
     work = []
-    for corner_name in corners:
+    for corner_name in corner_names:
         for chunk in range(chunks):
             part = candidates[chunk * size:(chunk + 1) * size]
             if part:
@@ -483,4 +484,4 @@ def run(args):
                  for name, record in device_record(cell, chosen).items()}
         write_cdl(cell, sizes, build / "cdl" / f"{cell.name}.cdl", COMMAND)
         print(summary(cell, chosen, results[chosen]))
-        print(f"  {len(results)} candidates simulated at {len(CORNERS)} corners")
+        print(f"  {len(results)} candidates simulated at {len(corners.library())} corners")

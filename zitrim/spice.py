@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,38 +15,13 @@ TIMEOUT = 900.0
 PROBLEM = re.compile(r"\berror|failed!|out of bounds|simulation\(s\) aborted|timestep too small", re.I)
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temperature: float
-
-
-CORNERS = {
-    corner.name: corner
-    for corner in (
-        Corner("tt_0p30V_25C", "mos_tt", 0.30, 25.0),
-        Corner("ss_0p30V_25C", "mos_ss", 0.30, 25.0),
-    )
-}
-
-
-def corner_lines(corner):
-    temperature = f"{corner.temperature:g}"
-    return [
-        f".lib cornerMOSlv.lib {corner.section}",
-        f".temp {temperature}",
-        f".options temp={temperature}",
-    ]
-
-
 # DECKS
 
-def point_lines(index, parameters, step, stop, measures):
+def point_lines(index, parameters, step, stop, measures, largest_step=None):
     """One point of a control loop: new parameters, a bounded transient and its measures."""
     lines = [f"alterparam {name}={value}" for name, value in parameters.items()]
-    lines += ["reset", f"tran {step:.6g} {stop:.6g}"]
+    bound = f" 0 {largest_step:.6g}" if largest_step else ""
+    lines += ["reset", f"tran {step:.6g} {stop:.6g}{bound}"]
     lines += [f"meas tran {name} {text}" for name, text in measures]
     figures = " ".join(f"{name} $&{name}" for name, _ in measures)
     lines.append(f'echo "{POINT_MARK} {index} {figures}"')
@@ -78,8 +54,11 @@ def ngspice_binary():
     return binary
 
 
-def run_deck(folder, deck, timeout=TIMEOUT):
-    """Runs one deck in its own folder with the kit's start file and returns what ngspice printed."""
+def run_deck(folder, deck, timeout=TIMEOUT, on_line=None):
+    """Runs one deck in its own folder with the kit's start file and returns what ngspice printed.
+
+    on_line, when given, sees each line as ngspice prints it, so that a caller can follow the points.
+    """
     binary = ngspice_binary()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -90,27 +69,56 @@ def run_deck(folder, deck, timeout=TIMEOUT):
         log.unlink()
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(
+        process = subprocess.Popen(
             [binary, "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
         )
-    except subprocess.TimeoutExpired:
-        raise StepError(f"ngspice ran past its time-out of {timeout:g} s in {folder}") from None
     except OSError as error:
         raise StepError(f"ngspice could not be started in {folder}: {error}") from None
-    text = result.stdout.decode("utf-8", errors="replace")
+
+    # Kill on time-out from a timer, since reading the pipe blocks
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
+    lines = []
+    try:
+        for raw in process.stdout:
+            line = raw.decode("utf-8", errors="replace")
+            lines.append(line)
+            if on_line is not None:
+                on_line(line)
+        process.wait()
+    finally:
+        timer.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        process.stdout.close()
+    text = "".join(lines)
     log.write_text(text)
+    if expired.is_set():
+        raise StepError(f"ngspice ran past its time-out of {timeout:g} s in {folder}")
     problems = [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
-    if result.returncode != 0:
+    if process.returncode != 0:
         detail = f": {problems[0]}" if problems else ""
-        raise StepError(f"ngspice exited with code {result.returncode} in {folder}{detail}")
+        raise StepError(f"ngspice exited with code {process.returncode} in {folder}{detail}")
     if problems:
         raise StepError(f"ngspice reported a problem in {folder}: {problems[0]}")
     return text
 
 
-def run_job(job):
-    text = run_deck(job.folder, job.deck, job.timeout)
+def run_job(job, on_point=None):
+    def follow(line):
+        fields = line.split()
+        if fields and fields[0] == POINT_MARK:
+            on_point(job)
+
+    text = run_deck(job.folder, job.deck, job.timeout, follow if on_point else None)
     return read_points(text, job.points, job.measures, job.folder)
 
 
@@ -143,7 +151,7 @@ def read_points(text, count, measures, where="the log"):
     return [points[index] for index in range(count)]
 
 
-def run_jobs(jobs, workers=2):
+def run_jobs(jobs, workers=2, on_point=None):
     """Runs the jobs on at most `workers` cores and returns their figures in job order."""
     if workers < 1:
         raise StepError("the job count must be at least 1")
@@ -152,7 +160,7 @@ def run_jobs(jobs, workers=2):
         return []
     ngspice_binary()
     with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futures = [pool.submit(run_job, job) for job in jobs]
+        futures = [pool.submit(run_job, job, on_point) for job in jobs]
         try:
             return [future.result() for future in futures]
         except BaseException:

@@ -1,0 +1,69 @@
+from pathlib import Path
+
+import pytest
+
+from zitrim import liberty, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+pytestmark = pytest.mark.library
+
+
+def widest_point(rise, fall):
+    """The grid point where rise and fall differ most, so that a swap cannot hide."""
+    points = [(row, column) for row in range(len(rise.index_1)) for column in range(len(rise.index_2))]
+    return max(points, key=lambda point: abs(rise.at(*point) - fall.at(*point)) /
+               (rise.at(*point) + fall.at(*point)))
+
+
+def inverter_deck(slew_ns, load_pf):
+    # A straight ramp whose 20% to 80% time is the slew, so the whole edge takes slew / 0.6
+    ramp = slew_ns / 0.6 * 1e-9
+    netlist = (BUILD / "extracted" / "zt_inv_1.spice").resolve()
+    return f"""* zt_inv_1 at one point of its tt table
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include {netlist}
+Vvdd vdd 0 0.3
+Vvss vss 0 0
+Vin a 0 pwl(0 0 1u 0 {1e-6 + ramp:.9g} 0.3 5u 0.3 {5e-6 + ramp:.9g} 0)
+Xdut y a vdd vss zt_inv_1
+Cload y 0 {load_pf * 1e-12:.9g}
+.control
+set num_threads=1
+tran 0.1n 9u 0 0.1n
+meas tran fall trig v(a) val=0.15 rise=1 targ v(y) val=0.15 fall=1
+meas tran rise trig v(a) val=0.15 fall=1 targ v(y) val=0.15 rise=1
+echo "{spice.POINT_MARK} 0 rise $&rise fall $&fall"
+.endc
+.end
+"""
+
+
+def test_one_tt_delay_agrees_with_a_separate_transient(tmp_path):
+    library = liberty.parse((BUILD / "lib" / "zitrim_tt_0p30V_25C.lib").read_text())
+    rise = liberty.arc_table(library, "zt_inv_1", "Y", "A", "cell_rise")
+    fall = liberty.arc_table(library, "zt_inv_1", "Y", "A", "cell_fall")
+    row, column = widest_point(rise, fall)
+    table_rise, table_fall = rise.at(row, column), fall.at(row, column)
+    assert abs(table_rise - table_fall) / table_fall > 0.04, "rise and fall are too close to tell a swap"
+
+    text = spice.run_deck(tmp_path, inverter_deck(rise.index_1[row], rise.index_2[column]))
+    simulated = spice.read_points(text, 1, ("rise", "fall"), tmp_path)[0]
+    simulated_rise, simulated_fall = simulated["rise"] * 1e9, simulated["fall"] * 1e9
+
+    assert table_rise == pytest.approx(simulated_rise, rel=0.02)
+    assert table_fall == pytest.approx(simulated_fall, rel=0.02)
+    assert abs(table_rise - simulated_rise) < abs(table_rise - simulated_fall)
+    assert abs(table_fall - simulated_fall) < abs(table_fall - simulated_rise)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([[10.0, 20.0], [30.0, 40.0]], (0, 0)),
+    ([[20.0, 30.0], [40.0, 11.0]], (1, 1)),
+])
+def test_the_widest_point_is_found_wherever_it_lies(values, expected):
+    fall = liberty.Table((1.0, 2.0), (1.0, 2.0), ((12.0, 21.0), (31.0, 41.0)))
+    rise = liberty.Table((1.0, 2.0), (1.0, 2.0), tuple(tuple(row) for row in values))
+    assert widest_point(rise, fall) == expected

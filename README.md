@@ -13,10 +13,10 @@ Both commands run from the repository's root on a fresh machine of the project's
 
 | Command | What it does |
 |---|---|
-| `make library` | builds the library under build/: template, sizing and CDL, layout, LEF and the extracted netlists |
-| `make test` | installs the Python packages, runs the unit tests, builds the library and runs `signoff run signoff/zitrim.toml` |
+| `make library` | builds the library under build/: template, sizing and CDL, layout, LEF, the extracted netlists, and the Liberty files and Verilog models of both corners |
+| `make test` | installs the Python packages, runs the unit tests, builds the library, runs the tests of what it built and runs `signoff run signoff/zitrim.toml` |
 
-`make views` copies the generated files that we commit (cells/template.toml, cdl/, lef/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
+`make views` copies the generated files that we commit (cells/template.toml, cdl/, lef/, lib/, verilog/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
 
 Studies that CI does not rebuild have targets of their own. `make review-cases` runs the decks in benches/review/ on the kit's cells and prints the tables that doc/design_review.rst quotes.
 
@@ -27,7 +27,7 @@ The project needs these tools on the PATH. The versions are the ones found on th
 | Tool | Version | Used for |
 |---|---|---|
 | signoff | 1.6c | DRC, abutment, LVS, extraction, LEF, originality and the project checks |
-| ngspice | 45 | sizing benches, with the kit's PSP models through its .spiceinit |
+| ngspice | 45 | sizing benches and characterisation, with the kit's PSP models through its .spiceinit |
 | KLayout | 0.30.8, Python module 0.30.12 | template, PCells, GDS and LEF |
 | Magic | 8.3.629 | extraction inside signoff |
 | netgen | 1.5.321 | LVS inside signoff |
@@ -43,7 +43,8 @@ The kit is ihp-sg13g2 under PDK_ROOT (default /opt/pdk). ngspice runs with PDK=i
 |---|---|
 | zitrim/ | the package: one module for each step of `zitrim`, PCells in zitrim/pcells |
 | cells/ | one description for each cell, and the committed template |
-| cdl/, lef/ | committed views, copied from build/ by `make views` |
+| cdl/, lef/, lib/, verilog/ | committed views, copied from build/ by `make views` |
+| benches/ | the ratio benches that sign-off runs, and the decks of the review cases |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | engineering notes, among them the design review table |
+| doc/ | engineering notes, among them the design review table and the characterisation note |
 | tests/ | unit tests, with written inputs in tests/cases/ and outside files in tests/fixtures/ |

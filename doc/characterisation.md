@@ -1,0 +1,62 @@
+# Characterisation
+
+`zitrim characterise` turns the extracted netlist of each cell into one Liberty library per corner and a Verilog model per cell. It runs ngspice on `build/extracted/<cell>.spice`, the netlist that `signoff extract` writes and that sign-off simulates again, with the kit's cornerMOSlv models. The corners are read from the locked limits, `signoff/zitrim.limits.toml`, so a corner added there is characterised without a change to the code.
+
+| Output | Committed copy |
+|---|---|
+| `build/lib/zitrim_tt_0p30V_25C.lib` | `lib/zitrim_tt_0p30V_25C.lib` |
+| `build/lib/zitrim_ss_0p30V_25C.lib` | `lib/zitrim_ss_0p30V_25C.lib` |
+| `build/verilog/<cell>.v` | `verilog/<cell>.v` |
+
+`make library` runs the step last, and `make views` copies its files. Sign-off pairs each committed file with its build copy.
+
+## Conventions
+
+Each library states its conditions in the header: 0.30 V, 25 C, time in ns, capacitance in pF, leakage in pW and energy in pJ. Delays are taken at 50% of the supply and slews between 20% and 80%, reported as measured (`slew_derate_from_library : 1`). The input is a straight ramp whose 20% to 80% time is the index slew, so the whole edge lasts the slew divided by 0.6.
+
+- Delay and slew tables are 7 by 7, indexed by input slew and by total output capacitance.
+- Pin capacitance is the charge that the input source delivers over the edge, divided by the swing. The Liberty value is the mean of the rising and falling edges at the middle of the table, the larger over side states.
+- Leakage is the supply current of every input state from an operating point, times the supply. `cell_leakage_power` is the mean over the states.
+- Internal energy is the supply charge over the edge's window, less the leakage of the state before and after the output's 50% crossing, times the supply, less the load's CV2 on a rising output.
+
+## Table indices
+
+The indices are chosen for each corner from a calibration run of zt_inv_1. The slew index runs from the output slew of a zt_inv_1 that drives one zt_inv_1 input, up to that of a zt_inv_1 at fanout 8 plus 5 fF of wire. The load index runs from one zt_inv_1 input to eight inputs plus the same wire. Both are spread in equal ratios and kept to three significant digits. The calibration runs twice, first with a long window to find the corner's time scale and then with a step bound set from it.
+
+| Corner | Input slew (ns) | Load (pF) |
+|---|---|---|
+| tt_0p30V_25C | 16.3 to 133 | 0.00231 to 0.0234 |
+| ss_0p30V_25C | 168 to 1230 | 0.00226 to 0.0231 |
+
+These come from the committed libraries, which `make library` wrote from the sources of the commit that added them.
+
+## Runs
+
+Each cell and corner has its own folders under `build/charac/<cell>/<corner>/`. The table points of an arc go 13 to an ngspice process, one after another with `alterparam` and `reset`, because loading the PSP models costs about as much as a point. The leakage states share one more process. Every run has one thread, and `--jobs` sets how many run at once (`make library` gives it the core count). A progress line is printed at each tenth of the points.
+
+Each point has a lead, then the rising and the falling input edge, each followed by a window of 30 reference delays. The time step is bounded at a fortieth of the ramp plus one reference delay, so a point takes a few thousand steps at most. The output must be within 2% of its rail at the end of each window, or the step stops. A failed measure, a point missing from the log, a figure that is not a number or a run that did not converge also stop the step. The libraries and models of the previous run are removed before the first simulation, and a library is written through a temporary file, so a failed run leaves none behind.
+
+An arc with several side states is simulated in each of them. Every table entry takes the state with the largest delay at that point, and its slew and energy come from the same state.
+
+## Verilog models
+
+The model of a cell assigns its outputs from the Liberty function and carries a specify block. Each path delay is the `cell_rise` and `cell_fall` entry of the tt library at the middle of the index, which is the fourth slew and the fourth load. The model states that point in a comment above the block.
+
+## Rise to fall ratio
+
+`benches/ratio_zt_inv_1.sp` drives zt_inv_1 from a zt_inv_1, which a third zt_inv_1 shapes, and loads it with four zt_inv_1. Sign-off runs it on the extracted netlists at both corners. The deck prints the rise and fall delay of each arc, named by its pins and, for a cell with side states, by the state. `python3 -m zitrim.ratio` pairs rise and fall of the same name and prints the least and greatest ratio. The figures below are from `signoff sim signoff/zitrim.toml ratio_zt_inv_1` on the library that `make library` built from this commit.
+
+| Corner | Rise delay (ns) | Fall delay (ns) | Ratio | Input slew, rise and fall (ns) |
+|---|---|---|---|---|
+| tt_0p30V_25C | 44.77 | 44.78 | 0.9997 | 16.7, 17.5 |
+| ss_0p30V_25C | 462.3 | 459.1 | 1.007 | 172.4, 180.9 |
+
+## Known offsets
+
+The Liberty tables predict a slower fanout of four than the bench measures. Interpolated at the bench's input slew and at four times the pin capacitance, the tt tables give 49.2 ns (rise) and 49.9 ns (fall), and the ss tables 506.9 ns and 509.9 ns, about 10% above the bench. Charge over swing counts the charge that the load inverters draw through their gate to drain capacitance after the edge has passed its 50% point, and that charge does little to slow the edge. Timing of the block on these tables is therefore pessimistic for setup and optimistic for hold by about that much on short nets.
+
+The falling output of zt_inv_1 has a small negative internal energy at many points, down to -1.6e-5 pJ in the tt table against about 1.9e-4 pJ on the rise. The input's rising edge pushes charge back into the supply through the pmos gate to source capacitance while the output falls. The sum of rise and fall, which sign-off compares with ngspice, is positive.
+
+## Checks of our own
+
+Sign-off repeats the delays, slews, capacitances, leakage and energies with its own ngspice runs. Besides that, `make library-tests` runs a deck of its own on the extracted zt_inv_1 at the tt point where rise and fall differ most, and holds both delays to 2% and to the right edge. On the library of this commit that point is the largest slew and the smallest load, where the table gives 92.99 ns (rise) and 98.05 ns (fall) and the deck 93.17 ns and 98.16 ns. The unit tests hold the specify delays to the table entries at the stated point, the energy of one point to a hand calculation, and the ratio pickers to unequal values in both orders.
