@@ -96,6 +96,30 @@ def test_tables_take_the_slower_state_point_by_point():
     assert tables["cell_fall"][4][4] == pytest.approx(43.0)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_pin_capacitance_is_the_larger_over_side_states(order):
+    arc = characterise.arcs(AOI21)[2]
+    states = [state for state, _ in arc.states]
+    values = [0.0021, 0.0026, 0.0023]
+    if order:
+        values.reverse()
+    points = other_arcs(AOI21, arc)
+    for state, value in zip(states, values):
+        for slew in range(7):
+            for load in range(7):
+                edge = Edge(50.0, 10.0, 1e-4, value)
+                points[Point(arc, state, slew, load)] = {"rise": edge, "fall": edge}
+    capacitance = characterise.tables_for(AOI21, points)[1]
+    assert capacitance[("B1", "rise")] == 0.0026
+    assert capacitance[("B1", "fall")] == 0.0026
+
+
+def test_the_reference_delay_grows_on_a_line_through_both_loads():
+    assert CALIBRATION.delay_at(0.0023) == pytest.approx(26.0)
+    assert CALIBRATION.delay_at(CALIBRATION.heavy_load) == pytest.approx(95.0)
+    assert CALIBRATION.delay_at(0.001) == pytest.approx(26.0)
+
+
 def other_arcs(cell, skipped):
     points = {}
     for arc in characterise.arcs(cell):
@@ -125,16 +149,32 @@ def test_an_index_that_cannot_spread_fails(low, high):
         characterise.spread(low, high)
 
 
-def test_the_calibration_reads_capacitance_as_charge_over_swing():
-    figures = {"light_slew_rise": 1.6e-8, "light_slew_fall": 1.7e-8, "heavy_slew_rise": 1.3e-7,
-               "heavy_slew_fall": 1.2e-7, "light_delay_rise": 2.5e-8, "light_delay_fall": 2.6e-8,
-               "heavy_delay_rise": 9e-8, "heavy_delay_fall": 9.5e-8,
-               "charge_rise": 6.0e-16, "charge_fall": -7.2e-16}
+CALIBRATION_FIGURES = {
+    "light_slew_rise": 1.6e-8, "light_slew_fall": 1.7e-8, "heavy_slew_rise": 1.3e-7,
+    "heavy_slew_fall": 1.2e-7, "light_delay_rise": 2.5e-8, "light_delay_fall": 2.6e-8,
+    "heavy_delay_rise": 9e-8, "heavy_delay_fall": 9.5e-8, "charge_rise": 6.0e-16, "charge_fall": -7.2e-16,
+}
+
+
+def edges_swapped(figures):
+    swapped = dict(figures)
+    for name in ("light_slew", "heavy_slew", "light_delay", "heavy_delay"):
+        swapped[f"{name}_rise"], swapped[f"{name}_fall"] = figures[f"{name}_fall"], figures[f"{name}_rise"]
+    return swapped
+
+
+@pytest.mark.parametrize("figures", [CALIBRATION_FIGURES, edges_swapped(CALIBRATION_FIGURES)])
+def test_the_calibration_takes_the_faster_light_and_the_slower_heavy_edge(figures):
     calibration = characterise.calibration_from(figures, 0.30)
     assert calibration.capacitance == pytest.approx(0.0022)
     assert calibration.light_slew == pytest.approx(16.0)
     assert calibration.heavy_slew == pytest.approx(130.0)
+    assert calibration.light_delay == pytest.approx(26.0)
     assert calibration.heavy_delay == pytest.approx(95.0)
+
+
+def test_the_calibration_refuses_a_charge_or_slew_of_the_wrong_sign():
+    figures = dict(CALIBRATION_FIGURES)
     figures["charge_fall"] = 7.2e-16
     with pytest.raises(StepError, match="not both positive"):
         characterise.calibration_from(figures, 0.30)

@@ -222,11 +222,11 @@ def calibration_from(figures, vdd):
 def calibrate(reference, corner, netlist, folder):
     """A coarse pass for the corner's time scale, then a fine one at a step bound set from it."""
     coarse = calibration_deck(reference, corner, netlist, COARSE_PHASE, COARSE_STEP)
-    text = run_deck(Path(folder) / "coarse", coarse)
+    text = run_deck(Path(folder) / "calibration_coarse", coarse)
     scale = calibration_from(read_points(text, 1, CALIBRATION_MEASURES, folder)[0], corner.vdd)
     heavy = scale.heavy_delay * 1e-9
     fine = calibration_deck(reference, corner, netlist, SETTLE * heavy, heavy / STEPS_PER_UNIT / 4)
-    text = run_deck(Path(folder) / "fine", fine)
+    text = run_deck(Path(folder) / "calibration_fine", fine)
     return calibration_from(read_points(text, 1, CALIBRATION_MEASURES, folder)[0], corner.vdd)
 
 
@@ -527,7 +527,7 @@ def run(args):
     libraries = {}
     for corner in corner_table.values():
         calibration = calibrate(reference, corner, netlists[reference.name],
-                                build / "charac" / "calibration" / corner.name)
+                                build / "charac" / reference.name / corner.name)
         total = sum(len(arc.states) for cell in cells for arc in arcs(cell)) * TABLE_SIZE ** 2
         total += sum(len(input_vectors(cell)) for cell in cells)
         print(f"characterise: {corner.name}, {total} points on {args.jobs} jobs")
