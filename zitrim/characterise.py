@@ -301,16 +301,21 @@ def point_deck_lines(index, cell, corner, point, slews, loads, calibration):
         value = load if pin == point.arc.output else loads[0]
         parameters[f"load_{pin}"] = f"{value * 1e-12:.6g}"
 
-    sense = dict((state, sense) for state, sense in point.arc.states)[point.state]
+    sense = dict(point.arc.states)[point.state]
     node_in, node_out = f"v(pin_{point.arc.pin})", f"v(pin_{point.arc.output})"
     measures = [("static0", f"find i(vvdd) at={start:.6g}")]
     windows = ((1, "rise", start, second), (2, "fall", second, stop))
     for (number, input_edge, begin, end), output_edge in zip(windows, point_edges(sense)):
         first, last = (low, high) if output_edge == "rise" else (high, low)
+
+        # Crossings count from the window's start, so that a glitch in the first window cannot stand in for the second
+        window = f"td={begin:.6g}"
         measures += [
-            (f"delay{number}", f"trig {node_in} val={half:g} {input_edge}=1 targ {node_out} val={half:g} {output_edge}=1"),
-            (f"slew{number}", f"trig {node_out} val={first:g} {output_edge}=1 targ {node_out} val={last:g} {output_edge}=1"),
-            (f"crossing{number}", f"when {node_out}={half:g} {output_edge}=1"),
+            (f"delay{number}", f"trig {node_in} val={half:g} {window} {input_edge}=1 "
+                               f"targ {node_out} val={half:g} {window} {output_edge}=1"),
+            (f"slew{number}", f"trig {node_out} val={first:g} {window} {output_edge}=1 "
+                              f"targ {node_out} val={last:g} {window} {output_edge}=1"),
+            (f"crossing{number}", f"when {node_out}={half:g} {window} {output_edge}=1"),
             (f"supply{number}", f"integ i(vvdd) from={begin:.6g} to={end:.6g}"),
             (f"input{number}", f"integ i(vin_{point.arc.pin}) from={begin:.6g} to={end:.6g}"),
             (f"static{number}", f"find i(vvdd) at={end:.6g}"),
