@@ -1,10 +1,10 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, units
 from .errors import StepError
+from .files import read_toml
 
 DIRECTIONS = ("input", "output", "inout")
 USES = ("power", "ground")
@@ -211,12 +211,7 @@ class Cell:
 
 def load_cell(path):
     path = Path(path)
-    if not path.is_file():
-        raise StepError(f"the cell description {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "the cell description")
 
     def fail(text):
         raise StepError(f"{path}: {text}")
@@ -432,6 +427,11 @@ def subckt_lines(cell, fields, prefix=""):
         lines.append(f"{prefix}{device.name} {nets} {device.model} {fields[device.name]}")
     lines.append(".ENDS")
     return lines
+
+
+def instance(cell, name, nets):
+    """An ngspice instance line of the cell, with the net on each port taken from nets."""
+    return f"X{name} {' '.join(nets[port] for port in cell.ports)} {cell.name}"
 
 
 def cdl_text(cell, sizes, command="zitrim size"):

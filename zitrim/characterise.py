@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, liberty, verilog
-from .cells import load_cells
+from .cells import instance, load_cells
 from .errors import StepError
 from .spice import POINT_MARK, Job, deck_text, point_lines, read_points, run_deck, run_jobs
 
@@ -43,10 +43,6 @@ class Arc:
     output: str
     sense: str
     states: tuple
-
-    @property
-    def name(self):
-        return f"{self.pin}_{self.output}"
 
 
 def arcs(cell):
@@ -114,7 +110,7 @@ def bench_lines(cell, corner, netlist):
         lines.append(f"Cload_{pin} pin_{pin} 0 {{load_{pin}}}")
     nets = {pin: f"pin_{pin}" for pin in cell.ports}
     nets[cell.power], nets[cell.ground] = "vdd", "vss"
-    lines.append(f"Xdut {' '.join(nets[port] for port in cell.ports)} {cell.name}")
+    lines.append(instance(cell, "dut", nets))
     return lines
 
 
@@ -151,9 +147,8 @@ def calibration_deck(reference, corner, netlist, phase, largest_step):
     half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
     source, output = reference.inputs[0], reference.outputs[0]
 
-    def instance(name, nets):
-        nets = {reference.power: "vdd", reference.ground: "vss", **nets}
-        return f"X{name} {' '.join(nets[port] for port in reference.ports)} {reference.name}"
+    def stage(name, nets):
+        return instance(reference, name, {reference.power: "vdd", reference.ground: "vss", **nets})
 
     second = phase
     lines = corners.lines(corner) + netlist + [
@@ -165,19 +160,19 @@ def calibration_deck(reference, corner, netlist, phase, largest_step):
 
     # Light chain with a probe on the input of the measured stage
     lines += [
-        instance("shape_light", {source: "source", output: "light_in"}),
+        stage("shape_light", {source: "source", output: "light_in"}),
         "Vprobe light_in light_pin 0",
-        instance("light", {source: "light_pin", output: "light_out"}),
-        instance("light_load", {source: "light_out", output: "light_load_out"}),
+        stage("light", {source: "light_pin", output: "light_out"}),
+        stage("light_load", {source: "light_out", output: "light_load_out"}),
     ]
 
     # Heavy chain
     lines += [
-        instance("shape_heavy", {source: "source", output: "heavy_in"}),
-        instance("heavy", {source: "heavy_in", output: "heavy_out"}),
+        stage("shape_heavy", {source: "source", output: "heavy_in"}),
+        stage("heavy", {source: "heavy_in", output: "heavy_out"}),
         f"Cwire heavy_out 0 {WIRE * 1e-12:.6g}",
     ]
-    lines += [instance(f"heavy_load{index}", {source: "heavy_out", output: f"heavy_load_out{index}"})
+    lines += [stage(f"heavy_load{index}", {source: "heavy_out", output: f"heavy_load_out{index}"})
               for index in range(1, FANOUT + 1)]
 
     # The shaping stage inverts, so the measured output rises in the first phase
@@ -268,11 +263,11 @@ def point_edges(sense):
 
 
 def point_timing(calibration, slew, load):
-    """Start of the first edge, phase length and step bound in seconds."""
+    """Whole input ramp, start of the first edge, phase length and step bound in seconds."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
     unit = ramp + calibration.delay_at(load) * 1e-9
     phase = ramp + SETTLE * calibration.delay_at(load) * 1e-9
-    return unit, phase, unit / STEPS_PER_UNIT
+    return ramp, unit, phase, unit / STEPS_PER_UNIT
 
 
 POINT_MEASURES = tuple(
@@ -285,9 +280,8 @@ def point_deck_lines(index, cell, corner, point, slews, loads, calibration):
     vdd = corner.vdd
     half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
     slew, load = slews[point.slew], loads[point.load]
-    start, phase, largest_step = point_timing(calibration, slew, load)
+    ramp, start, phase, largest_step = point_timing(calibration, slew, load)
     second, stop = start + phase, start + 2 * phase
-    ramp = slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
 
     parameters = {"ramp": f"{ramp:.6g}", "start": f"{start:.6g}", "second": f"{second:.6g}"}
     side = dict(point.state)
@@ -342,7 +336,7 @@ def point_figures(figures, point, corner, slews, loads, calibration):
         if not math.isfinite(figures[name]):
             raise StepError(f"{describe(point, slews, loads, corner)}: {name} is {figures[name]!r}")
     slew, load = slews[point.slew], loads[point.load]
-    start, phase, _ = point_timing(calibration, slew, load)
+    _, start, phase, _ = point_timing(calibration, slew, load)
     sense = dict(point.arc.states)[point.state]
     edges = {}
     windows = ((1, start, start + phase), (2, start + phase, start + 2 * phase))

@@ -1,12 +1,12 @@
 import functools
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
 from .errors import StepError
+from .files import read_toml
 
 LIMITS = Path("signoff/zitrim.limits.toml")
 MODEL_LIBRARY = "cornerMOSlv.lib"
@@ -47,12 +47,7 @@ def model_sections(path=None):
 def read(path=LIMITS, sections=None):
     """Corners of a limits file by name, each checked against the kit and its model sections."""
     path = Path(path)
-    if not path.is_file():
-        raise StepError(f"the limits file {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "the limits file")
 
     named = data.get("kit")
     if named != kit.KIT:

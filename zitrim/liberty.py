@@ -40,7 +40,7 @@ def when_text(vector):
 
 def cell_lines(result, slews, loads):
     cell = result.cell
-    leakage = [(vector, power) for vector, power in result.leakage]
+    leakage = result.leakage
     for vector, power in leakage:
         if power <= 0:
             raise StepError(f"{cell.name} leaks {power:.3g} pW for {when_text(vector)}, which is not positive")

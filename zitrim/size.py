@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, kit, template, units
-from .cells import load_cells, subckt_lines, write_cdl
+from .cells import instance, load_cells, subckt_lines, write_cdl
 from .errors import StepError
 from .spice import Job, deck_text, point_lines, run_jobs
 
@@ -260,10 +260,6 @@ def candidate_parameters(cell, candidate):
         parameters[f"w_{device.name}"] = parameter_text(width)
         parameters[f"l_{device.name}"] = parameter_text(length)
     return parameters
-
-
-def instance(cell, name, nets):
-    return f"X{name} {' '.join(nets[port] for port in cell.ports)} {cell.name}"
 
 
 def bench_deck(cell, corner_name, candidates):

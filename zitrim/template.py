@@ -1,6 +1,5 @@
 import os
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import klayout.db as db
 from . import gds as gds_file
 from . import kit, units
 from .errors import StepError
+from .files import read_toml
 
 # The kit's sg13g2_dfrbp_1 is left out, because its NWell and the pSD over its P devices
 # start lower than in these cells.
@@ -450,12 +450,7 @@ def write(path, text):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise StepError(f"the template {path} is missing; run zitrim template")
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"the template {path} cannot be read: {error}") from None
+    data = read_toml(path, "the template", "; run zitrim template")
     missing = []
     if not isinstance(data.get("cells"), list) or not data["cells"]:
         missing.append("cells")
