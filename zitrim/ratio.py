@@ -5,14 +5,34 @@ import sys
 from pathlib import Path
 
 from .errors import StepError
+from .spice import PROBLEM
 
 LINE = re.compile(r"^\s*delay_(rise|fall)_(\w+)\s*=\s*(\S+)")
+MEASURE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+delay_(rise|fall)_(\w+)\s", re.I)
 
 
-def read_delays(text):
-    """Rise and fall delay of each arc from the lines 'delay_rise_ARC = value' of a bench log."""
+def measured_delays(deck):
+    """The (edge, arc) pairs that a bench deck measures."""
+    found = set()
+    for line in deck.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found.add((match.group(1).lower(), match.group(2).lower()))
+    if not found:
+        raise StepError("the deck measures no delay")
+    return found
+
+
+def read_delays(text, expected):
+    """Rise and fall delay of each arc from the lines 'delay_rise_ARC = value' of a bench log.
+
+    ngspice prints a failed measure as an error and carries on, so every error line stops the read, and
+    every delay that the deck measures must be there.
+    """
     delays = {}
     for line in text.splitlines():
+        if PROBLEM.search(line):
+            raise StepError(f"the bench log reports a problem: {line.strip()}")
         match = LINE.match(line)
         if not match:
             continue
@@ -28,6 +48,11 @@ def read_delays(text):
         delays[arc][edge] = number
     if not delays:
         raise StepError("the bench printed no delay")
+    printed = {(edge, arc) for arc, edges in delays.items() for edge in edges}
+    for edge, arc in sorted(expected - printed):
+        raise StepError(f"the {edge} delay of arc {arc} is measured in the deck but missing from the log")
+    for edge, arc in sorted(printed - expected):
+        raise StepError(f"the {edge} delay of arc {arc} is printed but the deck does not measure it")
     for arc, edges in delays.items():
         for edge in ("rise", "fall"):
             if edge not in edges:
@@ -55,24 +80,33 @@ def greatest_ratio(values):
     return arc, values[arc]
 
 
-def report(text):
-    values = ratios(read_delays(text))
+def report(text, deck):
+    values = ratios(read_delays(text, measured_delays(deck)))
     _, least = least_ratio(values)
     _, greatest = greatest_ratio(values)
-    return [f"ratio_min = {least:.6g}", f"ratio_max = {greatest:.6g}"]
+
+    # Full precision, so that a ratio just past a limit is never printed on it
+    return [f"ratio_min = {least!r}", f"ratio_max = {greatest!r}"]
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("usage: python3 -m zitrim.ratio DECK", file=sys.stderr)
+        return 1
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("zitrim ratio: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    log = Path(folder) / "run.log"
+    deck, log = Path(arguments[0]), Path(folder) / "run.log"
     try:
-        lines = report(log.read_text())
+        deck_text = deck.read_text()
+        log_text = log.read_text()
     except OSError as error:
-        print(f"zitrim ratio: cannot read {log}: {error.strerror}", file=sys.stderr)
+        print(f"zitrim ratio: cannot read {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
+    try:
+        lines = report(log_text, deck_text)
     except StepError as error:
         print(f"zitrim ratio: {log}: {error}", file=sys.stderr)
         return 1
