@@ -1,13 +1,18 @@
 import math
+import shutil
+from pathlib import Path
 
 import pytest
 
-from zitrim import fit, models
+from zitrim import corners, fit, models, spice
 from zitrim.errors import StepError
-from zitrim.models import DeviceModel
+from zitrim.models import DeviceModel, Equivalent
 
 from synthetic import dibl_of, mean_of, sigma_of, surface
 
+ROOT = Path(__file__).resolve().parent.parent
+TT = corners.Corner("tt_0p30V_25C", "tt", 0.30, 25.0)
+COMMITTED = ROOT / "models" / "fit_tt_0p30V_25C.toml"
 WIDTHS = fit.SWEEP_WIDTHS
 LENGTHS = fit.SWEEP_LENGTHS
 
@@ -72,11 +77,11 @@ def test_a_length_just_outside_the_sweep_fails(length):
 
 # STACK
 
-def test_series_width_of_two_equal_devices_by_hand():
+def test_equation4_width_of_two_equal_devices_by_hand():
     # With lambda 0.15 V^-1 and kappa 0.24 V the lower device weighs exp(0.036) = 1.0366558,
     # so two 0.4 um devices act as 0.4 / 2.0366558 = 0.1964004 um.
     model = device_model(dibl=lambda width, length: 0.15)
-    assert models.series_width(model, [0.4, 0.4], 0.13) == pytest.approx(0.19640039, rel=1e-7)
+    assert models.equation4_width(model, [0.4, 0.4], 0.13) == pytest.approx(0.19640039, rel=1e-7)
 
 
 def test_upper_to_lower_by_hand():
@@ -90,7 +95,7 @@ def test_upper_to_lower_gives_the_most_stack_current():
 
     def width_of(value):
         lower = total / (1 + value)
-        return models.series_width(MODEL, [value * lower, lower], length)
+        return models.equation4_width(MODEL, [value * lower, lower], length)
 
     assert ratio < 1
     assert width_of(ratio) > width_of(ratio * 1.05)
@@ -110,6 +115,39 @@ def test_a_stack_carries_less_current_than_either_device():
     single = MODEL.single(0.4, 0.13)
     assert stack.mean < single.mean - math.log(2)
     assert stack.sigma < single.sigma
+
+
+@pytest.mark.parametrize("widths", [[0.6, 1.2], [1.2, 0.6], [1.0, 1.0, 1.0]])
+def test_the_series_width_carries_the_stack_mean_current(widths):
+    width = models.series_width(MODEL, widths, 0.13)
+    stack = models.series(MODEL, widths, 0.13)
+    assert MODEL.single(width, 0.13).current == pytest.approx(stack.current, rel=1e-9)
+
+
+def test_the_series_width_depends_on_which_device_is_next_to_the_output():
+    assert models.series_width(MODEL, [0.6, 1.2], 0.13) != pytest.approx(
+        models.series_width(MODEL, [1.2, 0.6], 0.13), rel=1e-3)
+
+
+def test_the_series_width_of_one_device_is_its_width():
+    assert models.series_width(MODEL, [0.15], 0.13) == 0.15
+
+
+def test_a_stack_below_the_narrowest_device_has_no_series_width():
+    with pytest.raises(StepError, match="less current than the narrowest"):
+        models.series_width(MODEL, [0.15, 0.15, 0.15], 0.13)
+
+
+def test_the_committed_nmos_two_stack_of_half_a_micron_has_no_series_width():
+    nmos = models.read(COMMITTED)["nmos"]
+    assert models.equation4_width(nmos, [0.5, 0.5], 0.13) > fit.NARROWEST
+    with pytest.raises(StepError, match="less current than the narrowest"):
+        models.series_width(nmos, [0.5, 0.5], 0.13)
+
+
+def test_the_committed_pmos_two_stack_of_half_a_micron_has_a_series_width():
+    pmos = models.read(COMMITTED)["pmos"]
+    assert models.series_width(pmos, [0.5, 0.5], 0.13) == pytest.approx(0.262, abs=0.002)
 
 
 # PARALLEL
@@ -144,6 +182,47 @@ def test_a_network_below_the_narrowest_device_has_no_equivalent_width():
     stack = models.series(MODEL, [0.15] * 5, 0.13)
     with pytest.raises(StepError, match="less current than the narrowest"):
         models.equivalent_width(MODEL, stack, 0.13)
+
+
+def network(current):
+    return Equivalent(math.log(current), 0.0)
+
+
+def test_a_network_just_above_the_narrowest_device_gets_a_width_near_it():
+    narrowest = MODEL.single(0.15, 0.13).current
+    assert models.equivalent_width(MODEL, network(narrowest * 1.001), 0.13) == pytest.approx(0.15, rel=2e-3)
+    with pytest.raises(StepError, match="less current than the narrowest"):
+        models.equivalent_width(MODEL, network(narrowest * 0.999), 0.13)
+
+
+def test_a_network_just_inside_the_widest_extension_gets_a_width():
+    widest = MODEL.single(200.0, 0.13).current
+    assert models.equivalent_width(MODEL, network(widest * 0.999), 0.13) == pytest.approx(199.8, rel=1e-3)
+    with pytest.raises(StepError, match="more current than the widest"):
+        models.equivalent_width(MODEL, network(widest * 1.001), 0.13)
+
+
+# Like the kit's nmos at L 0.13 um, a 0.15 um device carries more than a 0.3 um one
+DIP = DeviceModel("nmos", "tt", surface(lambda w, l: math.log(2e-9) + 2 * math.log(w / 0.3) ** 2),
+                  surface(lambda w, l: 0.01), surface(dibl_of), 0.24, 1.0, 0.0)
+
+
+def test_a_current_that_two_widths_carry_has_no_equivalent_width():
+    low, narrowest = DIP.single(0.3, 0.13).current, DIP.single(0.15, 0.13).current
+    with pytest.raises(StepError, match="more than one device width"):
+        models.equivalent_width(DIP, network((low + narrowest) / 2), 0.13)
+
+
+def test_a_current_above_the_narrow_device_hump_has_one_width():
+    target = DIP.single(0.15, 0.13).current * 1.05
+    width = models.equivalent_width(DIP, network(target), 0.13)
+    assert width > 0.3
+    assert DIP.single(width, 0.13).current == pytest.approx(target, rel=1e-9)
+
+
+def test_a_current_below_the_narrow_device_dip_has_no_equivalent_width():
+    with pytest.raises(StepError, match="less current than the narrowest"):
+        models.equivalent_width(DIP, network(DIP.single(0.3, 0.13).current * 0.9), 0.13)
 
 
 @pytest.mark.parametrize("widths", [[], [0.4, 0.0], [0.4, -0.2], [0.4, math.nan]])
@@ -192,10 +271,75 @@ def test_a_model_file_with_a_word_for_a_number_fails(tmp_path):
         models.read(path)
 
 
-def test_a_model_file_with_kappa_nan_fails(tmp_path):
-    path = write_models(tmp_path, model_text(**{"kappa = 0.24": "kappa = nan"}))
-    with pytest.raises(StepError):
+@pytest.mark.parametrize("old, new, message", [
+    ("kappa = 0.24", "kappa = true", r"\[nmos\] kappa holds True, not a number"),
+    ("beta = 1.03", 'beta = "0.95"', r"\[nmos\] beta holds '0.95', not a number"),
+    ("rho = -0.03", "rho = false", r"\[nmos\] rho holds False, not a number"),
+    ("kappa = 0.24", "kappa = nan", r"\[nmos\] kappa holds nan, not a finite number"),
+    ("kappa = 0.24", "kappa = inf", r"\[nmos\] kappa holds inf, not a finite number"),
+    ("lengths = [0.13", "lengths = [true", r"\[nmos\] lengths\[0\] holds True, not a number"),
+    ("widths = [0.15", 'widths = ["0.15"', r"\[nmos\] widths\[0\] holds '0.15', not a number"),
+    ("sigma = [\n  [", "sigma = [\n  [false, ", r"\[nmos\] sigma\[0\]\[0\] holds False, not a number"),
+    ("dibl = [\n  [", "dibl = [\n  0.5, [", r"\[nmos\] dibl\[0\] holds 0.5, not a list of numbers"),
+    ("split_length = 0.13", 'split_length = "0.13"', r"split_length holds '0.13', not a number"),
+    ("split_length = 0.13\n", "", "lacks split_length"),
+])
+def test_a_model_file_with_something_else_where_a_number_belongs_fails(tmp_path, old, new, message):
+    assert old in model_text()
+    path = write_models(tmp_path, model_text(**{old: new}))
+    with pytest.raises(StepError, match=message):
         models.read(path)
+
+
+def test_a_model_file_with_a_whole_number_reads_it_as_one(tmp_path):
+    path = write_models(tmp_path, model_text(**{"beta = 1.03": "beta = 1"}))
+    assert models.read(path)["nmos"].beta == 1.0
+
+
+def test_a_model_file_with_a_row_too_short_names_its_surface(tmp_path):
+    path = write_models(tmp_path, model_text(**{"mean = [\n  [": "mean = [\n  [1, 2],\n  ["}))
+    with pytest.raises(StepError, match=r"\[nmos\] mean: a model surface needs one row of values per length"):
+        models.read(path)
+
+
+# CORNER OF A MODEL FILE
+
+def copy_committed(folder, name, corner="tt_0p30V_25C"):
+    path = folder / name
+    shutil.copyfile(models.path_for(corner, ROOT / "models"), path)
+    return path
+
+
+@pytest.mark.parametrize("asked", [{}, {"corner": "ss_0p30V_25C"}])
+def test_a_tt_file_under_the_ss_name_fails(tmp_path, asked):
+    path = copy_committed(tmp_path, "fit_ss_0p30V_25C.toml")
+    with pytest.raises(StepError, match="holds the models of tt_0p30V_25C, "):
+        models.read(path, **asked)
+
+
+def test_an_ss_file_under_the_tt_name_fails(tmp_path):
+    path = copy_committed(tmp_path, "fit_tt_0p30V_25C.toml", "ss_0p30V_25C")
+    with pytest.raises(StepError, match="holds the models of ss_0p30V_25C, but its name is that of tt_0p30V_25C"):
+        models.read(path)
+
+
+@pytest.mark.parametrize("asked", [{}, {"corner": "tt_0p30V_25C"}])
+def test_a_file_under_its_own_name_reads(tmp_path, asked):
+    path = copy_committed(tmp_path, "fit_tt_0p30V_25C.toml")
+    assert {model.corner for model in models.read(path, **asked).values()} == {"tt_0p30V_25C"}
+
+
+def test_a_file_of_another_corner_than_asked_fails(tmp_path):
+    path = copy_committed(tmp_path, "fit_tt_0p30V_25C.toml")
+    with pytest.raises(StepError, match="holds the models of tt_0p30V_25C, not of ss_0p30V_25C"):
+        models.read(path, corner="ss_0p30V_25C")
+
+
+def test_a_file_under_another_name_is_judged_by_the_corner_asked(tmp_path):
+    path = copy_committed(tmp_path, "models.toml")
+    assert models.read(path)["nmos"].corner == "tt_0p30V_25C"
+    with pytest.raises(StepError, match="not of ss_0p30V_25C"):
+        models.read(path, corner="ss_0p30V_25C")
 
 
 def test_a_model_file_without_pmos_fails(tmp_path):
@@ -207,3 +351,80 @@ def test_a_model_file_without_pmos_fails(tmp_path):
 def test_a_missing_model_file_asks_for_the_fit(tmp_path):
     with pytest.raises(StepError, match="run zitrim fit first"):
         models.read(tmp_path / "fit_tt.toml")
+
+
+# NGSPICE
+
+CURRENT_MARK = "zitrim_current"
+
+
+def stack_lines(tag, device, widths, length):
+    """Devices from the output (widths[0]) down to the rail at |Vgs| = |Vds| = VDD, the current in VO<tag>."""
+    vdd = f"{TT.vdd:g}"
+    if device == "nmos":
+        lines = [f"VO{tag} out{tag} 0 {vdd}", f"VG{tag} gate{tag} 0 {vdd}", f"VR{tag} rail{tag} 0 0"]
+    else:
+        lines = [f"VO{tag} out{tag} 0 0", f"VG{tag} gate{tag} 0 0", f"VR{tag} rail{tag} 0 {vdd}"]
+    chain = [f"out{tag}"] + [f"mid{tag}_{index}" for index in range(1, len(widths))] + [f"rail{tag}"]
+    for index, width in enumerate(widths):
+        lines.append(f"XM{tag}_{index} {chain[index]} gate{tag} {chain[index + 1]} rail{tag} "
+                     f"sg13_lv_{device} w={width:.6g}u l={length:.6g}u")
+    return lines
+
+
+def nominal_currents(folder, circuits, length):
+    """|I| of each (device, widths) circuit in one nominal operating point at tt."""
+    lines = ["* Generated by tests/test_models.py: nominal stacks and single devices", *corners.lines(TT)]
+    for index, (device, widths) in enumerate(circuits):
+        lines += stack_lines(index, device, widths, length)
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f'echo "{CURRENT_MARK} {index} $&i(VO{index})" >> currents.txt' for index in range(len(circuits))]
+    lines += [".endc", ".end"]
+    spice.run_deck(folder, "\n".join(lines) + "\n")
+
+    currents = {}
+    for line in (folder / "currents.txt").read_text().splitlines():
+        mark, index, value = line.split()
+        assert mark == CURRENT_MARK and int(index) not in currents
+        currents[int(index)] = abs(float(value))
+    assert sorted(currents) == list(range(len(circuits)))
+    assert all(math.isfinite(value) and value > 0 for value in currents.values())
+    return [currents[index] for index in range(len(circuits))]
+
+
+TWO_STACKS = (("nmos", 1.6), ("nmos", 2.0), ("pmos", 0.4), ("pmos", 0.5))
+
+# 5% is what the fit acceptance allows a stack's modelled current
+TOLERANCE = 0.05
+
+
+def nominal_errors(folder, method):
+    """How far a single device of the method's width is from carrying each two-stack's mean current.
+
+    ngspice gives the nominal current, which is the median exp(mean) of the lognormal current, so a device
+    with the stack's mean current has a nominal one lower by exp((s^2 - s_stack^2) / 2).
+    """
+    fitted = models.read(COMMITTED)
+    length = fit.SPLIT_LENGTH
+    circuits, expected = [], []
+    for device, width in TWO_STACKS:
+        model = fitted[device]
+        equivalent = method(model, [width, width], length)
+        circuits += [(device, (width, width)), (device, (equivalent,))]
+        stack, single = models.series(model, [width, width], length), model.single(equivalent, length)
+        expected.append(math.exp((stack.sigma ** 2 - single.sigma ** 2) / 2))
+    currents = nominal_currents(folder, circuits, length)
+    return {case: currents[2 * index + 1] / currents[2 * index] / expected[index] - 1
+            for index, case in enumerate(TWO_STACKS)}
+
+
+@pytest.mark.ngspice
+def test_a_single_device_at_the_series_width_carries_the_two_stack_current(tmp_path):
+    errors = nominal_errors(tmp_path, models.series_width)
+    assert all(abs(error) <= TOLERANCE for error in errors.values()), errors
+
+
+@pytest.mark.ngspice
+def test_a_single_device_at_the_equation4_width_misses_the_two_stack_current(tmp_path):
+    errors = nominal_errors(tmp_path, models.equation4_width)
+    assert all(abs(error) > TOLERANCE for error in errors.values()), errors

@@ -1,5 +1,6 @@
 import itertools
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -176,7 +177,19 @@ def series(model, widths, length):
 
 
 def series_width(model, widths, length):
-    """Equivalent width of a stack: 1/W = sum of a_i / W_i."""
+    """Width of the single device with the same mean current as the stack."""
+    widths = check_widths(widths)
+    if len(widths) == 1:
+        return widths[0]
+    return equivalent_width(model, series(model, widths, length), length)
+
+
+def equation4_width(model, widths, length):
+    """Equation 4 of the sizing paper with the DIBL weights: 1/W = sum of a_i / W_i.
+
+    The kit's narrow devices carry more current per um than wide ones, so a single device of this width
+    does not carry the stack's current. The figure is kept for the report only.
+    """
     widths = check_widths(widths)
     weights = [1.0] + [model.lower_weight(width, length) for width in widths[1:]]
     return 1.0 / sum(weight / width for weight, width in zip(weights, widths))
@@ -208,17 +221,45 @@ def parallel(model, widths, length):
     return Equivalent(math.log(total) - sigma_squared / 2, math.sqrt(sigma_squared))
 
 
+# Points of the scan of the swept widths for an equivalent width, even in ln W
+SCAN_STEPS = 48
+
+
 def equivalent_width(model, network, length):
-    """Width of the single device with the same mean current as the network."""
+    """Width of the single device with the same mean current as the network.
+
+    A narrow device can carry more current than a wider one, so the swept widths are scanned first and
+    a current that more than one width carries is refused rather than bisected to either.
+    """
     target = network.current
-    low, high = math.log(model.mean.widths[0]), math.log(model.widest * 100)
-    if model.single(math.exp(low), length).current > target:
-        raise StepError("the network carries less current than the narrowest swept device")
-    if model.single(math.exp(high), length).current < target:
-        raise StepError("the network carries more current than the widest device the model extends to")
-    for _ in range(80):
+    narrowest = model.mean.widths[0]
+
+    def current(log_width):
+        return model.single(math.exp(log_width), length).current
+
+    # Scan of the swept widths
+    start, stop = math.log(narrowest), math.log(model.widest)
+    points = [start + (stop - start) * step / SCAN_STEPS for step in range(SCAN_STEPS + 1)]
+    above = [current(point) > target for point in points]
+    crossings = [index for index in range(SCAN_STEPS) if above[index] != above[index + 1]]
+    if above[0] and not crossings:
+        raise StepError(f"the network carries {target:.4g} A, less current than the narrowest swept device "
+                        f"({narrowest:g} um) or any wider one")
+    if above[0] or len(crossings) > 1:
+        widths = ", ".join(f"{math.exp(points[index + 1]):.3g}" for index in crossings)
+        raise StepError(f"the network's current of {target:.4g} A is carried by more than one device width "
+                        f"(near {widths} um)")
+
+    # Bisection
+    if crossings:
+        low, high = points[crossings[0]], points[crossings[0] + 1]
+    else:
+        low, high = stop, math.log(model.widest * 100)
+        if current(high) < target:
+            raise StepError("the network carries more current than the widest device the model extends to")
+    for _ in range(60):
         middle = (low + high) / 2
-        if model.single(math.exp(middle), length).current < target:
+        if current(middle) < target:
             low = middle
         else:
             high = middle
@@ -253,31 +294,71 @@ def toml_text(command, corner, models, split_length, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def read(path):
-    """The fitted models of one corner, by device."""
+def number(value, where):
+    """A finite TOML integer or float. Booleans and strings are refused, though float() takes both."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise StepError(f"{where} holds {value!r}, not a number")
+    if not math.isfinite(value):
+        raise StepError(f"{where} holds {value!r}, not a finite number")
+    return float(value)
+
+
+def numbers(values, where):
+    if not isinstance(values, list):
+        raise StepError(f"{where} holds {values!r}, not a list of numbers")
+    return tuple(number(value, f"{where}[{index}]") for index, value in enumerate(values))
+
+
+def named_corner(path):
+    """The corner in a file name that path_for made, or None for any other name."""
+    found = re.fullmatch(r"fit_(.+)\.toml", Path(path).name)
+    return found.group(1) if found else None
+
+
+def read(path, corner=None):
+    """The fitted models of one corner, by device.
+
+    The corner inside the file must equal the one asked for, when one is, and the one in the file's
+    name, when the name is fit_<corner>.toml.
+    """
     data = read_toml(path, "the fitted model file", ", so run zitrim fit first")
-    corner = data.get("corner")
-    if not isinstance(corner, str):
+    found = data.get("corner")
+    if not isinstance(found, str) or not found:
         raise StepError(f"{path} names no corner")
+    if corner is not None and found != corner:
+        raise StepError(f"{path} holds the models of {found}, not of {corner}")
+    named = named_corner(path)
+    if named is not None and named != found:
+        raise StepError(f"{path} holds the models of {found}, but its name is that of {named}")
+    if "split_length" not in data:
+        raise StepError(f"{path} lacks split_length")
+    if number(data["split_length"], f"{path} split_length") <= 0:
+        raise StepError(f"{path} split_length is not positive")
+
     models = {}
     for device in DEVICES:
         table = data.get(device)
         if not isinstance(table, dict):
             raise StepError(f"{path} has no [{device}] table")
-        try:
-            widths = tuple(float(value) for value in table["widths"])
-            lengths = tuple(float(value) for value in table["lengths"])
-            surfaces = {name: Surface(widths, lengths, tuple(tuple(float(value) for value in row)
-                                                             for row in table[name]))
-                        for name in ("mean", "sigma", "dibl")}
-            parameters = {name: float(table[name]) for name in ("kappa", "beta", "rho")}
-            if not all(math.isfinite(value) for value in parameters.values()):
-                raise ValueError
-        except KeyError as error:
-            raise StepError(f"{path} [{device}] lacks {error.args[0]}") from None
-        except (TypeError, ValueError):
-            raise StepError(f"{path} [{device}] holds a value that is not a number") from None
-        if any(value <= 0 for value in (item for row in surfaces["sigma"].values for item in row)):
-            raise StepError(f"{path} [{device}] has a sigma that is not positive")
-        models[device] = DeviceModel(device, corner, **surfaces, **parameters)
+        where = f"{path} [{device}]"
+        missing = [name for name in ("kappa", "beta", "rho", "widths", "lengths", "mean", "sigma", "dibl")
+                   if name not in table]
+        if missing:
+            raise StepError(f"{where} lacks {missing[0]}")
+        widths = numbers(table["widths"], f"{where} widths")
+        lengths = numbers(table["lengths"], f"{where} lengths")
+        surfaces = {}
+        for name in ("mean", "sigma", "dibl"):
+            rows = table[name]
+            if not isinstance(rows, list):
+                raise StepError(f"{where} {name} holds {rows!r}, not a list of rows")
+            values = tuple(numbers(row, f"{where} {name}[{index}]") for index, row in enumerate(rows))
+            try:
+                surfaces[name] = Surface(widths, lengths, values)
+            except StepError as error:
+                raise StepError(f"{where} {name}: {error}") from None
+        parameters = {name: number(table[name], f"{where} {name}") for name in ("kappa", "beta", "rho")}
+        if any(value <= 0 for row in surfaces["sigma"].values for value in row):
+            raise StepError(f"{where} has a sigma that is not positive")
+        models[device] = DeviceModel(device, found, **surfaces, **parameters)
     return models
