@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from zitrim import characterise, corners
+from zitrim import characterise, corners, liberty
 from zitrim.cells import load_cell
 from zitrim.characterise import Arc, Calibration, Edge, Point
 from zitrim.cli import main
@@ -100,7 +100,7 @@ def test_tables_take_the_slower_state_point_by_point():
 def test_the_pin_capacitance_is_the_larger_over_side_states(order):
     arc = characterise.arcs(AOI21)[2]
     states = [state for state, _ in arc.states]
-    values = [0.0021, 0.0026, 0.0023]
+    values = [0.0026, 0.0021, 0.0023]
     if order:
         values.reverse()
     points = other_arcs(AOI21, arc)
@@ -272,8 +272,29 @@ def test_the_netlist_must_have_the_described_ports():
 
 def test_the_area_is_read_from_the_lef():
     assert characterise.read_area(ROOT / "lef" / "zt_inv_1.lef", "zt_inv_1") == pytest.approx(5.4432)
-    with pytest.raises(StepError, match="gives no SIZE"):
+    with pytest.raises(StepError, match="zt_inv_1.spice has no MACRO zt_inv_1"):
         characterise.read_area(CASES / "zt_inv_1.spice", "zt_inv_1")
+
+
+@pytest.mark.parametrize("name, area", [("zt_inv_1", 5.4432), ("zt_wide_1", 10.8864)])
+def test_the_area_is_the_size_of_the_named_macro(name, area):
+    assert characterise.read_area(CASES / "two_macros.lef", name) == pytest.approx(area)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("MACRO zt_inv_1", "MACRO zt_inv_2"), "two_macros.lef has no MACRO zt_inv_1"),
+    (("  SIZE 1.44 BY 3.78 ;", ""), "two_macros.lef gives 0 SIZE lines for zt_inv_1, not one"),
+    (("  SIZE 1.44 BY 3.78 ;", "  SIZE 1.44 BY 3.78 ;\n  SIZE 1.44 BY 3.78 ;"), "gives 2 SIZE lines"),
+    (("  SIZE 1.44 BY 3.78 ;", "  SIZE 1.4.4 BY 3.78 ;"), "gives the SIZE of zt_inv_1 as 1.4.4 BY 3.78"),
+    (("  SIZE 1.44 BY 3.78 ;", "  SIZE 0 BY 3.78 ;"), "gives zt_inv_1 a SIZE of 0 by 3.78"),
+])
+def test_a_lef_without_one_readable_size_for_the_macro_fails(tmp_path, change, message):
+    text = (CASES / "two_macros.lef").read_text()
+    broken = text.replace(*change)
+    assert broken != text
+    (tmp_path / "two_macros.lef").write_text(broken)
+    with pytest.raises(StepError, match=message):
+        characterise.read_area(tmp_path / "two_macros.lef", "zt_inv_1")
 
 
 # PROGRESS
@@ -319,6 +340,54 @@ def test_a_failed_measurement_leaves_no_liberty(fake_build, monkeypatch, capsys,
     assert __import__("re").search(message, error), error
     assert list((fake_build / "lib").iterdir()) == []
     assert list((fake_build / "verilog").iterdir()) == []
+
+
+@pytest.fixture
+def two_cells(tmp_path):
+    """A cell folder of zt_inv_1 and a second inverter under another name."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    text = (ROOT / "cells" / "zt_inv_1.toml").read_text()
+    (folder / "zt_inv_1.toml").write_text(text)
+    (folder / "zt_inv_9.toml").write_text(text.replace('name = "zt_inv_1"', 'name = "zt_inv_9"'))
+    return folder
+
+
+def test_a_subset_leaves_the_library_and_models_of_the_whole_alone(fake_build, two_cells, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_NGSPICE", "good")
+    assert main(["--build", str(fake_build), "characterise", "--cells", "zt_inv_1",
+                 "--cell-folder", str(two_cells)]) == 0, capsys.readouterr().err
+    for corner in ("tt_0p30V_25C", "ss_0p30V_25C"):
+        assert (fake_build / "lib" / f"zitrim_{corner}.lib").read_text() == "/* an earlier run */\n"
+        subset = liberty.read(fake_build / "charac" / "subset" / "lib" / f"zitrim_{corner}.lib")
+        assert [cell.name for cell in subset.find("cell")] == ["zt_inv_1"]
+    assert (fake_build / "verilog" / "zt_inv_1.v").read_text() == "// an earlier run\n"
+    assert "assign Y = ~A;" in (fake_build / "charac" / "subset" / "verilog" / "zt_inv_1.v").read_text()
+    assert "1 of 2 cells" in capsys.readouterr().out
+
+
+def test_a_whole_run_writes_the_library_and_removes_a_dropped_corner(fake_build, two_cells, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_NGSPICE", "good")
+    (two_cells / "zt_inv_9.toml").unlink()
+    (fake_build / "lib" / "zitrim_ff_0p30V_25C.lib").write_text("/* a corner no longer listed */\n")
+    (fake_build / "lib" / "sg13g2_stdcell_tt.lib").write_text("/* not ours */\n")
+    assert main(["--build", str(fake_build), "characterise", "--cells", "zt_inv_1",
+                 "--cell-folder", str(two_cells)]) == 0, capsys.readouterr().err
+    assert sorted(path.name for path in (fake_build / "lib").iterdir()) == [
+        "sg13g2_stdcell_tt.lib", "zitrim_ss_0p30V_25C.lib", "zitrim_tt_0p30V_25C.lib"]
+    for corner in ("tt_0p30V_25C", "ss_0p30V_25C"):
+        library = liberty.read(fake_build / "lib" / f"zitrim_{corner}.lib")
+        assert [cell.name for cell in library.find("cell")] == ["zt_inv_1"]
+    assert "assign Y = ~A;" in (fake_build / "verilog" / "zt_inv_1.v").read_text()
+    assert "zitrim_ff_0p30V_25C.lib, whose corner" in capsys.readouterr().out
+
+
+def test_a_function_that_the_networks_do_not_make_fails_before_any_run(fake_build, two_cells, capsys):
+    path = two_cells / "zt_inv_9.toml"
+    path.write_text(path.read_text().replace('function = "!A"', 'function = "A"'))
+    assert main(["--build", str(fake_build), "characterise", "--cell-folder", str(two_cells)]) == 1
+    assert "zt_inv_9 pin Y: the Verilog 'A' of the function 'A' differs" in capsys.readouterr().err
+    assert not (fake_build / "charac").exists()
 
 
 def test_a_missing_netlist_fails_before_any_run(fake_build, capsys):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zitrim import characterise, corners, liberty
+from zitrim import characterise, corners, files, liberty
 from zitrim.cells import load_cell
 from zitrim.errors import StepError
 
@@ -12,6 +12,7 @@ INVERTER = load_cell(ROOT / "cells" / "zt_inv_1.toml")
 CORNER = corners.Corner("tt_0p30V_25C", "tt", 0.30, 25.0)
 SLEWS = [10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0]
 LOADS = [0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.007]
+SOURCE = "build/lib/case.lib"
 
 
 def grid(base, row_step, column_step):
@@ -41,7 +42,7 @@ def test_the_library_names_its_generator_in_its_first_line():
 
 
 def test_the_header_states_units_thresholds_and_conditions():
-    library = liberty.parse(text())
+    library = liberty.parse(text(), SOURCE)
     assert library.name == "zitrim_tt_0p30V_25C"
     attributes = library.attributes
     assert attributes["time_unit"] == "1ns"
@@ -58,7 +59,7 @@ def test_the_header_states_units_thresholds_and_conditions():
 
 
 def test_each_table_reads_back_at_every_point():
-    library = liberty.parse(text())
+    library = liberty.parse(text(), SOURCE)
     result = inverter_result()
     tables = next(iter(result.tables.values()))
     for kind in liberty.TIMING_TABLES + liberty.POWER_TABLES:
@@ -71,14 +72,14 @@ def test_each_table_reads_back_at_every_point():
 
 
 def test_rows_follow_the_slew_and_columns_the_load():
-    library = liberty.parse(text())
+    library = liberty.parse(text(), SOURCE)
     table = liberty.arc_table(library, "zt_inv_1", "Y", "A", "cell_rise")
     assert table.at(1, 0) == pytest.approx(21.0)
     assert table.at(0, 1) == pytest.approx(30.0)
 
 
 def test_pins_leakage_and_area():
-    cell = liberty.parse(text()).one("cell", "zt_inv_1")
+    cell = liberty.parse(text(), SOURCE).one("cell", "zt_inv_1")
     assert cell.attributes["area"] == "5.4432"
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(3.0)
     states = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
@@ -111,30 +112,112 @@ def test_a_value_that_is_no_finite_number_is_not_written(value):
     ("", "does not begin with a library"),
     ("cell (x) { }", "does not begin with a library"),
     ("library (x) { a : 1; ", "ends inside a group"),
+    ("library (x) { a", "ends inside a group"),
+    ("library (x) { a :", "ends inside a group"),
+    ("library (x) { a (1", "ends inside a group"),
+    ("library (x", "ends inside a group"),
     ("library (x) { a : 1; } extra", "goes on after"),
     ("library (x) { a 1; }", "where '\\(' belongs"),
+    ("library (x) { a : 1; a : 2; }", "library \\(x\\) gives a twice"),
+    ('library (x) { t (y) { values ("1"); values ("2"); } }', "t \\(y\\) gives values twice"),
+    ('library (x) {\n  a : "open; }', "cannot be read at line 2"),
 ])
-def test_a_garbled_library_fails(text, message):
-    with pytest.raises(StepError, match=message):
-        liberty.parse(text)
+def test_a_garbled_library_fails_naming_its_file(text, message):
+    with pytest.raises(StepError, match=f"^{SOURCE}:? .*{message}"):
+        liberty.parse(text, SOURCE)
+
+
+def test_a_supply_may_be_mapped_more_than_once():
+    library = liberty.parse("library (x) { voltage_map (VDD, 0.3); voltage_map (VSS, 0); }", SOURCE)
+    assert library.attributes["voltage_map"] == [["VDD", "0.3"], ["VSS", "0"]]
+
+
+def test_a_second_values_in_a_written_table_fails():
+    doubled = text().replace("      );\n", "      );\n        values ( \"1, 2\" );\n", 1)
+    assert doubled != text()
+    with pytest.raises(StepError, match=f"{SOURCE}: cell_rise \\(delay_template_7x7\\) gives values twice"):
+        liberty.parse(doubled, SOURCE)
+
+
+def test_a_missing_file_is_named(tmp_path):
+    with pytest.raises(StepError, match=f"the Liberty file {tmp_path / 'absent.lib'} is missing"):
+        liberty.read(tmp_path / "absent.lib")
 
 
 def test_a_table_that_does_not_fit_its_index_fails():
     broken = text().replace('"20, 30, 40, 50, 60, 70, 80", \\', '"20, 30, 40, 50, 60, 70", \\', 1)
     assert broken != text()
     with pytest.raises(StepError, match="do not match its indices"):
-        liberty.arc_table(liberty.parse(broken), "zt_inv_1", "Y", "A", "cell_rise")
+        liberty.arc_table(liberty.parse(broken, SOURCE), "zt_inv_1", "Y", "A", "cell_rise")
 
 
 def test_a_table_value_that_is_no_number_fails():
     broken = text().replace('"20, 30, 40, 50, 60, 70, 80", \\', '"20, 30, 40, 5O, 60, 70, 80", \\', 1)
     with pytest.raises(StepError, match="not a number"):
-        liberty.arc_table(liberty.parse(broken), "zt_inv_1", "Y", "A", "cell_rise")
+        liberty.arc_table(liberty.parse(broken, SOURCE), "zt_inv_1", "Y", "A", "cell_rise")
 
 
 def test_a_missing_arc_fails():
-    with pytest.raises(StepError, match="0 timing groups for B"):
-        liberty.arc_table(liberty.parse(text()), "zt_inv_1", "Y", "B", "cell_rise")
+    with pytest.raises(StepError, match=f"{SOURCE}: zt_inv_1 pin Y has 0 timing groups for B"):
+        liberty.arc_table(liberty.parse(text(), SOURCE), "zt_inv_1", "Y", "B", "cell_rise")
+
+
+# LIMITS
+
+def test_each_limit_is_the_last_index_of_its_table():
+    library = liberty.parse(text(), SOURCE)
+    cell = library.one("cell", "zt_inv_1")
+    for kind in liberty.TIMING_TABLES + liberty.POWER_TABLES:
+        table = liberty.arc_table(library, "zt_inv_1", "Y", "A", kind)
+        assert float(cell.one("pin", "A").attributes["max_transition"]) == table.index_1[-1] == SLEWS[-1]
+        assert float(cell.one("pin", "Y").attributes["max_capacitance"]) == table.index_2[-1] == LOADS[-1]
+    liberty.check_limits(library)
+
+
+@pytest.mark.parametrize("attribute, written, limit, message", [
+    ("max_transition", "70", "69.9", "reaches a slew of 70, past the max_transition of 69.9 on pin A"),
+    ("max_capacitance", "0.007", "0.00699", "reaches a load of 0.007, past the max_capacitance of 0.00699 on pin Y"),
+])
+def test_a_table_just_past_a_limit_fails_the_reader(attribute, written, limit, message):
+    lowered = text().replace(f"      {attribute} : {written};", f"      {attribute} : {limit};")
+    assert lowered != text()
+    with pytest.raises(StepError, match=f"{SOURCE}: zt_inv_1 cell_rise from A to Y {message}"):
+        liberty.check_limits(liberty.parse(lowered, SOURCE))
+
+
+@pytest.mark.parametrize("attribute, written", [("max_transition", "70"), ("max_capacitance", "0.007")])
+def test_a_missing_or_garbled_limit_fails_the_reader(attribute, written):
+    for line, message in (("", f"has no attribute {attribute}"), (f"      {attribute} : 7O;", "not a number")):
+        broken = text().replace(f"      {attribute} : {written};", line)
+        assert broken != text()
+        with pytest.raises(StepError, match=f"{SOURCE}: pin .*{message}"):
+            liberty.check_limits(liberty.parse(broken, SOURCE))
+
+
+def test_a_table_with_its_own_longer_index_fails_the_reader():
+    widened = text().replace("        cell_fall (delay_template_7x7) {\n",
+                             "        cell_fall (delay_template_7x7) {\n"
+                             '          index_1 ("10, 20, 30, 40, 50, 60, 71");\n', 1)
+    assert widened != text()
+    with pytest.raises(StepError, match="cell_fall from A to Y reaches a slew of 71"):
+        liberty.check_limits(liberty.parse(widened, SOURCE))
+
+
+def test_a_template_whose_variables_are_swapped_fails_the_reader():
+    swapped = text().replace("variable_1 : input_net_transition;", "variable_1 : total_output_net_capacitance;")
+    with pytest.raises(StepError, match="indexes total_output_net_capacitance and total_output_net_capacitance"):
+        liberty.check_limits(liberty.parse(swapped, SOURCE))
+
+
+@pytest.mark.parametrize("corner", ["tt_0p30V_25C", "ss_0p30V_25C"])
+def test_the_committed_limits_are_the_last_indices(corner):
+    library = liberty.read(ROOT / "lib" / f"zitrim_{corner}.lib")
+    template = library.one("lu_table_template", liberty.DELAY_TEMPLATE)
+    slews = liberty.numbers(template.attribute("index_1")[0][0], "index_1")
+    loads = liberty.numbers(template.attribute("index_2")[0][0], "index_2")
+    cell = library.one("cell", "zt_inv_1")
+    assert float(cell.one("pin", "A").attributes["max_transition"]) == slews[-1]
+    assert float(cell.one("pin", "Y").attributes["max_capacitance"]) == loads[-1]
 
 
 # FILES
@@ -145,7 +228,7 @@ def test_a_failed_write_leaves_no_file(tmp_path, monkeypatch):
     def refuse(source, destination):
         raise OSError(28, "No space left on device")
 
-    monkeypatch.setattr(liberty.os, "replace", refuse)
+    monkeypatch.setattr(files.os, "replace", refuse)
     with pytest.raises(StepError, match="No space left"):
         liberty.write(target, text())
     assert list((tmp_path / "lib").iterdir()) == []

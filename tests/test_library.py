@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zitrim import liberty, spice
+from zitrim import corners, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -43,7 +43,7 @@ echo "{spice.POINT_MARK} 0 rise $&rise fall $&fall"
 
 
 def test_one_tt_delay_agrees_with_a_separate_transient(tmp_path):
-    library = liberty.parse((BUILD / "lib" / "zitrim_tt_0p30V_25C.lib").read_text())
+    library = liberty.read(BUILD / "lib" / "zitrim_tt_0p30V_25C.lib")
     rise = liberty.arc_table(library, "zt_inv_1", "Y", "A", "cell_rise")
     fall = liberty.arc_table(library, "zt_inv_1", "Y", "A", "cell_fall")
     row, column = widest_point(rise, fall)
@@ -68,6 +68,24 @@ def test_the_widest_point_is_found_wherever_it_lies(values, expected):
     fall = liberty.Table((1.0, 2.0), (1.0, 2.0), ((12.0, 21.0), (31.0, 41.0)))
     rise = liberty.Table((1.0, 2.0), (1.0, 2.0), tuple(tuple(row) for row in values))
     assert widest_point(rise, fall) == expected
+
+
+def test_each_built_limit_is_the_last_index_of_its_tables():
+    for corner in corners.library():
+        library = liberty.read(BUILD / "lib" / f"zitrim_{corner}.lib")
+        for cell in library.find("cell"):
+            pins = {pin.name: pin for pin in cell.find("pin")}
+            for output in pins.values():
+                for timing in output.find("timing"):
+                    related = timing.attributes["related_pin"]
+                    table = liberty.arc_table(library, cell.name, output.name, related, "cell_rise")
+                    assert float(pins[related].attributes["max_transition"]) == table.index_1[-1]
+                    assert float(output.attributes["max_capacitance"]) == table.index_2[-1]
+
+
+def test_no_library_is_left_of_a_corner_outside_the_limits():
+    found = {path.stem.removeprefix("zitrim_") for path in (BUILD / "lib").glob("zitrim_*.lib")}
+    assert found == set(corners.library())
 
 
 # FIT ACCEPTANCE

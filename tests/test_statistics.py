@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -7,12 +8,22 @@ from zitrim.errors import StepError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "fit"
-KIT_MODELS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
+STATISTICAL = ROOT / "tests" / "cases" / "statistics" / "stat"
 
 
 @pytest.fixture(scope="module")
 def kit():
-    return statistics.read(KIT_MODELS)
+    """The models of the kit under PDK_ROOT."""
+    return statistics.read()
+
+
+def test_the_kit_is_found_under_pdk_root(tmp_path, monkeypatch):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    shutil.copytree(CASES / "complete", models)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    found = statistics.read()
+    assert found.folder == models
+    assert found.mismatch["pmos"]["dl"] == 3e-9
 
 
 # THE KIT'S LIBRARY
@@ -117,4 +128,27 @@ def test_a_mismatch_value_that_is_not_a_number_fails(tmp_path):
     text = (CASES / "complete" / "sg13g2_moslv_mismatch.lib").read_text()
     (tmp_path / "sg13g2_moslv_mismatch.lib").write_text(text.replace("= 0.006", "= six"))
     with pytest.raises(StepError, match="sg13g2_lv_nmos_factuo_mm as 'six', not a number"):
+        statistics.read(tmp_path)
+
+
+# STATISTICAL SECTION
+
+def test_each_statistical_sigma_is_read_even_without_its_comma():
+    found = statistics.read(STATISTICAL)
+    assert found.statistical == {"nmos": [("vfbo", 0.005), ("ctl", 0.1562)],
+                                 "pmos": [("muew", 0.0235), ("dphiblw", 1e-9)]}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("0.1562,", "1.5.62,", "line 6 gives the sigma of mc_sg13g2_lv_nmos_ctl as '1.5.62', not a number"),
+    ("0.1562,", "nan,", "line 6 gives the sigma of mc_sg13g2_lv_nmos_ctl as 'nan', not a number"),
+    ("'gauss(sg13g2_lv_nmos_ctl_norm,      0.1562, num_sigmas)'", "0.1562",
+     "line 6 gives no gauss\\(\\) sigma that can be read"),
+])
+def test_a_statistical_line_that_cannot_be_read_fails_naming_the_file(tmp_path, old, new, message):
+    shutil.copy(STATISTICAL / statistics.LIBRARY, tmp_path)
+    text = (STATISTICAL / "sg13g2_moslv_stat.lib").read_text()
+    assert old in text
+    (tmp_path / "sg13g2_moslv_stat.lib").write_text(text.replace(old, new))
+    with pytest.raises(StepError, match=f"{tmp_path / 'sg13g2_moslv_stat.lib'} {message}"):
         statistics.read(tmp_path)

@@ -1,6 +1,7 @@
 import itertools
 import math
 import re
+import shutil
 import sys
 import threading
 import time
@@ -8,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, liberty, verilog
-from .cells import instance, load_cells
+from .cells import descriptions, instance, load_cells
 from .errors import StepError
 from .spice import POINT_MARK, Job, deck_text, point_lines, read_points, run_deck, run_jobs
 
@@ -489,10 +490,21 @@ def read_area(path, name):
     path = Path(path)
     if not path.is_file():
         raise StepError(f"the LEF {path} is missing; run zitrim lef first")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise StepError(f"{path} gives no SIZE for {name}")
-    return float(match.group(1)) * float(match.group(2))
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      path.read_text(), re.M | re.S)
+    if not macro:
+        raise StepError(f"{path} has no MACRO {name}")
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if len(sizes) != 1:
+        raise StepError(f"{path} gives {len(sizes)} SIZE lines for {name}, not one")
+    try:
+        width, height = (float(value) for value in sizes[0])
+    except ValueError:
+        raise StepError(f"{path} gives the SIZE of {name} as {' BY '.join(sizes[0])}, "
+                        "which is no pair of numbers") from None
+    if not (math.isfinite(width * height) and width > 0 and height > 0):
+        raise StepError(f"{path} gives {name} a SIZE of {width:g} by {height:g}")
+    return width * height
 
 
 def arguments(parser):
@@ -511,12 +523,32 @@ def run(args):
     reference = load_cells(args.cell_folder, [REFERENCE_CELL])[0]
     for cell in cells:
         arcs(cell)
+        for output in cell.outputs:
+            verilog.checked_expression(cell, output)
+
+    # Each library's indices come from its own run's calibration, so the tables of a
+    # subset are never merged with the others. A subset writes its views beside them.
+    described = {path.stem for path in descriptions(args.cell_folder)}
+    if {cell.name for cell in cells} == described:
+        lib_folder, verilog_folder = build / "lib", build / "verilog"
+    else:
+        subset = build / "charac" / "subset"
+        shutil.rmtree(subset, ignore_errors=True)
+        lib_folder, verilog_folder = subset / "lib", subset / "verilog"
+        print(f"characterise: {len(cells)} of {len(described)} cells, so {build / 'lib'} and "
+              f"{build / 'verilog'} are left as they are and the views go to {subset}")
 
     # Nothing of an earlier run stays behind when this one fails
-    targets = [build / "lib" / f"zitrim_{name}.lib" for name in corner_table]
-    targets += [build / "verilog" / f"{cell.name}.v" for cell in cells]
+    targets = [lib_folder / f"zitrim_{name}.lib" for name in corner_table]
+    targets += [verilog_folder / f"{cell.name}.v" for cell in cells]
     for target in targets:
         target.unlink(missing_ok=True)
+
+    # A library of a corner that the limits no longer list would pass for a current one
+    for path in sorted((build / "lib").glob("zitrim_*.lib")):
+        if path.stem.removeprefix("zitrim_") not in corner_table:
+            path.unlink()
+            print(f"removed {path}, whose corner {args.limits} no longer lists")
 
     needed = {cell.name: cell for cell in [*cells, reference]}
     netlists = {name: read_netlist(build / "extracted" / f"{name}.spice", cell) for name, cell in needed.items()}
@@ -539,15 +571,21 @@ def run(args):
                                       collected[cell.name]["leakage"]))
         libraries[corner.name] = liberty.library_text(corner, slews, loads, results, COMMAND)
 
+    # Every library and model is checked before any is written
+    paths = {name: lib_folder / f"zitrim_{name}.lib" for name in libraries}
+    parsed = {name: liberty.parse(text, str(paths[name])) for name, text in libraries.items()}
+    for library in parsed.values():
+        liberty.check_limits(library)
+    reference_corner = next(iter(corner_table))
+    models = {cell.name: verilog.model_text(cell, parsed[reference_corner], reference_corner, COMMAND)
+              for cell in cells}
+
     # WRITE
     for name, text in libraries.items():
-        liberty.write(build / "lib" / f"zitrim_{name}.lib", text)
-        print(f"wrote {build / 'lib' / f'zitrim_{name}.lib'}")
-    reference_corner = next(iter(corner_table))
-    library = liberty.parse(libraries[reference_corner])
-    for cell in cells:
-        path = build / "verilog" / f"{cell.name}.v"
-        verilog.write(path, verilog.model_text(cell, library, reference_corner, COMMAND))
-        print(f"wrote {path}")
+        liberty.write(paths[name], text)
+        print(f"wrote {paths[name]}")
+    for name, text in models.items():
+        verilog.write(verilog_folder / f"{name}.v", text)
+        print(f"wrote {verilog_folder / f'{name}.v'}")
     print(f"characterise: {len(cells)} cells at {len(corner_table)} corners in "
           f"{(time.monotonic() - begun) / 60:.1f} minutes")

@@ -1,3 +1,4 @@
+import os
 import tomllib
 from pathlib import Path
 
@@ -13,3 +14,16 @@ def read_toml(path, what, hint=""):
         return tomllib.loads(path.read_text(encoding="utf-8"))
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise StepError(f"{what} {path} cannot be read, as it is not valid TOML ({error})") from None
+
+
+def write_whole(path, text):
+    """Writes through a temporary file, so that a failed write leaves no partial file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".partial")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise StepError(f"cannot write {path}: {error.strerror}") from None

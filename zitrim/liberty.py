@@ -1,10 +1,10 @@
 import math
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import StepError
+from .files import write_whole as write
 
 DELAY_TEMPLATE = "delay_template_7x7"
 ENERGY_TEMPLATE = "energy_template_7x7"
@@ -151,27 +151,23 @@ def library_text(corner, slews, loads, results, command):
     return "\n".join(lines) + "\n"
 
 
-def write(path, text):
-    """Writes through a temporary file, so that a failed write leaves no partial library."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".partial")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    except OSError as error:
-        temporary.unlink(missing_ok=True)
-        raise StepError(f"cannot write {path}: {error.strerror}") from None
-
-
 # READER
+
+# Complex attributes that a library may give more than once
+REPEATED = ("voltage_map", "define")
+
 
 @dataclass
 class Group:
     kind: str
     name: str
+    source: str
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"{self.source}: {self.kind} ({self.name})"
 
     def find(self, kind, name=None):
         return [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
@@ -180,19 +176,19 @@ class Group:
         found = self.find(kind, name)
         label = f"{kind} ({name})" if name is not None else kind
         if len(found) != 1:
-            raise StepError(f"{self.kind} ({self.name}) has {len(found)} groups {label}, not one")
+            raise StepError(f"{self.label} has {len(found)} groups {label}, not one")
         return found[0]
 
     def attribute(self, key):
         if key not in self.attributes:
-            raise StepError(f"{self.kind} ({self.name}) has no attribute {key}")
+            raise StepError(f"{self.label} has no attribute {key}")
         return self.attributes[key]
 
 
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
 
 
-def tokens(text):
+def tokens(text, source):
     position = 0
     found = []
     while position < len(text):
@@ -201,7 +197,7 @@ def tokens(text):
             if text[position:].strip() == "":
                 break
             line = text.count("\n", 0, position) + 1
-            raise StepError(f"the Liberty text cannot be read at line {line}")
+            raise StepError(f"{source} cannot be read at line {line}")
         position = match.end()
         comment, string, mark, _, word = match.groups()
         if comment is not None or (string is None and mark is None and word is None):
@@ -214,25 +210,31 @@ def unquote(token):
     return token[1:-1] if token.startswith('"') else token
 
 
-def parse(text):
-    """The library group of a Liberty text; attributes hold strings, complex attributes lists."""
-    items = tokens(text)
+def parse(text, source):
+    """The library group of a Liberty text read from source, which every error names.
+
+    Simple attributes hold strings and complex attributes lists of argument lists.
+    """
+    items = tokens(text, source)
     position = 0
+
+    def peek():
+        if position >= len(items):
+            raise StepError(f"{source} ends inside a group")
+        return items[position]
 
     def take(expected=None):
         nonlocal position
-        if position >= len(items):
-            raise StepError("the Liberty text ends inside a group")
-        token = items[position]
+        token = peek()
         position += 1
         if expected is not None and token != expected:
-            raise StepError(f"the Liberty text has '{token}' where '{expected}' belongs")
+            raise StepError(f"{source} has '{token}' where '{expected}' belongs")
         return token
 
     def arguments():
         values = []
         take("(")
-        while items[position] != ")":
+        while peek() != ")":
             token = take()
             if token != ",":
                 values.append(unquote(token))
@@ -244,28 +246,46 @@ def parse(text):
             key = take()
             if key == "}":
                 return group
-            if items[position] == ":":
+            if peek() == ":":
                 take(":")
                 value = unquote(take())
                 take(";")
+                if key in group.attributes:
+                    raise StepError(f"{group.label} gives {key} twice")
                 group.attributes[key] = value
                 continue
             values = arguments()
-            if items[position] == "{":
+            if peek() == "{":
                 take("{")
-                group.groups.append(body(Group(key, values[0] if values else "")))
+                group.groups.append(body(Group(key, values[0] if values else "", source)))
             else:
                 take(";")
+                if key in group.attributes and key not in REPEATED:
+                    raise StepError(f"{group.label} gives {key} twice")
                 group.attributes.setdefault(key, []).append(values)
 
     if not items or items[0] != "library":
-        raise StepError("the Liberty text does not begin with a library group")
+        raise StepError(f"{source} does not begin with a library group")
     take("library")
     values = arguments()
     take("{")
-    library = body(Group("library", values[0] if values else ""))
+    library = body(Group("library", values[0] if values else "", source))
     if position != len(items):
-        raise StepError("the Liberty text goes on after its library group")
+        raise StepError(f"{source} goes on after its library group")
+    return library
+
+
+def read(path):
+    """The library group of a Liberty file whose tables keep within its pins' limits."""
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"the Liberty file {path} is missing")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise StepError(f"{path} is not UTF-8 text") from None
+    library = parse(text, str(path))
+    check_limits(library)
     return library
 
 
@@ -289,9 +309,14 @@ class Table:
         return self.values[row][column]
 
 
+def template_of(library, group):
+    kind = "power_lut_template" if group.kind.endswith("_power") else "lu_table_template"
+    return library.one(kind, group.name)
+
+
 def table(library, group):
     """A table with its indices, taken from the group or else from its template."""
-    where = f"{group.kind} ({group.name})"
+    where = group.label
     template = None
     indices = {}
     for key in ("index_1", "index_2"):
@@ -299,9 +324,8 @@ def table(library, group):
             indices[key] = numbers(group.attributes[key][0][0], f"{where} {key}")
         else:
             if template is None:
-                kind = "power_lut_template" if group.kind.endswith("_power") else "lu_table_template"
-                template = library.one(kind, group.name)
-            indices[key] = numbers(template.attribute(key)[0][0], f"{group.name} {key}")
+                template = template_of(library, group)
+            indices[key] = numbers(template.attribute(key)[0][0], f"{template.label} {key}")
     rows = [numbers(row, f"{where} values") for row in group.attribute("values")[0]]
     if len(rows) != len(indices["index_1"]) or any(len(row) != len(indices["index_2"]) for row in rows):
         raise StepError(f"{where} values do not match its indices")
@@ -314,5 +338,59 @@ def arc_table(library, cell, output, related, kind):
     group_kind = "internal_power" if kind in POWER_TABLES else "timing"
     groups = [group for group in pin.find(group_kind) if group.attributes.get("related_pin") == related]
     if len(groups) != 1:
-        raise StepError(f"{cell} pin {output} has {len(groups)} {group_kind} groups for {related}, not one")
+        raise StepError(f"{library.source}: {cell} pin {output} has {len(groups)} {group_kind} groups "
+                        f"for {related}, not one")
     return table(library, groups[0].one(kind))
+
+
+# LIMITS
+
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+def limit(pin, key):
+    text = pin.attribute(key)
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise StepError(f"{pin.label} gives {key} as '{text}', which is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise StepError(f"{pin.label} gives {key} as {value:g}, which is not a positive number")
+    return value
+
+
+def check_limits(library):
+    """Fails where a table of an arc runs past its input's max_transition or its output's max_capacitance.
+
+    A tool reading past the last index extrapolates, so the limits must hold every index of every table.
+    """
+    for cell in library.find("cell"):
+        pins = {pin.name: pin for pin in cell.find("pin")}
+        for output in pins.values():
+            arcs = output.find("timing") + output.find("internal_power")
+            if not arcs:
+                continue
+            capacitance = limit(output, "max_capacitance")
+            for arc in arcs:
+                related = arc.attribute("related_pin")
+                if related not in pins:
+                    raise StepError(f"{arc.label} of {cell.name} pin {output.name} is related to {related}, "
+                                    "which is no pin of the cell")
+                transition = limit(pins[related], "max_transition")
+                for group in arc.groups:
+                    if group.kind not in TIMING_TABLES + POWER_TABLES:
+                        continue
+                    template = template_of(library, group)
+                    variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+                    if variables[0] not in SLEW_VARIABLES or variables[1] != LOAD_VARIABLE:
+                        raise StepError(f"{template.label} indexes {variables[0]} and {variables[1]}, "
+                                        "not the input slew and the output load")
+                    found = table(library, group)
+                    where = f"{library.source}: {cell.name} {group.kind} from {related} to {output.name}"
+                    if max(found.index_1) > transition:
+                        raise StepError(f"{where} reaches a slew of {max(found.index_1):g}, past the "
+                                        f"max_transition of {transition:g} on pin {related}")
+                    if max(found.index_2) > capacitance:
+                        raise StepError(f"{where} reaches a load of {max(found.index_2):g}, past the "
+                                        f"max_capacitance of {capacitance:g} on pin {output.name}")

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,10 +89,22 @@ def read_area_scaling(path):
 def read_statistical(path):
     if not path.is_file():
         raise StepError(f"the kit's statistical file {path} is missing")
-    pattern = (r"^\s*\.param\s+mc_sg13g2_lv_(nmos|pmos)_(\w+)\s*=\s*'gauss\(\s*\w+\s*,\s*([0-9.eE+-]+)")
     found = {}
-    for device, name, sigma in re.findall(pattern, path.read_text(errors="replace"), re.M):
-        found.setdefault(device, []).append((name, float(sigma)))
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not re.match(r"^\s*\.param\s+mc_sg13g2_lv_", line, re.I):
+            continue
+        match = re.match(r"^\s*\.param\s+mc_sg13g2_lv_(nmos|pmos)_(\w+)\s*=\s*'gauss\(\s*\w+\s*,\s*([^\s,)]+)", line)
+        if not match:
+            raise StepError(f"{path} line {number} gives no gauss() sigma that can be read: '{line.strip()}'")
+        device, name, text = match.groups()
+        try:
+            sigma = float(text)
+        except ValueError:
+            sigma = math.nan
+        if not math.isfinite(sigma):
+            raise StepError(f"{path} line {number} gives the sigma of mc_sg13g2_lv_{device}_{name} "
+                            f"as '{text}', not a number")
+        found.setdefault(device, []).append((name, sigma))
     return found
 
 

@@ -18,3 +18,14 @@ if mode == "garbled":
 elif mode == "nonconvergence":
     print("doAnalyses: TRAN:  Timestep too small; time = 5.44e-08, timestep = 1.25e-22: trouble with node \"pin_y\"")
     print("tran simulation(s) aborted")
+elif mode == "good":
+    # Inverter figures with the input rising first, so the output settles low, then high
+    figures = {
+        "delay1": 4.5e-8, "slew1": 3.0e-8, "crossing1": 1.71e-7, "supply1": -2.4e-17, "input1": -6.9e-16,
+        "static1": -2.1e-11, "settled1": 1e-5, "delay2": 4.4e-8, "slew2": 2.8e-8, "crossing2": 1.756e-6,
+        "supply2": -3.7e-15, "input2": 6.8e-16, "static2": -7.6e-12, "settled2": 0.29999, "static0": -7.6e-12,
+        "supply": 4.5e-11,
+    }
+    for index, pairs in re.findall(r'^echo "zitrim_point (\d+) (.*)"$', deck, re.M):
+        names = pairs.split()[0::2]
+        print(f"zitrim_point {index} " + " ".join(f"{name} {figures[name]}" for name in names))
