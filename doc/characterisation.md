@@ -42,6 +42,8 @@ An arc with several side states is simulated in each of them. Every table entry 
 
 The model of a cell assigns its outputs from the Liberty function and carries a specify block. Each path delay is the `cell_rise` and `cell_fall` entry of the tt library at the middle of the index, which is the fourth slew and the fourth load. The model states that point in a comment above the block.
 
+Liberty and Verilog read the same operators with different precedence. Liberty binds `^` tighter than `&` and reads two inputs side by side as an AND, while Verilog binds `&` tighter than `^`. The step therefore parses the Liberty function by Liberty's rules and writes it with every inner operation in parentheses. It then reads the written expression back by Verilog's rules and compares its truth table with the cell's transistor networks for every input vector, and it stops on any difference before the first ngspice run.
+
 ## Rise to fall ratio
 
 `benches/ratio_zt_inv_1.sp` drives zt_inv_1 from a zt_inv_1, which a third zt_inv_1 shapes, and loads it with four zt_inv_1. Sign-off runs it on the extracted netlists at both corners. The deck prints the rise and fall delay of each arc, named by its pins and, for a cell with side states, by the state. `python3 -m zitrim.ratio benches/ratio_zt_inv_1.sp` pairs rise and fall of the same name and prints the least and greatest ratio at full precision, so that a ratio just past a limit is never printed on it. It reads the delay measures from the deck and fails when one of them is missing from the log or when the log holds any ngspice error, a failed measure among them. Sign-off itself voids a run on a failed measure only when another line uses it, so without this an arc whose measures both failed would drop out of the ratio unseen. The figures below are from `signoff sim signoff/zitrim.toml ratio_zt_inv_1` on the library that `make library` built from this commit.
@@ -60,3 +62,5 @@ The falling output of zt_inv_1 has a small negative internal energy at many poin
 ## Checks of our own
 
 Sign-off repeats the delays, slews, capacitances, leakage and energies with its own ngspice runs. Besides that, `make library-tests` runs a deck of its own on the extracted zt_inv_1 at the tt point where rise and fall differ most, and holds both delays to 2% and to the right edge. On the library of this commit that point is the largest slew and the smallest load, where the table gives 92.99 ns (rise) and 98.05 ns (fall) and the deck 93.17 ns and 98.16 ns. The unit tests hold the specify delays to the table entries at the stated point, the energy of one point to a hand calculation, and the ratio pickers to unequal values in both orders.
+
+The step parses each library it has made before it writes anything, and fails when an index of a timing or power table runs past the input's `max_transition` or the output's `max_capacitance`. Both limits are the last index of the tables, and the library tests hold the built libraries to that. A run with `--cells` that names only some of the described cells writes its views to build/charac/subset/ and leaves build/lib/ and build/verilog/ alone, because each library's indices come from its own run's calibration. A library of a corner that the limits no longer list is removed.
