@@ -6,8 +6,8 @@ CELLS := $(filter-out template,$(basename $(notdir $(wildcard cells/*.toml))))
 JOBS ?= $(shell nproc)
 STAGE = @start=$$(date +%s) && $(MAKE) --no-print-directory $(1) && echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
-FIT_SOURCES := zitrim/fit.py zitrim/fitreport.py zitrim/models.py zitrim/statistics.py zitrim/spice.py \
-	zitrim/corners.py zitrim/kit.py zitrim/files.py signoff/zitrim.limits.toml
+FIT_SOURCES := zitrim/fit.py zitrim/fitreport.py zitrim/sampling.py zitrim/models.py zitrim/statistics.py \
+	zitrim/spice.py zitrim/corners.py zitrim/kit.py zitrim/files.py signoff/zitrim.limits.toml
 
 .PHONY: library fit views install test unit library-tests signoff review-cases fit-seeds clean
 

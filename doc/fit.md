@@ -6,15 +6,15 @@ The sizing needs the mean and the spread of the sub-threshold current of sg13_lv
 
 ## Run
 
-Everything below comes from one run of `zitrim fit` (`make fit`) with seed base 1: sample i of every circuit is drawn after setseed 10000 + i, so device k of every circuit sees the same draws.
+Everything below comes from one run of `zitrim fit` (`make fit`) with seed base 1. Sample i of every circuit is drawn after setseed 10000 + i, so device k of every circuit sees the same draws.
 
 | Runs | Circuits | Samples each |
 |---|---|---|
-| sweep | 63 widths and lengths per device and corner, W 0.15 to 2 um, L 0.13 to 1 um | 1200 and one nominal run at VDD and VDD/2 |
-| fit splits | 19 per device and corner at 0.8 and 1.6 um | 1200 |
-| acceptance splits | 10 per device and corner | 3600 |
+| sweep | 63 widths and lengths per device and corner, W 0.15 to 2 um, L 0.13 to 1 um | 600 (seeds 10000 to 10599) and one nominal run at VDD and VDD/2 |
+| fit splits | 35 per device and corner at 0.8 and 1.6 um, stacks at L = 0.13 and 0.2 and 0.5 um, parallel groups at L = 0.13 um | 800 |
+| acceptance splits | 10 per device and corner at L = 0.13 um | 3600 |
 
-Every run is at |Vgs| = |Vds| = VDD with the bulk on the rail, and every split uses L = 0.13 um.
+Every run is at |Vgs| = |Vds| = VDD with the bulk on the rail.
 
 ## Statistics in the kit's model library
 
@@ -49,6 +49,26 @@ The statistical section varies 17 model parameters of sg13_lv_nmos (one sigma, r
 
 The statistical section varies 17 model parameters of sg13_lv_pmos (one sigma, relative): vfbo 0.005, ctl 0.188, rsw1 0.0727, muew 0.0235, dphibo 0.1078, dphibl 0.1412, dphibw 1.4858, dphiblw 1e-09, themuo 0.0247, thesatl 0.1718, thesatw 0.0427, thesatlw 0.1667, toxo 0.0133, toxovo 0.0133, cjorbot 0.0267, cjorsti 0.0267, cjorgat 0.0267.
 
+## Seed-free moments
+
+Sizing and the block's derate use the sigma of ln(I) itself, not only its ratio to a reference, so the absolute figures must not depend on the seed block. The draws of one block have sample moments of their own. Every mismatch sample therefore prints, beside its current, the delvto, factuo, w and l that mc_source drew for each device. We standardise each draw by its nominal value and its sigma from the mismatch file and regress ln(I) by least squares, with an intercept, on
+
+- every standardised draw z of every device of the circuit, and
+- the second-order Hermite terms of the threshold draws, (z^2 - 1) / sqrt(2) for each device and z_i z_j for each pair of devices.
+
+Over independent unit normal draws these regressors have zero mean, unit variance and no correlation. We therefore take the intercept as the mean of ln(I), and the sum of the squared coefficients plus the residual variance as its variance. The coefficients do not depend on the sample moments of the draws of one block. The second-order terms are there because the current of a stack or a parallel group is curved in its devices' thresholds, and the table below gives the least R2 of the splits with the draws alone and with these terms.
+
+The model surfaces and the fit of kappa, beta and rho use these seed-free figures. The acceptance replay keeps the raw sample figures, since its normalised figures share their seeds.
+
+The table gives, over the sweep's seeds 10000 to 10599, the sample deviation of the standardised threshold draw, the least and the greatest ratio of the raw sample deviation of ln(I) to the seed-free sigma on the sweep grid, and the least R2 of the regression over the sweep and over the fit and acceptance splits.
+
+| Device | Corner | delvto draw deviation | Raw over seed-free sigma | Least R2, sweep | Least R2, splits, draws alone | Least R2, splits, with threshold terms |
+|---|---|---|---|---|---|---|
+| nmos | tt_0p30V_25C | 1.007 | 1.005 to 1.020 | 0.99977 | 0.84312 | 0.98660 |
+| pmos | tt_0p30V_25C | 1.007 | 1.004 to 1.021 | 0.99541 | 0.93733 | 0.99556 |
+| nmos | ss_0p30V_25C | 1.007 | 1.009 to 1.020 | 0.99984 | 0.82420 | 0.98275 |
+| pmos | ss_0p30V_25C | 1.007 | 1.009 to 1.028 | 0.99684 | 0.92725 | 0.98863 |
+
 ## Current model
 
 The mean and the sigma of ln(I) at |Vgs| = |Vds| = VDD are tabulated on the sweep grid and interpolated by natural cubic splines in ln W and ln L, as Section 2.1 of the sizing paper treats them as technology figures of each W and L. Above 2 um the current grows with W and the sigma falls as 1/sqrt(W). The DIBL coefficient is d ln(I) / d|Vds| between VDD/2 and VDD from nominal runs on the same grid.
@@ -59,57 +79,76 @@ sg13_lv_nmos:
 
 | W (um) | tt_0p30V_25C I (nA) | sigma | DIBL (1/V) | ss_0p30V_25C I (nA) | sigma | DIBL (1/V) |
 |---|---|---|---|---|---|---|
-| 0.15 | 6.98 | 0.831 | 1.292 | 0.36 | 0.901 | 1.291 |
-| 0.2 | 5.80 | 0.708 | 1.564 | 0.37 | 0.777 | 1.558 |
-| 0.25 | 6.51 | 0.630 | 1.753 | 0.46 | 0.695 | 1.742 |
-| 0.3 | 7.63 | 0.574 | 1.886 | 0.59 | 0.634 | 1.872 |
-| 0.4 | 10.39 | 0.497 | 2.061 | 0.89 | 0.551 | 2.043 |
-| 0.5 | 13.55 | 0.446 | 2.169 | 1.24 | 0.494 | 2.148 |
-| 0.8 | 24.49 | 0.355 | 2.330 | 2.48 | 0.394 | 2.306 |
-| 1.2 | 41.63 | 0.292 | 2.412 | 4.48 | 0.325 | 2.387 |
-| 2 | 83.06 | 0.230 | 2.460 | 9.47 | 0.257 | 2.436 |
+| 0.15 | 7.06 | 0.793 | 1.292 | 0.36 | 0.859 | 1.291 |
+| 0.2 | 5.86 | 0.673 | 1.564 | 0.37 | 0.738 | 1.558 |
+| 0.25 | 6.58 | 0.598 | 1.753 | 0.47 | 0.659 | 1.742 |
+| 0.3 | 7.70 | 0.545 | 1.886 | 0.59 | 0.602 | 1.872 |
+| 0.4 | 10.47 | 0.472 | 2.061 | 0.90 | 0.522 | 2.043 |
+| 0.5 | 13.64 | 0.423 | 2.169 | 1.25 | 0.469 | 2.148 |
+| 0.8 | 24.63 | 0.336 | 2.330 | 2.49 | 0.374 | 2.306 |
+| 1.2 | 41.81 | 0.277 | 2.412 | 4.50 | 0.308 | 2.387 |
+| 2 | 83.36 | 0.218 | 2.460 | 9.51 | 0.243 | 2.436 |
 
 sg13_lv_pmos:
 
 | W (um) | tt_0p30V_25C I (nA) | sigma | DIBL (1/V) | ss_0p30V_25C I (nA) | sigma | DIBL (1/V) |
 |---|---|---|---|---|---|---|
-| 0.15 | 3.97 | 0.480 | 0.996 | 0.17 | 0.513 | 1.020 |
-| 0.2 | 5.20 | 0.372 | 0.972 | 0.33 | 0.412 | 1.006 |
-| 0.25 | 7.44 | 0.323 | 0.982 | 0.54 | 0.360 | 1.016 |
-| 0.3 | 9.78 | 0.293 | 1.004 | 0.78 | 0.326 | 1.039 |
-| 0.4 | 14.41 | 0.255 | 1.037 | 1.24 | 0.283 | 1.070 |
-| 0.5 | 18.95 | 0.230 | 1.059 | 1.70 | 0.255 | 1.091 |
-| 0.8 | 32.07 | 0.185 | 1.095 | 3.02 | 0.206 | 1.125 |
-| 1.2 | 48.82 | 0.153 | 1.117 | 4.69 | 0.171 | 1.145 |
-| 2 | 81.13 | 0.120 | 1.136 | 7.89 | 0.136 | 1.161 |
+| 0.15 | 4.00 | 0.458 | 0.996 | 0.17 | 0.486 | 1.020 |
+| 0.2 | 5.23 | 0.352 | 0.972 | 0.33 | 0.389 | 1.006 |
+| 0.25 | 7.48 | 0.307 | 0.982 | 0.55 | 0.340 | 1.016 |
+| 0.3 | 9.82 | 0.278 | 1.004 | 0.78 | 0.308 | 1.039 |
+| 0.4 | 14.47 | 0.242 | 1.037 | 1.25 | 0.268 | 1.070 |
+| 0.5 | 19.02 | 0.218 | 1.059 | 1.71 | 0.242 | 1.091 |
+| 0.8 | 32.15 | 0.176 | 1.095 | 3.03 | 0.195 | 1.125 |
+| 1.2 | 48.93 | 0.146 | 1.117 | 4.70 | 0.162 | 1.145 |
+| 2 | 81.27 | 0.115 | 1.136 | 7.91 | 0.128 | 1.161 |
 
 ![Current model](fit/current.png)
 
 ## Stack and parallel models
 
-A stack of devices, the first next to the output, carries 1/I = sum of a_i / I_i, with a_i = 1 for the device next to the output and a_i = exp(kappa lambda_i) for each other device, lambda_i being its DIBL coefficient. This is our form of Equation 4 of the sizing paper, whose equations did not survive in our copy of the text. Its equivalent width is 1 / sum of a_i / W_i. The mean and the sigma of ln(I) of the stack are the moments of that sum over the devices' lognormal currents, taken by Gauss-Hermite quadrature with five nodes a device, and the sigma is scaled by the fitted beta (Equation 6). The current is greatest when the device next to the output is exp(-kappa lambda / 2) times as wide as the others (Equation 5).
+A stack of devices, the first next to the output, carries 1/I = sum of a_i / I_i, with a_i = 1 for the device next to the output and a_i = exp(kappa lambda_i) for each other device, lambda_i being its DIBL coefficient. This is our form of Equation 4 of the sizing paper, whose equations did not survive in our copy of the text. The mean and the sigma of ln(I) of the stack are the moments of that sum over the devices' lognormal currents, taken by Gauss-Hermite quadrature with five nodes a device, and the sigma is scaled by the fitted beta (Equation 6). The current is greatest when the device next to the output is exp(-kappa lambda / 2) times as wide as the others (Equation 5).
+
+The equivalent width of a stack that the sizing uses is the width of the single device with the stack's mean current. Equation 4's figure, 1 / sum of a_i / W_i, treats the current as proportional to W and leaves out the spread, so the models keep it only for comparison.
 
 Devices in parallel add their lognormal currents, matched in mean and variance, with the fitted correlation factor rho between devices (Equations 7 and 8). The equivalent width of a parallel group is the width of one device with the same mean current.
 
-kappa and beta are fitted on series splits of 2 to 5 devices, and rho on parallel splits of 1 to 6 devices, at total widths of 0.8 and 1.6 um only.
+kappa and beta are fitted together on series splits of 2 to 5 devices at L = 0.13 and 0.2 and 0.5 um, and rho on parallel splits of 1 to 6 devices at L = 0.13 um, all at total widths of 0.8 and 1.6 um only and on seed-free figures.
 
 | Device | Corner | kappa (V) | beta | rho | upper to lower at 0.8 and 1.6 um |
 |---|---|---|---|---|---|
-| nmos | tt_0p30V_25C | 0.2257 | 0.9515 | -0.0171 | 0.792, 0.769 |
-| pmos | tt_0p30V_25C | 0.2113 | 0.9629 | -0.0108 | 0.896, 0.891 |
-| nmos | ss_0p30V_25C | 0.2283 | 0.9467 | -0.0188 | 0.792, 0.769 |
-| pmos | ss_0p30V_25C | 0.2140 | 0.9613 | -0.0120 | 0.892, 0.887 |
+| nmos | tt_0p30V_25C | 0.2273 | 1.0234 | -0.0065 | 0.791, 0.767 |
+| pmos | tt_0p30V_25C | 0.2086 | 0.9966 | -0.0025 | 0.897, 0.892 |
+| nmos | ss_0p30V_25C | 0.2350 | 1.0037 | -0.0064 | 0.787, 0.763 |
+| pmos | ss_0p30V_25C | 0.2142 | 1.0004 | 0.0002 | 0.892, 0.887 |
 
-The ratio is checked on nominal two-device stacks: the current at the fitted ratio, at equal widths and at the swapped ratio.
+The fitted stack model against the seed-free figures of its own splits, by gate length. Each row takes the largest error over the splits of that length, model over ngspice.
+
+| Device | Corner | L (um) | Splits | Largest current error | Largest sigma error |
+|---|---|---|---|---|---|
+| nmos | tt_0p30V_25C | 0.13 | 8 | +2.4% | +3.4% |
+| nmos | tt_0p30V_25C | 0.2 | 8 | +1.6% | -1.4% |
+| nmos | tt_0p30V_25C | 0.5 | 8 | -2.9% | -3.9% |
+| pmos | tt_0p30V_25C | 0.13 | 8 | +7.2% | +1.1% |
+| pmos | tt_0p30V_25C | 0.2 | 8 | +2.7% | -0.2% |
+| pmos | tt_0p30V_25C | 0.5 | 8 | -1.3% | -0.4% |
+| nmos | ss_0p30V_25C | 0.13 | 8 | +1.9% | +1.8% |
+| nmos | ss_0p30V_25C | 0.2 | 8 | +1.5% | +1.0% |
+| nmos | ss_0p30V_25C | 0.5 | 8 | -1.3% | -2.2% |
+| pmos | ss_0p30V_25C | 0.13 | 8 | +5.5% | -0.7% |
+| pmos | ss_0p30V_25C | 0.2 | 8 | +2.3% | +0.2% |
+| pmos | ss_0p30V_25C | 0.5 | 8 | -1.2% | +0.3% |
+
+The ratio is checked on nominal two-device stacks: the current at the fitted ratio, at equal widths and at the swapped ratio. The step stops when the fitted ratio does not carry the most current.
 
 | Device | Corner | Total (um) | Fitted (nA) | Equal (nA) | Swapped (nA) | Fitted is largest |
 |---|---|---|---|---|---|---|
-| nmos | tt_0p30V_25C | 0.8 | 4.010 | 3.973 | 3.854 | yes |
-| nmos | tt_0p30V_25C | 1.6 | 9.064 | 8.914 | 8.403 | yes |
-| pmos | tt_0p30V_25C | 0.8 | 6.483 | 6.465 | 6.383 | yes |
-| pmos | tt_0p30V_25C | 1.6 | 14.268 | 14.209 | 14.041 | yes |
-| nmos | ss_0p30V_25C | 0.8 | 0.343 | 0.339 | 0.323 | yes |
-| nmos | ss_0p30V_25C | 1.6 | 0.915 | 0.900 | 0.837 | yes |
+| nmos | tt_0p30V_25C | 0.8 | 4.010 | 3.973 | 3.853 | yes |
+| nmos | tt_0p30V_25C | 1.6 | 9.064 | 8.914 | 8.398 | yes |
+| pmos | tt_0p30V_25C | 0.8 | 6.483 | 6.465 | 6.384 | yes |
+| pmos | tt_0p30V_25C | 1.6 | 14.268 | 14.209 | 14.043 | yes |
+| nmos | ss_0p30V_25C | 0.8 | 0.343 | 0.339 | 0.322 | yes |
+| nmos | ss_0p30V_25C | 1.6 | 0.915 | 0.900 | 0.834 | yes |
 | pmos | ss_0p30V_25C | 0.8 | 0.556 | 0.554 | 0.545 | yes |
 | pmos | ss_0p30V_25C | 1.6 | 1.337 | 1.332 | 1.313 | yes |
 
@@ -119,7 +158,7 @@ The ratio is checked on nominal two-device stacks: the current at the fitted rat
 
 ## Acceptance replay
 
-The replay runs the paper's series splits of 2 to 5 devices at 1 um in all, normalised to the two-device stack as in its Table 1, and its parallel splits of 1 to 6 devices at 1.2 um, normalised to the single device as in its Table 2, with 3600 samples a split. The normalised current is exp of the mean difference of ln(I) from the reference, sample by sample, and the normalised spread is the ratio of the sigmas of ln(I). A point passes when the model lies within 5% of ngspice on both. The reference rows are 1 by definition and are not scored, so each device and corner has eight scored points and needs seven to reach 80%.
+The replay runs the paper's series splits of 2 to 5 devices at 1 um in all, normalised to the two-device stack as in its Table 1, and its parallel splits of 1 to 6 devices at 1.2 um, normalised to the single device as in its Table 2, with 3600 samples a split. The normalised current is exp of the mean difference of ln(I) from the reference, sample by sample, and the normalised spread is the ratio of the sigmas of ln(I). A point passes when the model lies within 5% of ngspice on both. The reference rows are 1 by definition and are not scored. Each device and corner must pass 80% of its scored points, or the step stops.
 
 The standard error of the normalised current is that of the mean paired difference, and the one of the spread is sqrt((1 - rho^2) / (n - 1)) with rho the measured correlation of ln(I) between split and reference. Shared seeds give the correlation.
 
@@ -128,15 +167,15 @@ The standard error of the normalised current is that of the mean paired differen
 | Split | Current | SE | Model | Error | Spread | SE | Model | Error | rho | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | series 2 x 0.5 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| series 3 x 0.333 um | 0.3872 | 0.36% | 0.3825 | -1.2% | 1.0310 | 1.09% | 1.0103 | -2.0% | 0.75 | pass |
-| series 4 x 0.25 um | 0.2170 | 0.44% | 0.2107 | -2.9% | 1.0573 | 1.28% | 1.0283 | -2.7% | 0.64 | pass |
-| series 5 x 0.2 um | 0.1508 | 0.50% | 0.1454 | -3.6% | 1.0893 | 1.38% | 1.0522 | -3.4% | 0.56 | pass |
+| series 3 x 0.333 um | 0.3872 | 0.36% | 0.3847 | -0.7% | 1.0310 | 1.09% | 1.0086 | -2.2% | 0.75 | pass |
+| series 4 x 0.25 um | 0.2170 | 0.44% | 0.2132 | -1.8% | 1.0573 | 1.28% | 1.0254 | -3.0% | 0.64 | pass |
+| series 5 x 0.2 um | 0.1508 | 0.50% | 0.1480 | -1.9% | 1.0893 | 1.38% | 1.0486 | -3.7% | 0.56 | pass |
 | parallel 1 x 1.2 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| parallel 2 x 0.6 um | 0.8491 | 0.36% | 0.8493 | +0.0% | 0.9656 | 1.17% | 0.9992 | +3.5% | 0.71 | pass |
-| parallel 3 x 0.4 um | 0.8043 | 0.43% | 0.8116 | +0.9% | 0.9741 | 1.34% | 1.0069 | +3.4% | 0.59 | pass |
-| parallel 4 x 0.3 um | 0.8164 | 0.48% | 0.8276 | +1.4% | 0.9978 | 1.44% | 1.0190 | +2.1% | 0.50 | pass |
-| parallel 5 x 0.24 um | 0.8741 | 0.51% | 0.8901 | +1.8% | 1.0314 | 1.49% | 1.0343 | +0.3% | 0.45 | pass |
-| parallel 6 x 0.2 um | 0.9955 | 0.53% | 1.0239 | +2.9% | 1.0448 | 1.52% | 1.0533 | +0.8% | 0.41 | pass |
+| parallel 2 x 0.6 um | 0.8491 | 0.36% | 0.8471 | -0.2% | 0.9656 | 1.17% | 1.0029 | +3.9% | 0.71 | pass |
+| parallel 3 x 0.4 um | 0.8043 | 0.43% | 0.8073 | +0.4% | 0.9741 | 1.34% | 1.0143 | +4.1% | 0.59 | pass |
+| parallel 4 x 0.3 um | 0.8164 | 0.48% | 0.8207 | +0.5% | 0.9978 | 1.44% | 1.0302 | +3.3% | 0.50 | pass |
+| parallel 5 x 0.24 um | 0.8741 | 0.51% | 0.8798 | +0.6% | 1.0314 | 1.49% | 1.0498 | +1.8% | 0.45 | pass |
+| parallel 6 x 0.2 um | 0.9955 | 0.53% | 1.0087 | +1.3% | 1.0448 | 1.52% | 1.0738 | +2.8% | 0.41 | pass |
 
 8 of 8 scored points pass (100%), meeting the 80% bar.
 
@@ -145,15 +184,15 @@ The standard error of the normalised current is that of the mean paired differen
 | Split | Current | SE | Model | Error | Spread | SE | Model | Error | rho | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | series 2 x 0.5 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| series 3 x 0.333 um | 0.3843 | 0.17% | 0.3816 | -0.7% | 1.0075 | 1.02% | 0.9930 | -1.4% | 0.79 | pass |
-| series 4 x 0.25 um | 0.1860 | 0.21% | 0.1835 | -1.3% | 1.0257 | 1.22% | 1.0058 | -1.9% | 0.68 | pass |
-| series 5 x 0.2 um | 0.1015 | 0.24% | 0.1002 | -1.3% | 1.0666 | 1.33% | 1.0419 | -2.3% | 0.61 | pass |
+| series 3 x 0.333 um | 0.3843 | 0.17% | 0.3825 | -0.5% | 1.0075 | 1.02% | 0.9911 | -1.6% | 0.79 | pass |
+| series 4 x 0.25 um | 0.1860 | 0.21% | 0.1844 | -0.8% | 1.0257 | 1.22% | 1.0019 | -2.3% | 0.68 | pass |
+| series 5 x 0.2 um | 0.1015 | 0.24% | 0.1009 | -0.5% | 1.0666 | 1.33% | 1.0361 | -2.9% | 0.61 | pass |
 | parallel 1 x 1.2 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| parallel 2 x 0.6 um | 0.9696 | 0.18% | 0.9692 | -0.0% | 0.9428 | 1.16% | 0.9750 | +3.4% | 0.72 | pass |
-| parallel 3 x 0.4 um | 0.9021 | 0.22% | 0.9052 | +0.3% | 0.9330 | 1.33% | 0.9605 | +2.9% | 0.60 | pass |
-| parallel 4 x 0.3 um | 0.8239 | 0.24% | 0.8273 | +0.4% | 0.9398 | 1.44% | 0.9570 | +1.8% | 0.51 | pass |
-| parallel 5 x 0.24 um | 0.7415 | 0.26% | 0.7440 | +0.3% | 0.9647 | 1.48% | 0.9657 | +0.1% | 0.46 | pass |
-| parallel 6 x 0.2 um | 0.6705 | 0.27% | 0.6770 | +1.0% | 0.9869 | 1.51% | 0.9928 | +0.6% | 0.42 | pass |
+| parallel 2 x 0.6 um | 0.9696 | 0.18% | 0.9691 | -0.1% | 0.9428 | 1.16% | 0.9769 | +3.6% | 0.72 | pass |
+| parallel 3 x 0.4 um | 0.9021 | 0.22% | 0.9047 | +0.3% | 0.9330 | 1.33% | 0.9647 | +3.4% | 0.60 | pass |
+| parallel 4 x 0.3 um | 0.8239 | 0.24% | 0.8265 | +0.3% | 0.9398 | 1.44% | 0.9638 | +2.6% | 0.51 | pass |
+| parallel 5 x 0.24 um | 0.7415 | 0.26% | 0.7428 | +0.2% | 0.9647 | 1.48% | 0.9748 | +1.0% | 0.46 | pass |
+| parallel 6 x 0.2 um | 0.6705 | 0.27% | 0.6754 | +0.7% | 0.9869 | 1.51% | 1.0052 | +1.9% | 0.42 | pass |
 
 8 of 8 scored points pass (100%), meeting the 80% bar.
 
@@ -162,15 +201,15 @@ The standard error of the normalised current is that of the mean paired differen
 | Split | Current | SE | Model | Error | Spread | SE | Model | Error | rho | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | series 2 x 0.5 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| series 3 x 0.333 um | 0.3375 | 0.40% | 0.3333 | -1.2% | 1.0316 | 1.10% | 1.0118 | -1.9% | 0.75 | pass |
-| series 4 x 0.25 um | 0.1657 | 0.49% | 0.1608 | -3.0% | 1.0562 | 1.29% | 1.0298 | -2.5% | 0.64 | pass |
-| series 5 x 0.2 um | 0.1012 | 0.55% | 0.0975 | -3.6% | 1.0842 | 1.39% | 1.0519 | -3.0% | 0.56 | pass |
+| series 3 x 0.333 um | 0.3375 | 0.40% | 0.3354 | -0.6% | 1.0316 | 1.10% | 1.0094 | -2.2% | 0.75 | pass |
+| series 4 x 0.25 um | 0.1657 | 0.49% | 0.1629 | -1.7% | 1.0562 | 1.29% | 1.0256 | -2.9% | 0.64 | pass |
+| series 5 x 0.2 um | 0.1012 | 0.55% | 0.0995 | -1.7% | 1.0842 | 1.39% | 1.0463 | -3.5% | 0.56 | pass |
 | parallel 1 x 1.2 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| parallel 2 x 0.6 um | 0.7602 | 0.40% | 0.7606 | +0.0% | 0.9665 | 1.18% | 0.9998 | +3.4% | 0.71 | pass |
-| parallel 3 x 0.4 um | 0.6506 | 0.48% | 0.6577 | +1.1% | 0.9759 | 1.35% | 1.0094 | +3.4% | 0.59 | pass |
-| parallel 4 x 0.3 um | 0.5992 | 0.54% | 0.6091 | +1.7% | 1.0010 | 1.45% | 1.0228 | +2.2% | 0.50 | pass |
-| parallel 5 x 0.24 um | 0.5831 | 0.57% | 0.5962 | +2.2% | 1.0355 | 1.49% | 1.0386 | +0.3% | 0.44 | pass |
-| parallel 6 x 0.2 um | 0.6038 | 0.60% | 0.6241 | +3.4% | 1.0480 | 1.52% | 1.0568 | +0.8% | 0.41 | pass |
+| parallel 2 x 0.6 um | 0.7602 | 0.40% | 0.7580 | -0.3% | 0.9665 | 1.18% | 1.0039 | +3.9% | 0.71 | pass |
+| parallel 3 x 0.4 um | 0.6506 | 0.48% | 0.6530 | +0.4% | 0.9759 | 1.35% | 1.0175 | +4.3% | 0.59 | pass |
+| parallel 4 x 0.3 um | 0.5992 | 0.54% | 0.6024 | +0.5% | 1.0010 | 1.45% | 1.0351 | +3.4% | 0.50 | pass |
+| parallel 5 x 0.24 um | 0.5831 | 0.57% | 0.5872 | +0.7% | 1.0355 | 1.49% | 1.0554 | +1.9% | 0.44 | pass |
+| parallel 6 x 0.2 um | 0.6038 | 0.60% | 0.6121 | +1.4% | 1.0480 | 1.52% | 1.0789 | +2.9% | 0.41 | pass |
 
 8 of 8 scored points pass (100%), meeting the 80% bar.
 
@@ -179,15 +218,15 @@ The standard error of the normalised current is that of the mean paired differen
 | Split | Current | SE | Model | Error | Spread | SE | Model | Error | rho | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | series 2 x 0.5 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| series 3 x 0.333 um | 0.3501 | 0.19% | 0.3481 | -0.6% | 1.0083 | 1.04% | 0.9954 | -1.3% | 0.78 | pass |
-| series 4 x 0.25 um | 0.1500 | 0.23% | 0.1482 | -1.3% | 1.0251 | 1.23% | 1.0084 | -1.6% | 0.67 | pass |
-| series 5 x 0.2 um | 0.0700 | 0.26% | 0.0690 | -1.3% | 1.0594 | 1.34% | 1.0422 | -1.6% | 0.60 | pass |
+| series 3 x 0.333 um | 0.3501 | 0.19% | 0.3490 | -0.3% | 1.0083 | 1.04% | 0.9937 | -1.4% | 0.78 | pass |
+| series 4 x 0.25 um | 0.1500 | 0.23% | 0.1490 | -0.7% | 1.0251 | 1.23% | 1.0047 | -2.0% | 0.67 | pass |
+| series 5 x 0.2 um | 0.0700 | 0.26% | 0.0696 | -0.5% | 1.0594 | 1.34% | 1.0359 | -2.2% | 0.60 | pass |
 | parallel 1 x 1.2 um | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.0000 | 0.00% | 1.0000 | +0.0% | 1.00 | reference |
-| parallel 2 x 0.6 um | 0.9304 | 0.21% | 0.9300 | -0.0% | 0.9373 | 1.16% | 0.9716 | +3.7% | 0.72 | pass |
-| parallel 3 x 0.4 um | 0.8144 | 0.24% | 0.8171 | +0.3% | 0.9294 | 1.34% | 0.9583 | +3.1% | 0.60 | pass |
-| parallel 4 x 0.3 um | 0.6860 | 0.27% | 0.6889 | +0.4% | 0.9387 | 1.43% | 0.9558 | +1.8% | 0.51 | pass |
-| parallel 5 x 0.24 um | 0.5570 | 0.29% | 0.5599 | +0.5% | 0.9626 | 1.48% | 0.9646 | +0.2% | 0.46 | pass |
-| parallel 6 x 0.2 um | 0.4426 | 0.30% | 0.4472 | +1.1% | 0.9827 | 1.51% | 0.9885 | +0.6% | 0.42 | pass |
+| parallel 2 x 0.6 um | 0.9304 | 0.21% | 0.9295 | -0.1% | 0.9373 | 1.16% | 0.9769 | +4.2% | 0.72 | pass |
+| parallel 3 x 0.4 um | 0.8144 | 0.24% | 0.8161 | +0.2% | 0.9294 | 1.34% | 0.9683 | +4.2% | 0.60 | pass |
+| parallel 4 x 0.3 um | 0.6860 | 0.27% | 0.6876 | +0.2% | 0.9387 | 1.43% | 0.9702 | +3.4% | 0.51 | pass |
+| parallel 5 x 0.24 um | 0.5570 | 0.29% | 0.5583 | +0.2% | 0.9626 | 1.48% | 0.9834 | +2.2% | 0.46 | pass |
+| parallel 6 x 0.2 um | 0.4426 | 0.30% | 0.4454 | +0.6% | 0.9827 | 1.51% | 1.0121 | +3.0% | 0.42 | pass |
 
 8 of 8 scored points pass (100%), meeting the 80% bar.
 
@@ -195,9 +234,57 @@ The standard error of the normalised current is that of the mean paired differen
 
 No scored point misses.
 
+### Absolute spread of the replay splits
+
+The sigma of ln(I) of each replay split as sampled, seed-free, and from the model. The acceptance does not score these figures.
+
+| Device | Corner | Split | Raw sigma | Seed-free sigma | Model sigma | Model against seed-free |
+|---|---|---|---|---|---|---|
+| nmos | tt_0p30V_25C | series 2 x 0.5 um | 0.3046 | 0.3099 | 0.3187 | +2.9% |
+| nmos | tt_0p30V_25C | series 3 x 0.333 um | 0.3140 | 0.3121 | 0.3215 | +3.0% |
+| nmos | tt_0p30V_25C | series 4 x 0.25 um | 0.3221 | 0.3174 | 0.3268 | +3.0% |
+| nmos | tt_0p30V_25C | series 5 x 0.2 um | 0.3318 | 0.3267 | 0.3342 | +2.3% |
+| nmos | tt_0p30V_25C | parallel 1 x 1.2 um | 0.2886 | 0.2769 | 0.2769 | +0.0% |
+| nmos | tt_0p30V_25C | parallel 2 x 0.6 um | 0.2787 | 0.2776 | 0.2777 | +0.0% |
+| nmos | tt_0p30V_25C | parallel 3 x 0.4 um | 0.2811 | 0.2809 | 0.2809 | -0.0% |
+| nmos | tt_0p30V_25C | parallel 4 x 0.3 um | 0.2880 | 0.2852 | 0.2853 | +0.0% |
+| nmos | tt_0p30V_25C | parallel 5 x 0.24 um | 0.2977 | 0.2904 | 0.2907 | +0.1% |
+| nmos | tt_0p30V_25C | parallel 6 x 0.2 um | 0.3016 | 0.2972 | 0.2973 | +0.0% |
+| pmos | tt_0p30V_25C | series 2 x 0.5 um | 0.1540 | 0.1558 | 0.1556 | -0.1% |
+| pmos | tt_0p30V_25C | series 3 x 0.333 um | 0.1552 | 0.1546 | 0.1542 | -0.2% |
+| pmos | tt_0p30V_25C | series 4 x 0.25 um | 0.1580 | 0.1562 | 0.1559 | -0.2% |
+| pmos | tt_0p30V_25C | series 5 x 0.2 um | 0.1643 | 0.1619 | 0.1612 | -0.4% |
+| pmos | tt_0p30V_25C | parallel 1 x 1.2 um | 0.1514 | 0.1459 | 0.1459 | +0.0% |
+| pmos | tt_0p30V_25C | parallel 2 x 0.6 um | 0.1427 | 0.1427 | 0.1426 | -0.1% |
+| pmos | tt_0p30V_25C | parallel 3 x 0.4 um | 0.1412 | 0.1410 | 0.1408 | -0.2% |
+| pmos | tt_0p30V_25C | parallel 4 x 0.3 um | 0.1422 | 0.1410 | 0.1406 | -0.3% |
+| pmos | tt_0p30V_25C | parallel 5 x 0.24 um | 0.1460 | 0.1430 | 0.1422 | -0.5% |
+| pmos | tt_0p30V_25C | parallel 6 x 0.2 um | 0.1494 | 0.1474 | 0.1467 | -0.5% |
+| nmos | ss_0p30V_25C | series 2 x 0.5 um | 0.3377 | 0.3436 | 0.3475 | +1.2% |
+| nmos | ss_0p30V_25C | series 3 x 0.333 um | 0.3484 | 0.3460 | 0.3508 | +1.4% |
+| nmos | ss_0p30V_25C | series 4 x 0.25 um | 0.3567 | 0.3514 | 0.3564 | +1.4% |
+| nmos | ss_0p30V_25C | series 5 x 0.2 um | 0.3661 | 0.3608 | 0.3636 | +0.8% |
+| nmos | ss_0p30V_25C | parallel 1 x 1.2 um | 0.3212 | 0.3080 | 0.3080 | +0.0% |
+| nmos | ss_0p30V_25C | parallel 2 x 0.6 um | 0.3105 | 0.3091 | 0.3093 | +0.0% |
+| nmos | ss_0p30V_25C | parallel 3 x 0.4 um | 0.3135 | 0.3133 | 0.3134 | +0.0% |
+| nmos | ss_0p30V_25C | parallel 4 x 0.3 um | 0.3216 | 0.3186 | 0.3189 | +0.1% |
+| nmos | ss_0p30V_25C | parallel 5 x 0.24 um | 0.3326 | 0.3247 | 0.3251 | +0.1% |
+| nmos | ss_0p30V_25C | parallel 6 x 0.2 um | 0.3367 | 0.3322 | 0.3323 | +0.0% |
+| pmos | ss_0p30V_25C | series 2 x 0.5 um | 0.1720 | 0.1740 | 0.1732 | -0.5% |
+| pmos | ss_0p30V_25C | series 3 x 0.333 um | 0.1734 | 0.1727 | 0.1721 | -0.4% |
+| pmos | ss_0p30V_25C | series 4 x 0.25 um | 0.1763 | 0.1743 | 0.1740 | -0.2% |
+| pmos | ss_0p30V_25C | series 5 x 0.2 um | 0.1822 | 0.1800 | 0.1794 | -0.3% |
+| pmos | ss_0p30V_25C | parallel 1 x 1.2 um | 0.1689 | 0.1619 | 0.1618 | -0.0% |
+| pmos | ss_0p30V_25C | parallel 2 x 0.6 um | 0.1583 | 0.1581 | 0.1581 | +0.0% |
+| pmos | ss_0p30V_25C | parallel 3 x 0.4 um | 0.1569 | 0.1567 | 0.1567 | +0.0% |
+| pmos | ss_0p30V_25C | parallel 4 x 0.3 um | 0.1585 | 0.1570 | 0.1570 | -0.0% |
+| pmos | ss_0p30V_25C | parallel 5 x 0.24 um | 0.1625 | 0.1593 | 0.1592 | -0.1% |
+| pmos | ss_0p30V_25C | parallel 6 x 0.2 um | 0.1659 | 0.1639 | 0.1638 | -0.0% |
+
 ## Limits
 
-- The sweep and the fit splits take 1200 samples and the acceptance splits 3600, so that the stage stays within its 10 minutes in CI. The first 1200 seeds are common to all, so the fitted figures share part of the sampling error of the replay.
-- Every split has L = 0.13 um. kappa, beta and rho are fitted there, and the stack model reaches other lengths only through each device's DIBL coefficient, which no replay at another length has checked yet.
-- The largest current error is -3.6% (nmos at ss_0p30V_25C, series 5 x 0.2 um) and the largest spread error is +3.7% (pmos at ss_0p30V_25C, parallel 2 x 0.6 um).
+- The sweep and the fit splits take 600 and 800 samples and the acceptance splits 3600, so that the stage stays within its 10 minutes in CI. The fewer samples suffice for seed-free figures, whose sampling error comes only from the part of ln(I) that the regression leaves unexplained (1 - R2 in the table of seed-free moments). The first 600 seeds are common to all, but the fitted figures are seed-free, so they share little of the sampling error of the replay.
+- The seed-free variance takes the part of ln(I) that the regression does not explain from the residual variance of the one seed block, so that part, 1 - R2 of a split's variance, still follows the block.
+- The replay splits all have L = 0.13 um. One kappa and one beta serve the stack fit splits at every length, and the model misses them by up to +7.2% in current (pmos at tt_0p30V_25C, L = 0.13 um) and -3.9% in sigma (nmos at tt_0p30V_25C, L = 0.5 um). Lengths between the splits are reached through each device's DIBL coefficient.
+- The largest current error is -1.9% (nmos at tt_0p30V_25C, series 5 x 0.2 um) and the largest spread error is +4.3% (nmos at ss_0p30V_25C, parallel 3 x 0.4 um).
 - The forms of the stack and parallel models are ours, written from the text of Sections 2.3 and 2.4 of the sizing paper, since its equations are missing from our copy.

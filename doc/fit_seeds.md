@@ -2,7 +2,16 @@
 
 # Acceptance replay with 3 seed bases
 
-We ran the acceptance splits of the fit again with seed bases 1, 2, 3, 3600 samples a split, and scored each run against the committed models. The spread column gives the relative standard deviation of the normalised spread over the runs and its largest relative distance from their mean.
+We ran the acceptance splits of the fit again with seed bases 1, 2, 3, 3600 samples a split, and scored each run against the committed models. The first table of each device and corner gives the normalised spread of each base, its relative standard deviation over the bases and its largest relative distance from their mean. The second gives the absolute sigma of ln(I) of every split, as sampled (raw) and seed-free, with the same two measures of how far it moves between bases.
+
+The sample deviation of the standardised threshold draw of the first device over each base's seeds, for the two-device stack:
+
+| Device | Corner | Base 1 | Base 2 | Base 3 |
+|---|---|---|---|---|
+| nmos | tt_0p30V_25C | 1.037 | 0.985 | 0.997 |
+| pmos | tt_0p30V_25C | 1.037 | 0.985 | 0.997 |
+| nmos | ss_0p30V_25C | 1.037 | 0.985 | 0.997 |
+| pmos | ss_0p30V_25C | 1.037 | 0.985 | 0.997 |
 
 ## nmos at tt_0p30V_25C
 
@@ -19,6 +28,19 @@ We ran the acceptance splits of the fit again with seed bases 1, 2, 3, 3600 samp
 
 Scored points that pass: 8 of 8 with base 1, 8 of 8 with base 2, 8 of 8 with base 3.
 
+| Split | Raw, base 1 | Raw, base 2 | Raw, base 3 | Raw SD | Seed-free, base 1 | Seed-free, base 2 | Seed-free, base 3 | Seed-free SD | Model |
+|---|---|---|---|---|---|---|---|---|---|
+| series 2 x 0.5 um | 0.3046 | 0.3066 | 0.3072 | 0.44% | 0.3099 | 0.3095 | 0.3097 | 0.07% | 0.3187 |
+| series 3 x 0.333 um | 0.3140 | 0.3079 | 0.3120 | 1.00% | 0.3121 | 0.3116 | 0.3119 | 0.08% | 0.3215 |
+| series 4 x 0.25 um | 0.3221 | 0.3163 | 0.3170 | 0.99% | 0.3174 | 0.3173 | 0.3167 | 0.12% | 0.3268 |
+| series 5 x 0.2 um | 0.3318 | 0.3233 | 0.3237 | 1.47% | 0.3267 | 0.3247 | 0.3246 | 0.36% | 0.3342 |
+| parallel 1 x 1.2 um | 0.2886 | 0.2726 | 0.2766 | 2.99% | 0.2769 | 0.2769 | 0.2769 | 0.01% | 0.2769 |
+| parallel 2 x 0.6 um | 0.2787 | 0.2772 | 0.2748 | 0.70% | 0.2776 | 0.2782 | 0.2781 | 0.11% | 0.2777 |
+| parallel 3 x 0.4 um | 0.2811 | 0.2803 | 0.2818 | 0.27% | 0.2809 | 0.2815 | 0.2814 | 0.11% | 0.2809 |
+| parallel 4 x 0.3 um | 0.2880 | 0.2886 | 0.2852 | 0.63% | 0.2852 | 0.2860 | 0.2853 | 0.15% | 0.2853 |
+| parallel 5 x 0.24 um | 0.2977 | 0.2925 | 0.2891 | 1.47% | 0.2904 | 0.2913 | 0.2906 | 0.16% | 0.2907 |
+| parallel 6 x 0.2 um | 0.3016 | 0.2996 | 0.2966 | 0.83% | 0.2972 | 0.2982 | 0.2964 | 0.31% | 0.2973 |
+
 ## pmos at tt_0p30V_25C
 
 | Split | Spread, base 1 | Spread, base 2 | Spread, base 3 | Relative SD | Largest distance | Base 1 | Base 2 | Base 3 |
@@ -33,6 +55,19 @@ Scored points that pass: 8 of 8 with base 1, 8 of 8 with base 2, 8 of 8 with bas
 | parallel 6 x 0.2 um | 0.9869 | 1.0317 | 1.0134 | 2.23% | 2.35% | pass | pass | pass |
 
 Scored points that pass: 8 of 8 with base 1, 8 of 8 with base 2, 8 of 8 with base 3.
+
+| Split | Raw, base 1 | Raw, base 2 | Raw, base 3 | Raw SD | Seed-free, base 1 | Seed-free, base 2 | Seed-free, base 3 | Seed-free SD | Model |
+|---|---|---|---|---|---|---|---|---|---|
+| series 2 x 0.5 um | 0.1540 | 0.1543 | 0.1548 | 0.24% | 0.1558 | 0.1558 | 0.1559 | 0.03% | 0.1556 |
+| series 3 x 0.333 um | 0.1552 | 0.1530 | 0.1546 | 0.75% | 0.1546 | 0.1545 | 0.1545 | 0.03% | 0.1542 |
+| series 4 x 0.25 um | 0.1580 | 0.1564 | 0.1562 | 0.64% | 0.1562 | 0.1562 | 0.1561 | 0.05% | 0.1559 |
+| series 5 x 0.2 um | 0.1643 | 0.1617 | 0.1608 | 1.12% | 0.1619 | 0.1617 | 0.1615 | 0.13% | 0.1612 |
+| parallel 1 x 1.2 um | 0.1514 | 0.1437 | 0.1457 | 2.70% | 0.1459 | 0.1459 | 0.1459 | 0.01% | 0.1459 |
+| parallel 2 x 0.6 um | 0.1427 | 0.1418 | 0.1415 | 0.45% | 0.1427 | 0.1427 | 0.1427 | 0.01% | 0.1426 |
+| parallel 3 x 0.4 um | 0.1412 | 0.1403 | 0.1412 | 0.39% | 0.1410 | 0.1410 | 0.1410 | 0.01% | 0.1408 |
+| parallel 4 x 0.3 um | 0.1422 | 0.1424 | 0.1409 | 0.57% | 0.1410 | 0.1411 | 0.1410 | 0.04% | 0.1406 |
+| parallel 5 x 0.24 um | 0.1460 | 0.1439 | 0.1421 | 1.37% | 0.1430 | 0.1431 | 0.1431 | 0.04% | 0.1422 |
+| parallel 6 x 0.2 um | 0.1494 | 0.1483 | 0.1476 | 0.60% | 0.1474 | 0.1475 | 0.1474 | 0.05% | 0.1467 |
 
 ## nmos at ss_0p30V_25C
 
@@ -49,6 +84,19 @@ Scored points that pass: 8 of 8 with base 1, 8 of 8 with base 2, 8 of 8 with bas
 
 Scored points that pass: 8 of 8 with base 1, 8 of 8 with base 2, 8 of 8 with base 3.
 
+| Split | Raw, base 1 | Raw, base 2 | Raw, base 3 | Raw SD | Seed-free, base 1 | Seed-free, base 2 | Seed-free, base 3 | Seed-free SD | Model |
+|---|---|---|---|---|---|---|---|---|---|
+| series 2 x 0.5 um | 0.3377 | 0.3398 | 0.3405 | 0.43% | 0.3436 | 0.3431 | 0.3434 | 0.07% | 0.3475 |
+| series 3 x 0.333 um | 0.3484 | 0.3413 | 0.3458 | 1.04% | 0.3460 | 0.3455 | 0.3459 | 0.08% | 0.3508 |
+| series 4 x 0.25 um | 0.3567 | 0.3502 | 0.3510 | 1.01% | 0.3514 | 0.3515 | 0.3506 | 0.15% | 0.3564 |
+| series 5 x 0.2 um | 0.3661 | 0.3569 | 0.3574 | 1.45% | 0.3608 | 0.3586 | 0.3582 | 0.40% | 0.3636 |
+| parallel 1 x 1.2 um | 0.3212 | 0.3033 | 0.3077 | 3.01% | 0.3080 | 0.3080 | 0.3081 | 0.01% | 0.3080 |
+| parallel 2 x 0.6 um | 0.3105 | 0.3087 | 0.3059 | 0.76% | 0.3091 | 0.3097 | 0.3097 | 0.11% | 0.3093 |
+| parallel 3 x 0.4 um | 0.3135 | 0.3126 | 0.3143 | 0.27% | 0.3133 | 0.3140 | 0.3139 | 0.12% | 0.3134 |
+| parallel 4 x 0.3 um | 0.3216 | 0.3225 | 0.3186 | 0.63% | 0.3186 | 0.3195 | 0.3187 | 0.16% | 0.3189 |
+| parallel 5 x 0.24 um | 0.3326 | 0.3270 | 0.3233 | 1.43% | 0.3247 | 0.3258 | 0.3249 | 0.18% | 0.3251 |
+| parallel 6 x 0.2 um | 0.3367 | 0.3350 | 0.3314 | 0.80% | 0.3322 | 0.3335 | 0.3312 | 0.35% | 0.3323 |
+
 ## pmos at ss_0p30V_25C
 
 | Split | Spread, base 1 | Spread, base 2 | Spread, base 3 | Relative SD | Largest distance | Base 1 | Base 2 | Base 3 |
@@ -63,3 +111,16 @@ Scored points that pass: 8 of 8 with base 1, 8 of 8 with base 2, 8 of 8 with bas
 | parallel 6 x 0.2 um | 0.9827 | 1.0338 | 1.0157 | 2.57% | 2.78% | pass | pass | pass |
 
 Scored points that pass: 8 of 8 with base 1, 8 of 8 with base 2, 8 of 8 with base 3.
+
+| Split | Raw, base 1 | Raw, base 2 | Raw, base 3 | Raw SD | Seed-free, base 1 | Seed-free, base 2 | Seed-free, base 3 | Seed-free SD | Model |
+|---|---|---|---|---|---|---|---|---|---|
+| series 2 x 0.5 um | 0.1720 | 0.1726 | 0.1721 | 0.19% | 0.1740 | 0.1738 | 0.1738 | 0.08% | 0.1732 |
+| series 3 x 0.333 um | 0.1734 | 0.1708 | 0.1725 | 0.75% | 0.1727 | 0.1725 | 0.1724 | 0.10% | 0.1721 |
+| series 4 x 0.25 um | 0.1763 | 0.1743 | 0.1741 | 0.68% | 0.1743 | 0.1743 | 0.1740 | 0.11% | 0.1740 |
+| series 5 x 0.2 um | 0.1822 | 0.1799 | 0.1791 | 0.88% | 0.1800 | 0.1799 | 0.1794 | 0.18% | 0.1794 |
+| parallel 1 x 1.2 um | 0.1689 | 0.1594 | 0.1617 | 3.02% | 0.1619 | 0.1619 | 0.1619 | 0.01% | 0.1618 |
+| parallel 2 x 0.6 um | 0.1583 | 0.1576 | 0.1564 | 0.61% | 0.1581 | 0.1583 | 0.1582 | 0.07% | 0.1581 |
+| parallel 3 x 0.4 um | 0.1569 | 0.1560 | 0.1570 | 0.36% | 0.1567 | 0.1569 | 0.1568 | 0.07% | 0.1567 |
+| parallel 4 x 0.3 um | 0.1585 | 0.1585 | 0.1570 | 0.54% | 0.1570 | 0.1573 | 0.1571 | 0.09% | 0.1570 |
+| parallel 5 x 0.24 um | 0.1625 | 0.1603 | 0.1587 | 1.19% | 0.1593 | 0.1595 | 0.1595 | 0.07% | 0.1592 |
+| parallel 6 x 0.2 um | 0.1659 | 0.1648 | 0.1643 | 0.52% | 0.1639 | 0.1641 | 0.1638 | 0.10% | 0.1638 |
