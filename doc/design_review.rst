@@ -24,7 +24,7 @@ Findings of the design review
      - The sigma/mean of the current moves by up to 6% between seeds at 2000 samples, more than the 5% tolerance, so a perfect model fails the fit acceptance about 60% of the time.
      - high
      - Spread is the sigma of ln(I). Every split shares its seeds, each point prints its standard error, and the sample count keeps 5% above three standard errors.
-     - ``make fit-seeds`` (outside CI) reruns every acceptance split of ``zitrim fit`` with seed bases 1, 2 and 3 against the committed models and writes doc/fit_seeds.md, and doc/fit.md prints the standard error beside every point. In the run of doc/fit_seeds.md every device and corner kept 8 of 8 scored points at each base, but the normalised spread varied by a relative standard deviation of 0.8 to 1.9% on the series splits and 1.9 to 3.0% on the parallel ones, above the 1.7% of this finding. The printed standard errors of those points are 1.0 to 1.5%. In the nmos runs at tt the samples show no correlation between neighbouring seeds or between bases, so we take the excess to be chance, since every point of a base shares one reference run.
+     - ``make fit-seeds`` (outside CI) reruns every acceptance split of ``zitrim fit`` with seed bases 1, 2 and 3 against the committed models and writes doc/fit_seeds.md, and doc/fit.md prints the standard error beside every point. In the run of doc/fit_seeds.md every device and corner kept 8 of 8 scored points at each base, but the normalised spread varied by a relative standard deviation of 0.8 to 1.9% on the series splits and 1.9 to 3.0% on the parallel ones, above the 1.7% of this finding. The printed standard errors of those points are 1.0 to 1.5%. In the nmos runs at tt the samples show no correlation between neighbouring seeds or between bases, so we take the excess to be chance, since every point of a base shares one reference run. The same run gives the absolute sigma of ln(I) of every split. As sampled it moved by a relative standard deviation of up to 3.0% between bases, and taken seed-free from the regression on each sample's draws by at most 0.4%.
    * - 3
      - The paper's series splits have equal widths and the two P paths of nand2 are equal, so a swapped stack ratio and a balance against the worst P path both go unseen.
      - medium
@@ -74,7 +74,7 @@ Findings of the design review
      - A normalised spread is a ratio of two sigmas, so 5% at three standard errors needs 3600 samples a split, which costs 50 to 74 CPU minutes against a 5 minute stage.
      - high
      - The sample count is 3600 unless a measured correlation justifies fewer, and the fit stage has 10 minutes.
-     - The minutes of the fit stage, which ``make test`` prints as ``stage fit`` in every CI run, and the three-seed rerun of row 2. The acceptance splits take 3600 samples each. The sweep and the fit splits take 1200, which doc/fit.md states, to keep the stage within its 10 minutes.
+     - The minutes of the fit stage, which ``make test`` prints as ``stage fit`` in every CI run, and the three-seed rerun of row 2. The acceptance splits take 3600 samples each. The sweep and the fit splits take 600 and 800, which doc/fit.md states, to keep the stage within its 10 minutes with the stack splits at L = 0.2 and 0.5 um. Their figures are taken seed-free from the regression of ln(I) on each sample's draws, whose unexplained part is below 1.8% of the variance, so the fewer samples cost them little precision.
    * - 13
      - A flip-flop constraint bisection takes 12 to 14 runs, 7 by 7 constraint tables took up to 39 minutes, and a relative stop never ends for a hold near zero.
      - medium
