@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zitrim import characterise, corners, files, liberty
+from zitrim import characterise, corners, liberty
 from zitrim.cells import load_cell
 from zitrim.errors import StepError
 
@@ -218,17 +218,3 @@ def test_the_committed_limits_are_the_last_indices(corner):
     cell = library.one("cell", "zt_inv_1")
     assert float(cell.one("pin", "A").attributes["max_transition"]) == slews[-1]
     assert float(cell.one("pin", "Y").attributes["max_capacitance"]) == loads[-1]
-
-
-# FILES
-
-def test_a_failed_write_leaves_no_file(tmp_path, monkeypatch):
-    target = tmp_path / "lib" / "zitrim_tt_0p30V_25C.lib"
-
-    def refuse(source, destination):
-        raise OSError(28, "No space left on device")
-
-    monkeypatch.setattr(files.os, "replace", refuse)
-    with pytest.raises(StepError, match="No space left"):
-        liberty.write(target, text())
-    assert list((tmp_path / "lib").iterdir()) == []

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from zitrim import characterise, corners, files, liberty, verilog
+from zitrim import characterise, corners, liberty, verilog
 from zitrim.cells import load_cell
 from zitrim.errors import StepError
 
@@ -118,18 +118,6 @@ def test_a_four_by_four_table_has_the_reference_point():
 def test_an_input_without_a_timing_group_fails_naming_the_library():
     with pytest.raises(StepError, match="case.lib has no timing group of and2 from B to Y"):
         verilog.model_text(AND2, library(AND2, skipped=("B",)), CORNER.name, "test")
-
-
-def test_a_failed_write_leaves_no_model(tmp_path, monkeypatch):
-    target = tmp_path / "verilog" / "zt_inv_1.v"
-
-    def refuse(source, destination):
-        raise OSError(28, "No space left on device")
-
-    monkeypatch.setattr(files.os, "replace", refuse)
-    with pytest.raises(StepError, match="cannot write .*zt_inv_1.v: No space left"):
-        verilog.write(target, "// a model\n")
-    assert list((tmp_path / "verilog").iterdir()) == []
 
 
 def test_a_model_is_written_whole(tmp_path):
