@@ -86,7 +86,7 @@ def test_a_deck_without_delays_fails():
 
 
 def test_a_saved_log_with_one_failed_arc_fails():
-    text = (CASES / "one_arc_failed.log").read_text()
+    text = (CASES / "one_arc_failed.txt").read_text()
     with pytest.raises(StepError, match="Error: measure  delay_rise_b_y"):
         ratio.report(text, TWO_ARCS)
 
@@ -148,7 +148,7 @@ def test_the_post_script_prints_the_figures(tmp_path):
 
 
 def test_the_post_script_fails_on_the_saved_log_with_a_failed_arc(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "one_arc_failed.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "one_arc_failed.txt").read_text())
     result = run_post({"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, str(CASES / "two_arcs.sp"))
     assert result.returncode == 1
     assert result.stdout == ""
