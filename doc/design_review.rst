@@ -74,7 +74,7 @@ Findings of the design review
      - A normalised spread is a ratio of two sigmas, so 5% at three standard errors needs 3600 samples a split, which costs 50 to 74 CPU minutes against a 5 minute stage.
      - high
      - The sample count is 3600 unless a measured correlation justifies fewer, and the fit stage has 10 minutes.
-     - The minutes of the fit stage, which ``make test`` prints as ``stage fit`` in every CI run, and the three-seed rerun of row 2. The acceptance splits take 3600 samples each. The sweep and the fit splits take 600 and 800, which doc/fit.md states, to keep the stage within its 10 minutes with the stack splits at L = 0.2 and 0.5 um. Their figures are taken seed-free from the regression of ln(I) on each sample's draws, whose unexplained part is below 1.8% of the variance, so the fewer samples cost them little precision.
+     - The minutes of the fit stage, which ``make test`` prints as ``stage fit`` in every CI run, and the three-seed rerun of row 2. The acceptance splits take 3600 samples each. The sweep and the fit splits take 600 and 800, which doc/fit.md states, to keep the stage within its 10 minutes with the stack splits at L = 0.2 and 0.5 um. Their figures are taken seed-free from the regression of ln(I) on each sample's draws, whose unexplained part was below 1.8% of the variance in the run of doc/fit.md, so the fewer samples cost them little precision.
    * - 13
      - A flip-flop constraint bisection takes 12 to 14 runs, 7 by 7 constraint tables took up to 39 minutes, and a relative stop never ends for a hold near zero.
      - medium

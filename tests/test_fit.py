@@ -813,7 +813,8 @@ def test_the_summary_prints_the_pass_fraction_and_each_miss(capsys):
     scores = {(TT.name, "nmos"): [reference] + [summary_point()] * 7 + [summary_point(False)],
               (TT.name, "pmos"): [reference] + [summary_point()] * 6 + [summary_point(False)] * 2}
     tallies = {key: fit.tally(points) for key, points in scores.items()}
-    assert fitreport.summary([TT], scores, tallies) == 1
+    fitreport.summary([TT], scores, tallies)
+    assert len(fit.shortfalls(tallies, {})) == 1
     lines = capsys.readouterr().out.splitlines()
     point = ("series 3 x 0.333 um: current 1.0600 against 1.0000 +- 0.40% (+6.0%), "
              "spread 0.7840 against 0.8000 +- 1.20% (-2.0%)")

@@ -66,8 +66,7 @@ def totals_text(values):
 # PRINTED SUMMARY
 
 def summary(corner_list, scores, tallies):
-    """Prints every scored point and each pass fraction, and returns the device and corner pairs short of the share."""
-    failed = 0
+    """Prints every scored point and each pass fraction."""
     for corner in corner_list:
         for device in models.DEVICES:
             for point in scores[(corner.name, device)]:
@@ -77,8 +76,6 @@ def summary(corner_list, scores, tallies):
             passed, total, good = tallies[(corner.name, device)]
             print(f"fit: {device} {corner.name} pass fraction {passed}/{total} = {100 * passed / total:.0f}%"
                   f"{'' if good else ' (short of the pass share)'}", flush=True)
-            failed += not good
-    return failed
 
 
 def point_text(point):
