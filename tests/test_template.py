@@ -386,3 +386,23 @@ def test_load_of_a_garbled_template_fails(tmp_path):
     garbled.write_text("[row\nheight = \n")
     with pytest.raises(StepError, match="cannot be read"):
         template.load(garbled)
+
+
+# GATE COLUMNS
+
+def test_columns_of_the_written_template(written):
+    columns = template.load(written)["columns"]
+    assert (columns["gate_clearance"], columns["overhead"]) == (pytest.approx(0.38), pytest.approx(0.51))
+
+
+# Act_b is split between two abutting cells, so 5 nm more of it rounds up to 10 nm of overhead.
+@pytest.mark.parametrize("rule, clearance, overhead", [
+    ("Cnt_a", 5, 5), ("Cnt_f", 10, 0), ("Cnt_c", 0, 10), ("Act_b", 0, 10),
+])
+def test_each_rule_moves_its_column_width(kit_rules, rule, clearance, overhead):
+    lengths = template.rule_lengths(kit_rules)
+    before = template.column_widths(lengths)
+    lengths[rule] += 5
+    after = template.column_widths(lengths)
+    assert after["gate_clearance"] - before["gate_clearance"] == clearance
+    assert after["overhead"] - before["overhead"] == overhead
