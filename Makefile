@@ -9,7 +9,7 @@ STAGE = @start=$$(date +%s) && $(MAKE) --no-print-directory $(1) && echo "stage 
 FIT_SOURCES := zitrim/fit.py zitrim/fitreport.py zitrim/sampling.py zitrim/models.py zitrim/statistics.py \
 	zitrim/spice.py zitrim/corners.py zitrim/kit.py zitrim/files.py signoff/zitrim.limits.toml
 
-.PHONY: library fit views install test unit library-tests signoff review-cases fit-seeds clean
+.PHONY: library fit views install test unit library-tests signoff review-cases fit-seeds fold-speed clean
 
 # LIBRARY
 
@@ -22,6 +22,7 @@ build/fit/done: $(FIT_SOURCES)
 library: build/fit/done
 	$(ZITRIM) template
 	$(ZITRIM) size
+	$(ZITRIM) fold
 	$(ZITRIM) layout
 	$(ZITRIM) lef
 	$(SIGNOFF) extract signoff/zitrim.toml $(CELLS)
@@ -72,6 +73,10 @@ review-cases:
 fit-seeds:
 	$(ZITRIM) fit --seeds 1 2 3 --jobs $(JOBS)
 	cp build/doc/fit_seeds.md doc/fit_seeds.md
+
+# The reduced and the exhaustive folding search side by side, after make library has folded the cells
+fold-speed:
+	$(PYTHON) benches/folding/speed.py
 
 clean:
 	rm -rf build

@@ -9,7 +9,8 @@ STEPS = {
     "template": ("template", "read the kit's cells and write build/template.toml"),
     "fit": ("fit", "fit the current, stack and parallel models to ngspice sweeps and replay the splits"),
     "size": ("size", "size each cell and write build/sizing and build/cdl"),
-    "fold": (None, "fold the library's devices on the fixed row"),
+    "fold": ("fold", "fold the library's devices on the fixed row, write build/sizing/folding.json "
+                     "and the folded CDL"),
     "layout": ("layout", "draw each cell and write build/gds"),
     "lef": ("lef", "write build/lef from the drawn GDS"),
     "characterise": ("characterise", "characterise the extracted cells into build/lib and build/verilog"),

@@ -6,7 +6,7 @@ from . import units
 from .cells import load_cells
 from .errors import StepError
 from .pcells import library
-from .size import read_record
+from .fold import read_plan
 
 
 def arguments(parser):
@@ -53,8 +53,8 @@ def run(args):
         declaration = library().layout().pcell_declaration(cell.pcell)
         if declaration is None:
             raise StepError(f"the zitrim library has no PCell {cell.pcell}")
-        record = read_record(build / "sizing" / f"{cell.name}.json", cell)
-        layout = draw(cell.name, cell.pcell, type(declaration).parameters(record["devices"]), template)
+        devices = read_plan(build / "sizing" / "folding.json", cell)
+        layout = draw(cell.name, cell.pcell, type(declaration).parameters(devices), template)
         output = build / "gds" / f"{cell.name}.gds"
         write(layout, output)
         print(f"{cell.name}: wrote {output}")

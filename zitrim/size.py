@@ -415,7 +415,12 @@ def read_record(path, cell):
         fail("generator", f"is {record.get('generator')!r}, not '{COMMAND}'")
     if record.get("cell") != cell.name:
         fail("cell", f"names {record.get('cell')!r}, not {cell.name}")
-    devices = record.get("devices")
+    check_devices(record.get("devices"), cell, fail)
+    return record
+
+
+def check_devices(devices, cell, fail):
+    """Refuses a device table that does not give every device of the cell its type, w, l and fingers."""
     if not isinstance(devices, dict):
         fail("devices", "is missing or not a table")
     names = [device.name for device in cell.devices]
@@ -439,7 +444,6 @@ def read_record(path, cell):
         fingers = entry["fingers"]
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             fail(f"{field}.fingers", f"is {fingers!r}, not a positive whole number")
-    return record
 
 
 def summary(cell, chosen, figures):

@@ -13,12 +13,12 @@ Both commands run from the repository's root on a fresh machine of the project's
 
 | Command | What it does |
 |---|---|
-| `make library` | builds the library under build/: the fitted current models and their report, template, sizing and CDL, layout, LEF, the extracted netlists, and the Liberty files and Verilog models of both corners |
+| `make library` | builds the library under build/: the fitted current models and their report, template, sizing, the folding of every cell on the row with its CDL, layout, LEF, the extracted netlists, and the Liberty files and Verilog models of both corners |
 | `make test` | installs the Python packages, runs the unit tests, fits the models, builds the rest of the library, runs the tests of what it built and runs `signoff run signoff/zitrim.toml` |
 
 `make views` copies the generated files that we commit (models/, doc/fit.md and its plots, cells/template.toml, cdl/, lef/, lib/, verilog/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
 
-Studies that CI does not rebuild have targets of their own. `make review-cases` runs the decks in benches/review/ on the kit's cells and prints the tables that doc/design_review.rst quotes. `make fit-seeds` replays the fit's acceptance splits with three seed bases against the committed models and writes doc/fit_seeds.md.
+Studies that CI does not rebuild have targets of their own. `make review-cases` runs the decks in benches/review/ on the kit's cells and prints the tables that doc/design_review.rst quotes. `make fit-seeds` replays the fit's acceptance splits with three seed bases against the committed models and writes doc/fit_seeds.md. `make fold-speed` runs the reduced and the exhaustive folding search side by side on the generated width sets of tests/cases/folding and writes doc/folding.md with the library's fold heights, so it runs after `make library`.
 
 ## Tools
 
