@@ -1,3 +1,4 @@
+import json
 import os
 import tomllib
 from pathlib import Path
@@ -27,3 +28,20 @@ def write_whole(path, text):
     except OSError as error:
         temporary.unlink(missing_ok=True)
         raise StepError(f"cannot write {path}: {error.strerror}") from None
+
+
+def record_text(command, document):
+    """A JSON record whose first line names its generator, since JSON has no comments."""
+    body = json.dumps(document, sort_keys=True, indent=1)
+    return '{"generator": "' + command + '",\n' + body[2:] + "\n"
+
+
+def read_json(path, missing):
+    """The object of a JSON record, or a StepError saying missing when there is no file."""
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(missing)
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise StepError(f"{path} is not a whole JSON record: {error}") from None

@@ -1,5 +1,4 @@
 import itertools
-import json
 import re
 from dataclasses import dataclass
 from operator import mul
@@ -8,6 +7,7 @@ from pathlib import Path
 from . import kit, template, units
 from .cells import load_cells, write_cdl
 from .errors import StepError
+from .files import read_json, record_text
 from .size import check_devices, neighbour_width, read_record
 
 COMMAND = "zitrim fold"
@@ -26,7 +26,6 @@ class Pair:
     p: int
     n: int
     column: int
-    cell: str = ""
     p_device: str = ""
     n_device: str = ""
 
@@ -107,7 +106,7 @@ def read_widths(path, row, length):
         if len(fields) != 2 or not all(re.fullmatch(rf"-?\d+|{NO_DUAL}", field) for field in fields):
             raise StepError(f"{path} line {number} is not a pair of widths in 10 nm steps: {line.strip()!r}")
         p, n = (0 if field == NO_DUAL else int(field) for field in fields)
-        if p == 0 and n == 0 and fields == [NO_DUAL, NO_DUAL]:
+        if fields == [NO_DUAL, NO_DUAL]:
             raise StepError(f"{path} line {number} has neither a P nor an N transistor")
         for field, width in zip(fields, (p, n)):
             if field != NO_DUAL and width <= 0:
@@ -233,6 +232,10 @@ def fingers(width, height, least):
 
 # CELLS
 
+def width_steps(cell, device, record):
+    return units.on_grid(record["w"], units.SIZING_STEP, f"{cell.name} {device.name} width") // units.SIZING_STEP
+
+
 def cell_pairs(cell, devices, row):
     """Pairs of the P and N devices that one input drives in one stage, in description order."""
     groups = {}
@@ -247,10 +250,9 @@ def cell_pairs(cell, devices, row):
                     widths[kind] = 0
                     continue
                 record = devices[device.name]
-                widths[kind] = units.on_grid(record["w"], units.SIZING_STEP,
-                                             f"{cell.name} {device.name} width") // units.SIZING_STEP
+                widths[kind] = width_steps(cell, device, record)
                 lengths.append(units.database_units(record["l"], f"{cell.name} {device.name} length"))
-            pairs.append(Pair(widths["p"], widths["n"], row.column(max(lengths)), cell.name,
+            pairs.append(Pair(widths["p"], widths["n"], row.column(max(lengths)),
                               p_device.name if p_device else "", n_device.name if n_device else ""))
     return pairs
 
@@ -265,7 +267,7 @@ def finger_plan(cell, devices, choice, limits):
     plan = {}
     for device in cell.devices:
         record = devices[device.name]
-        width = units.on_grid(record["w"], units.SIZING_STEP, f"{cell.name} {device.name} width") // units.SIZING_STEP
+        width = width_steps(cell, device, record)
         if device.type == "pmos":
             height, least_width = choice.p_height, limits.p_least
         else:
@@ -337,20 +339,12 @@ def plan_text(folded, limits, row):
         "tie_break": TIE_BREAK,
         "cells": folded.cells,
     }
-    body = json.dumps(document, sort_keys=True, indent=1)
-    # JSON has no comments, so the generator is the first key on the first line
-    return '{"generator": "' + COMMAND + '",\n' + body[2:] + "\n"
+    return record_text(COMMAND, document)
 
 
 def read_plan(path, cell):
     """The folded devices of one cell, refused where the record is not whole."""
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"there is no folding result {path}; run zitrim fold first")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"{path} is not a whole JSON record: {error}") from None
+    record = read_json(path, f"there is no folding result {path}; run zitrim fold first")
     if not isinstance(record, dict) or record.get("generator") != COMMAND:
         raise StepError(f"{path} was not written by {COMMAND}")
     cells = record.get("cells")

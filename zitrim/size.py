@@ -1,5 +1,4 @@
 import itertools
-import json
 import math
 import re
 from dataclasses import dataclass
@@ -8,6 +7,7 @@ from pathlib import Path
 from . import corners, kit, template, units
 from .cells import instance, load_cells, subckt_lines, write_cdl
 from .errors import StepError
+from .files import read_json, record_text
 from .spice import Job, deck_text, point_lines, run_jobs
 
 COMMAND = "zitrim size"
@@ -391,20 +391,12 @@ def sizing_text(cell, chosen, results, limits):
         "candidates": candidates,
     }
     document.update(figures_record(results[chosen]))
-    body = json.dumps(document, sort_keys=True, indent=1)
-    # JSON has no comments, so the generator is the first key on the first line
-    return '{"generator": "' + COMMAND + '",\n' + body[2:] + "\n"
+    return record_text(COMMAND, document)
 
 
 def read_record(path, cell):
     """The sizing record of one cell, refused where a field that the later steps read is wrong."""
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"there is no sizing result {path}; run zitrim size first")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise StepError(f"{path} is not a whole JSON record: {error}") from None
+    record = read_json(path, f"there is no sizing result {path}; run zitrim size first")
 
     def fail(field, text):
         raise StepError(f"{path}: the field {field} {text}")
