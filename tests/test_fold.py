@@ -204,36 +204,15 @@ def test_pairs_at_the_least_width_pass():
 
 # CELLS
 
-def cell_file(tmp_path, name, pull_down, pull_up, neighbour="sg13g2_nand2_1"):
+def cell_file(tmp_path, name, pull_down, pull_up):
+    text = (ROOT / "tests" / "cases" / "sizing" / "nand2.toml").read_text()
+    for old, replaced in (('name = "case_nand2"', f'name = "{name}"'),
+                          ('pull_down = "MN0:A & MN1:B"', f'pull_down = "{pull_down}"'),
+                          ('pull_up = "MP0:A | MP1:B"', f'pull_up = "{pull_up}"')):
+        assert old in text
+        text = text.replace(old, replaced)
     path = tmp_path / f"{name}.toml"
-    path.write_text(f'''name = "{name}"
-function = "Y = !(A & B)"
-neighbour = "{neighbour}"
-ports = ["Y", "A", "B", "VDD", "VSS"]
-
-[pins.Y]
-direction = "output"
-function = "!(A & B)"
-
-[pins.A]
-direction = "input"
-
-[pins.B]
-direction = "input"
-
-[pins.VDD]
-direction = "inout"
-use = "power"
-
-[pins.VSS]
-direction = "inout"
-use = "ground"
-
-[[stage]]
-output = "Y"
-pull_down = "{pull_down}"
-pull_up = "{pull_up}"
-''')
+    path.write_text(text)
     return load_cell(path)
 
 

@@ -14,9 +14,9 @@ from zitrim.errors import StepError
 from zitrim.pcells import LIBRARY, library
 from zitrim.pcells.inverter import ZtInv
 
+from records import BAD_DEVICE_FIELDS, DEVICES, with_device_field
+
 INVERTER = Path(__file__).resolve().parent.parent / "cells" / "zt_inv_1.toml"
-DEVICES = {"MN0": {"type": "nmos", "w": 0.9, "l": 0.13, "fingers": 1},
-           "MP0": {"type": "pmos", "w": 1.0, "l": 0.13, "fingers": 1}}
 
 
 def shapes(layout, name):
@@ -135,15 +135,6 @@ def refused(build, template, capsys, message):
     assert not (build / "gds").exists()
 
 
-def with_device_field(device, field, value=None):
-    devices = json.loads(json.dumps(DEVICES))
-    if value is None:
-        del devices[device][field]
-    else:
-        devices[device][field] = value
-    return devices
-
-
 def test_layout_step_draws_the_folding_plan(template, tmp_path):
     build = tmp_path / "build"
     folding_record(build)
@@ -203,14 +194,7 @@ def test_folding_record_without_fingers_fails(template, tmp_path, capsys, device
             f"{re.escape(str(path))}: the field cells.zt_inv_1.devices.{device}.fingers is missing")
 
 
-@pytest.mark.parametrize("field, value, message", [
-    ("fingers", 0, "devices.MN0.fingers is 0, not a positive whole number"),
-    ("fingers", 1.0, "devices.MN0.fingers is 1.0, not a positive whole number"),
-    ("w", 0, "devices.MN0.w is 0, not a positive length"),
-    ("w", float("nan"), "devices.MN0.w is nan, not a positive length"),
-    ("l", "0.13", "devices.MN0.l is '0.13', not a positive length"),
-    ("type", "pmos", "devices.MN0.type is 'pmos', while zt_inv_1 makes MN0 a nmos"),
-])
+@pytest.mark.parametrize("field, value, message", BAD_DEVICE_FIELDS)
 def test_folding_record_with_a_bad_device_field_fails(template, tmp_path, capsys, field, value, message):
     path = folding_record(tmp_path, devices=with_device_field("MN0", field, value))
     refused(tmp_path, template, capsys, f"{re.escape(str(path))}: the field cells.zt_inv_1.{message}")

@@ -14,6 +14,8 @@ from zitrim.errors import StepError
 from zitrim.size import Candidate, Limits
 from zitrim.spice import Job, read_points, run_job, run_jobs
 
+from records import BAD_DEVICE_FIELDS, DEVICES, with_device_field
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
 INVERTER = ROOT / "cells" / "zt_inv_1.toml"
@@ -441,8 +443,6 @@ def test_unknown_cell_fails(tmp_path):
 
 # RECORD
 
-DEVICES = {"MN0": {"type": "nmos", "w": 0.9, "l": 0.13, "fingers": 1},
-           "MP0": {"type": "pmos", "w": 1.0, "l": 0.13, "fingers": 1}}
 
 
 def sizing_record(folder, text=None, **changes):
@@ -450,15 +450,6 @@ def sizing_record(folder, text=None, **changes):
     path = folder / "zt_inv_1.json"
     path.write_text(json.dumps(record, indent=1) if text is None else text)
     return path
-
-
-def with_device_field(device, field, value=None):
-    devices = json.loads(json.dumps(DEVICES))
-    if value is None:
-        del devices[device][field]
-    else:
-        devices[device][field] = value
-    return devices
 
 
 def record_refused(path, message):
@@ -514,14 +505,7 @@ def test_sizing_record_without_fingers_fails(tmp_path, device):
     record_refused(path, f"{re.escape(str(path))}: the field devices.{device}.fingers is missing")
 
 
-@pytest.mark.parametrize("field, value, message", [
-    ("fingers", 0, "devices.MN0.fingers is 0, not a positive whole number"),
-    ("fingers", 1.0, "devices.MN0.fingers is 1.0, not a positive whole number"),
-    ("w", 0, "devices.MN0.w is 0, not a positive length"),
-    ("w", float("nan"), "devices.MN0.w is nan, not a positive length"),
-    ("l", "0.13", "devices.MN0.l is '0.13', not a positive length"),
-    ("type", "pmos", "devices.MN0.type is 'pmos', while zt_inv_1 makes MN0 a nmos"),
-])
+@pytest.mark.parametrize("field, value, message", BAD_DEVICE_FIELDS)
 def test_sizing_record_with_a_bad_device_field_fails(tmp_path, field, value, message):
     path = sizing_record(tmp_path, devices=with_device_field("MN0", field, value))
     record_refused(path, f"{re.escape(str(path))}: the field {message}")
