@@ -443,8 +443,6 @@ def test_unknown_cell_fails(tmp_path):
 
 # RECORD
 
-
-
 def sizing_record(folder, text=None, **changes):
     record = {"generator": "zitrim size", "cell": "zt_inv_1", "devices": DEVICES, **changes}
     path = folder / "zt_inv_1.json"

@@ -32,10 +32,6 @@ MULTIPLES = (1, 2, 3)
 
 # WIDTH SETS
 
-def ceiling(width, parts):
-    return -(-width // parts)
-
-
 def random_pairs(rng, count, limits):
     """Widths drawn evenly on the 10 nm grid, about one pair in NO_DUAL_ODDS left without a dual."""
     pairs = []
@@ -73,8 +69,8 @@ def edge_sets(limits):
 
     sets["candidate_heights"] = (
         "widths equal to candidate heights, the largest P and N heights and half of each rounded up",
-        [(p_largest, n_largest), (ceiling(p_largest, 2), ceiling(n_largest, 2)),
-         (p_largest, ceiling(n_largest, 2)), (ceiling(p_largest, 2), n_largest)])
+        [(p_largest, n_largest), (fold.folds(p_largest, 2), fold.folds(n_largest, 2)),
+         (p_largest, fold.folds(n_largest, 2)), (fold.folds(p_largest, 2), n_largest)])
 
     sets["near_least"] = (
         "widths at PMIN and NMIN and one and two steps above them",
