@@ -163,6 +163,11 @@ def series(model, widths, length):
         return model.single(widths[0], length)
     devices = [model.single(width, length) for width in widths]
     weights = [1.0] + [model.lower_weight(width, length) for width in widths[1:]]
+    return series_of(model, devices, weights)
+
+
+def series_of(model, devices, weights):
+    """A stack of parts given by their ln(I) and their weights a_i, the first part next to the output."""
     first = second = 0.0
     for point in itertools.product(range(len(NODES)), repeat=len(devices)):
         probability = 1.0
@@ -208,15 +213,19 @@ def parallel(model, widths, length):
     rho is the fitted correlation factor between the devices' currents.
     """
     widths = check_widths(widths)
-    devices = [model.single(width, length) for width in widths]
+    return parallel_of(model, [model.single(width, length) for width in widths])
+
+
+def parallel_of(model, devices):
+    """Parts side by side, each given by its ln(I)."""
     means = [device.current for device in devices]
     variances = [mean ** 2 * math.expm1(device.sigma ** 2) for mean, device in zip(means, devices)]
     total = sum(means)
     variance = sum(variances) + model.rho * sum(
         math.sqrt(variances[i] * variances[j])
-        for i in range(len(widths)) for j in range(len(widths)) if i != j)
+        for i in range(len(devices)) for j in range(len(devices)) if i != j)
     if variance <= 0:
-        raise StepError(f"the parallel model gives no variance for {widths} at rho = {model.rho:g}")
+        raise StepError(f"the parallel model gives no variance for {len(devices)} parts at rho = {model.rho:g}")
     sigma_squared = math.log1p(variance / total ** 2)
     return Equivalent(math.log(total) - sigma_squared / 2, math.sqrt(sigma_squared))
 
