@@ -1,13 +1,21 @@
+import itertools
+import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from zitrim.cells import cdl_text, load_cell, parse_network, spice_text, write_cdl
+from zitrim import kit
+from zitrim.cells import (cdl_text, conducts, descriptions, drawn_cells, load_cell, parse_network, spice_text,
+                          transistors, write_cdl)
 from zitrim.cli import parser
 from zitrim.errors import StepError
+from zitrim.verilog import LIBERTY, parse_function, value
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
+CELL_CASES = ROOT / "tests" / "cases" / "cells"
+LIBRARY = ROOT / "cells"
 KIT_INVERTER = {"MN0": (0.74, 0.13), "MP0": (1.12, 0.13)}
 
 
@@ -168,3 +176,411 @@ def test_every_step_reads_descriptions_from_the_same_option(step):
     arguments = parser().parse_args([step, "--cell-folder", "elsewhere"])
     assert arguments.cell_folder == "elsewhere"
     assert parser().parse_args([step]).cell_folder == "cells"
+
+
+# LIBRARY DESCRIPTIONS
+
+# The functions of the architecture's Cells table, written apart from the descriptions.
+FUNCTIONS = {
+    "zt_inv_1": ("Y", lambda v: 1 - v["A"]),
+    "zt_inv_2": ("Y", lambda v: 1 - v["A"]),
+    "zt_clkbuf_2": ("X", lambda v: v["A"]),
+    "zt_nand2_1": ("Y", lambda v: 1 - (v["A"] & v["B"])),
+    "zt_nor2_1": ("Y", lambda v: 1 - (v["A"] | v["B"])),
+    "zt_nand3_1": ("Y", lambda v: 1 - (v["A"] & v["B"] & v["C"])),
+    "zt_aoi21_1": ("Y", lambda v: 1 - ((v["A1"] & v["A2"]) | v["B1"])),
+    "zt_oai21_1": ("Y", lambda v: 1 - ((v["A1"] | v["A2"]) & v["B1"])),
+    "zt_mux2_1": ("X", lambda v: v["A1"] if v["S"] else v["A0"]),
+    "zt_xor2_1": ("X", lambda v: v["A"] ^ v["B"]),
+}
+FLIPFLOPS = ["zt_dfrbp_1"]
+NEW_CELLS = [name for name in [*FUNCTIONS, *FLIPFLOPS] if name != "zt_inv_1"]
+
+
+def library_cell(name):
+    return load_cell(LIBRARY / f"{name}.toml")
+
+
+def vectors(cell):
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        yield dict(zip(cell.inputs, levels))
+
+
+def kit_subcircuit(name):
+    """Ports and pin classes of a kit cell, from its .SUBCKT and *.PININFO lines in the kit's CDL."""
+    lines = kit.stdcell_cdl().read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].upper() == ".SUBCKT" and fields[1] == name:
+            info = lines[index + 1].split()
+            assert info[0] == "*.PININFO", f"{name} has no *.PININFO line below its .SUBCKT line"
+            return fields[2:], dict(item.split(":") for item in info[1:])
+    raise AssertionError(f"the kit's CDL has no subcircuit {name}")
+
+
+def test_the_folder_holds_the_eleven_cells_of_the_architecture():
+    assert sorted(path.stem for path in descriptions(LIBRARY)) == sorted([*FUNCTIONS, *FLIPFLOPS])
+
+
+@pytest.mark.parametrize("name", FUNCTIONS)
+def test_combinational_description_gives_its_function(name):
+    cell = library_cell(name)
+    output, expected = FUNCTIONS[name]
+    assert cell.outputs == [output]
+    assert cell.flipflop is None
+    stated_output, stated = (part.strip() for part in cell.function.split("=", 1))
+    assert stated_output == output
+    trees = [parse_function(cell.pins[output].function, cell.inputs, LIBERTY),
+             parse_function(stated, cell.inputs, LIBERTY)]
+    for vector in vectors(cell):
+        level = cell.evaluate(vector)[output]
+        assert level == expected(vector), vector
+        assert [value(tree, vector) for tree in trees] == [level, level], vector
+
+
+@pytest.mark.parametrize("name", [*FUNCTIONS, *FLIPFLOPS])
+def test_pins_and_port_order_follow_the_kit_neighbour(name):
+    cell = library_cell(name)
+    ports, classes = kit_subcircuit(cell.neighbour)
+    assert list(cell.ports) == ports
+    assert {pin: {"input": "I", "output": "O", "inout": "B"}[cell.pins[pin].direction] for pin in cell.ports} == classes
+    assert (cell.power, cell.ground) == ("VDD", "VSS")
+
+
+@pytest.mark.parametrize("name", [*FUNCTIONS, *FLIPFLOPS])
+def test_every_stage_is_complementary_for_every_level_of_its_gates(name):
+    cell = library_cell(name)
+    for stage in cell.stages:
+        assert stage.kind == "complementary"
+        gates = sorted({device.gate for network in (stage.pull_down, stage.pull_up)
+                        for device in transistors(network)})
+        for levels in itertools.product((0, 1), repeat=len(gates)):
+            values = dict(zip(gates, levels))
+            assert conducts(stage.pull_down, values, "nmos") != conducts(stage.pull_up, values, "pmos"), \
+                (stage.output, values)
+
+
+@pytest.mark.parametrize("name", [*FUNCTIONS, *FLIPFLOPS])
+def test_device_names_pair_the_devices_of_one_input(name):
+    cell = library_cell(name)
+    devices = {device.name: device for device in cell.devices}
+    for device in cell.devices:
+        match = re.fullmatch(r"M([NP])(\d+)", device.name)
+        assert match, device.name
+        assert device.type == {"N": "nmos", "P": "pmos"}[match.group(1)]
+        twin = devices.get(f"M{'P' if match.group(1) == 'N' else 'N'}{match.group(2)}")
+        assert twin is not None, f"{device.name} has no twin"
+        assert (twin.gate, twin.stage) == (device.gate, device.stage)
+
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_new_descriptions_name_no_pcell_and_lower_case_internal_nets(name):
+    cell = library_cell(name)
+    assert cell.pcell is None
+    internal = [stage.output for stage in cell.stages if stage.output not in cell.pins]
+    assert all(net == net.lower() for net in internal)
+
+
+def test_drive_is_two_only_on_the_stages_that_drive_a_double_load():
+    drives = {name: [stage.drive for stage in library_cell(name).stages] for name in [*FUNCTIONS, *FLIPFLOPS]}
+    assert drives.pop("zt_inv_2") == [2]
+    assert drives.pop("zt_clkbuf_2") == [1, 2]
+    assert all(set(values) == {1} for values in drives.values())
+
+
+def test_stage_netlists_of_the_multi_stage_cells():
+    def stages(name):
+        return [(stage.output, sorted((device.name, device.gate) for device in cell.devices
+                                      if device.stage == index))
+                for cell in [library_cell(name)] for index, stage in enumerate(cell.stages)]
+
+    assert [output for output, _ in stages("zt_clkbuf_2")] == ["an", "X"]
+    assert [output for output, _ in stages("zt_mux2_1")] == ["sn", "xn", "X"]
+    assert [output for output, _ in stages("zt_xor2_1")] == ["nor_ab", "X"]
+    assert [output for output, _ in stages("zt_dfrbp_1")] == ["a", "b", "c", "dn", "iq", "iqn", "Q", "Q_N"]
+
+
+def test_every_description_writes_a_netlist():
+    for name in [*FUNCTIONS, *FLIPFLOPS]:
+        cell = library_cell(name)
+        text = cdl_text(cell, {device.name: (0.5, 0.13) for device in cell.devices})
+        assert text.count(" sg13_lv_") == len(cell.devices)
+
+
+# FLIP-FLOP AT SWITCH LEVEL
+
+@pytest.fixture(scope="module")
+def flipflop():
+    return library_cell("zt_dfrbp_1")
+
+
+def stage_outputs(cell):
+    return [stage.output for stage in cell.stages]
+
+
+def reset(cell, clock=0, data=0):
+    """The cell from an unknown state, with RESET_B low."""
+    return cell.settle({"CLK": clock, "D": data, "RESET_B": 0}, {net: None for net in stage_outputs(cell)})
+
+
+def move(cell, levels, **changes):
+    """Levels after the named inputs move at once, the same for every order of stage switching."""
+    values = {pin: levels[pin] for pin in cell.inputs}
+    values.update(changes)
+    return cell.settle_in_any_order(values, levels)
+
+
+def outputs(levels):
+    return levels["Q"], levels["Q_N"]
+
+
+def capture(cell, data):
+    levels = move(cell, reset(cell), RESET_B=1)
+    levels = move(cell, levels, D=data)
+    levels = move(cell, levels, CLK=1)
+    assert outputs(levels) == (data, 1 - data)
+    return levels
+
+
+def test_flipflop_description(flipflop):
+    assert flipflop.ports == ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS")
+    assert (flipflop.flipflop.clocked_on, flipflop.flipflop.next_state, flipflop.flipflop.clear) == \
+        ("CLK", "D", "!RESET_B")
+    assert (flipflop.pins["Q"].function, flipflop.pins["Q_N"].function) == ("IQ", "IQN")
+
+
+def test_evaluate_refuses_a_flipflop(flipflop):
+    with pytest.raises(StepError, match="is a flip-flop"):
+        flipflop.evaluate({"CLK": 0, "D": 0, "RESET_B": 1})
+
+
+@pytest.mark.parametrize("clock, data", list(itertools.product((0, 1), repeat=2)))
+def test_reset_sets_every_net_from_an_unknown_state(flipflop, clock, data):
+    levels = reset(flipflop, clock, data)
+    assert outputs(levels) == (0, 1)
+    assert all(levels[net] in (0, 1) for net in stage_outputs(flipflop))
+
+
+def test_an_unknown_state_stays_unknown_without_reset(flipflop):
+    levels = flipflop.settle({"CLK": 0, "D": 1, "RESET_B": 1}, {net: None for net in stage_outputs(flipflop)})
+    assert outputs(levels) == (None, None)
+
+
+@pytest.mark.parametrize("data", [1, 0])
+def test_captures_d_on_the_rising_edge_only(flipflop, data):
+    levels = capture(flipflop, 1 - data)
+    levels = move(flipflop, levels, D=data)
+    assert outputs(levels) == (1 - data, data)
+    levels = move(flipflop, levels, CLK=0)
+    assert outputs(levels) == (1 - data, data)
+    levels = move(flipflop, levels, CLK=1)
+    assert outputs(levels) == (data, 1 - data)
+    levels = move(flipflop, levels, CLK=0)
+    assert outputs(levels) == (data, 1 - data)
+
+
+@pytest.mark.parametrize("data", [1, 0])
+@pytest.mark.parametrize("clock", [1, 0])
+def test_holds_while_d_moves_and_the_clock_stands(flipflop, data, clock):
+    levels = capture(flipflop, data)
+    levels = move(flipflop, levels, CLK=clock)
+    for _ in range(3):
+        levels = move(flipflop, levels, D=1 - levels["D"])
+        assert outputs(levels) == (data, 1 - data)
+
+
+@pytest.mark.parametrize("clock", [1, 0])
+def test_reset_clears_whatever_clk_and_d_do(flipflop, clock):
+    levels = move(flipflop, capture(flipflop, 1), CLK=clock)
+    levels = move(flipflop, levels, RESET_B=0)
+    assert outputs(levels) == (0, 1)
+    for pin in ["D", "CLK", "CLK", "D", "CLK", "CLK", "D", "CLK"]:
+        levels = move(flipflop, levels, **{pin: 1 - levels[pin]})
+        assert outputs(levels) == (0, 1), (levels["CLK"], levels["D"])
+
+
+def test_reset_wins_over_a_rising_edge_at_the_same_time(flipflop):
+    levels = move(flipflop, capture(flipflop, 1), CLK=0)
+    assert outputs(move(flipflop, levels, CLK=1, RESET_B=0)) == (0, 1)
+
+
+@pytest.mark.parametrize("data", [1, 0])
+def test_release_of_reset_while_clk_is_high_captures_nothing(flipflop, data):
+    levels = move(flipflop, reset(flipflop, clock=1, data=1), RESET_B=1)
+    assert outputs(levels) == (0, 1)
+    levels = move(flipflop, levels, D=0)
+    levels = move(flipflop, levels, D=1)
+    assert outputs(levels) == (0, 1)
+    levels = move(flipflop, levels, CLK=0)
+    assert outputs(levels) == (0, 1)
+    levels = move(flipflop, levels, D=data)
+    levels = move(flipflop, levels, CLK=1)
+    assert outputs(levels) == (data, 1 - data)
+
+
+def test_every_reachable_state_follows_the_flipflop_table(flipflop):
+    """Every change of one input from every state that reset reaches, against the ff group's meaning."""
+    table = flipflop.flipflop
+    clocked_on, next_state, clear = (parse_function(text, flipflop.inputs, LIBERTY)
+                                     for text in (table.clocked_on, table.next_state, table.clear))
+    start = reset(flipflop)
+    seen = {}
+    waiting = [(start, 0)]
+    while waiting:
+        levels, state = waiting.pop()
+        key = tuple(levels[pin] for pin in flipflop.inputs) + (state,)
+        if key in seen:
+            continue
+        seen[key] = levels
+        assert outputs(levels) == (state, 1 - state), key
+        before = {pin: levels[pin] for pin in flipflop.inputs}
+        for pin in flipflop.inputs:
+            after = {**before, pin: 1 - before[pin]}
+            if value(clear, after):
+                expected = 0
+            elif not value(clocked_on, before) and value(clocked_on, after):
+                expected = value(next_state, after)
+            else:
+                expected = state
+            moved = flipflop.settle_in_any_order(after, levels)
+            assert flipflop.settle(after, {net: levels[net] for net in stage_outputs(flipflop)}) == moved
+            waiting.append((moved, expected))
+    # Both stored levels under every input vector but the four with RESET_B low, which only clear.
+    assert len(seen) == 12
+
+
+def test_clk_and_d_moving_at_once_is_a_race(flipflop):
+    levels = capture(flipflop, 0)
+    levels = move(flipflop, levels, CLK=0)
+    levels = move(flipflop, levels, D=1)
+    with pytest.raises(StepError, match="end on a race"):
+        move(flipflop, levels, CLK=1, D=0)
+
+
+# SETTLING
+
+def test_ring_of_three_inverters_does_not_settle():
+    ring = load_cell(CELL_CASES / "ring.toml")
+    values = {"CLK": 0, "D": 0, "RESET_B": 1}
+    state = {"r1": 0, "r2": 1, "r3": 0, "Y": 1}
+    with pytest.raises(StepError, match="does not settle in 8 passes"):
+        ring.settle(values, state)
+    with pytest.raises(StepError, match="does not settle in 100 passes"):
+        ring.settle(values, state, passes=100)
+    with pytest.raises(StepError, match="switch round for ever"):
+        ring.settle_in_any_order(values, state)
+    assert ring.settle(values, {net: None for net in state})["Y"] is None
+
+
+def test_settle_bounds_are_counts_just_met_and_just_missed():
+    buffer = library_cell("zt_clkbuf_2")
+    stale = {"an": 1, "X": 0}
+    assert buffer.settle({"A": 1}, stale, passes=2)["X"] == 1
+    with pytest.raises(StepError, match="does not settle in 1 passes"):
+        buffer.settle({"A": 1}, stale, passes=1)
+    assert buffer.settle_in_any_order({"A": 1}, stale, limit=3)["X"] == 1
+    with pytest.raises(StepError, match="more than 2 states"):
+        buffer.settle_in_any_order({"A": 1}, stale, limit=2)
+
+
+@pytest.mark.parametrize("levels, message", [({"A": 1, "B": 0}, "fights"), ({"A": 0, "B": 1}, "floats")])
+def test_settle_fails_where_a_stage_fights_or_floats(levels, message):
+    cell = load_cell(CELL_CASES / "mismatched.toml")
+    for run in (lambda: cell.settle(levels, {}), lambda: cell.settle_in_any_order(levels, {"Y": 0}),
+                lambda: cell.evaluate(levels)):
+        with pytest.raises(StepError, match=message):
+            run()
+
+
+@pytest.mark.parametrize("values, state, message", [
+    ({"CLK": 0, "D": 0}, {}, "no level is given for the inputs RESET_B"),
+    ({"CLK": 0, "D": 0, "RESET_B": 2}, {}, "levels of RESET_B are not 0, 1 or None"),
+    ({"CLK": 0, "D": 0, "RESET_B": 1, "E": 0}, {}, "has no inputs E"),
+    ({"CLK": 0, "D": 0, "RESET_B": 1}, {"z": 0}, "has no stage outputs z"),
+    ({"CLK": 0, "D": 0, "RESET_B": 1}, {}, "stage 1 reads 'b', which has no level"),
+])
+def test_settle_refuses_garbled_levels(flipflop, values, state, message):
+    with pytest.raises(StepError, match=message):
+        flipflop.settle(values, state)
+
+
+def test_every_order_needs_known_levels(flipflop):
+    with pytest.raises(StepError, match="need a level of 0 or 1"):
+        flipflop.settle_in_any_order({"CLK": 0, "D": 0, "RESET_B": 1}, {net: None for net in stage_outputs(flipflop)})
+
+
+# FAULTY LIBRARY DESCRIPTIONS
+
+@pytest.mark.parametrize("case, message", [
+    ("drive_zero", "stage 1 drive 0 is below 1"),
+    ("drive_text", "stage 1 drive 'two' is not a whole number"),
+    ("flipflop_missing_key", r"\[flipflop\] has no key 'clear'"),
+    ("flipflop_unknown_pin", "names RST_B, which is not a pin of the cell"),
+    ("latch_without_flipflop", r"feed back through mn, m, and the cell has no \[flipflop\] table"),
+    ("flipflop_without_feedback", r"has a \[flipflop\] table, and no stage feeds back"),
+])
+def test_faulty_cell_case_fails(case, message):
+    with pytest.raises(StepError, match=message):
+        load_cell(CELL_CASES / f"{case}.toml")
+
+
+def test_drive_of_one_is_the_least_that_loads(tmp_path):
+    text = (LIBRARY / "zt_inv_2.toml").read_text().replace("drive = 2", "drive = 1")
+    path = tmp_path / "zt_inv_2.toml"
+    path.write_text(text)
+    assert load_cell(path).stages[0].drive == 1
+
+
+def altered(tmp_path, name, old, new):
+    text = (LIBRARY / f"{name}.toml").read_text()
+    assert text.count(old) >= 1, old
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("zt_inv_2", "drive = 2", "drive = 2.0", "drive 2.0 is not a whole number"),
+    ("zt_inv_2", "drive = 2", "drive = true", "drive True is not a whole number"),
+    ("zt_inv_2", "drive = 2", "drive = -1", "drive -1 is below 1"),
+    ("zt_inv_2", "drive = 2", "drives = 2", "has the keys drives, which are not among"),
+    ("zt_dfrbp_1", 'clocked_on = "CLK"', "clocked_on = 1", r"\[flipflop\] key 'clocked_on' has the wrong type"),
+    ("zt_dfrbp_1", 'next_state = "D"', 'next_state = "Q"', "names Q, which is not an input"),
+    ("zt_dfrbp_1", 'next_state = "D"', 'next_state = "(D"', r"'\(D' has a '\(' that is not closed"),
+    ("zt_dfrbp_1", 'clear = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!SET_B"',
+     "has the keys preset, which are not among"),
+    ("zt_dfrbp_1", 'function = "IQN"', 'function = "!IQ"', "output Q_N of a flip-flop has the function '!IQ'"),
+    ("zt_dfrbp_1", "[flipflop]", "[unused]", "feed back through"),
+    ("zt_dfrbp_1", "dn", "d", "the nets D and d differ only in case"),
+    ("zt_dfrbp_1", "iq", "q", "the nets Q and q differ only in case"),
+    ("zt_dfrbp_1", "MN17:iq", "mn16:iq", "the devices MN16 and mn16 differ only in case"),
+])
+def test_faulty_variant_of_a_library_description_fails(tmp_path, name, old, new, message):
+    with pytest.raises(StepError, match=message):
+        load_cell(altered(tmp_path, name, old, new))
+
+
+def test_feedback_through_a_later_stage_is_found_in_any_stage_order(tmp_path):
+    text = (CELL_CASES / "latch_without_flipflop.toml").read_text()
+    blocks = text.split("[[stage]]")
+    path = tmp_path / "latch.toml"
+    path.write_text("[[stage]]".join([blocks[0], blocks[3], blocks[2], blocks[1]]).rstrip() + "\n")
+    with pytest.raises(StepError, match="feed back through"):
+        load_cell(path)
+
+
+# DRAWN CELLS
+
+def test_only_cells_that_name_a_pcell_are_drawn_by_default():
+    assert [cell.name for cell in drawn_cells(ROOT / "cells")] == ["zt_inv_1"]
+
+
+def test_a_named_cell_without_a_pcell_cannot_be_drawn():
+    with pytest.raises(StepError, match="zt_nand2_1.toml names no pcell, so zt_nand2_1 cannot be drawn yet"):
+        drawn_cells(ROOT / "cells", ["zt_inv_1", "zt_nand2_1"])
+
+
+def test_a_folder_without_a_pcell_draws_nothing_and_fails(tmp_path):
+    shutil.copy(ROOT / "cells" / "zt_nand2_1.toml", tmp_path)
+    with pytest.raises(StepError, match="no description in .* names a pcell"):
+        drawn_cells(tmp_path)

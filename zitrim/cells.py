@@ -5,6 +5,7 @@ from pathlib import Path
 from . import kit, units
 from .errors import StepError
 from .files import read_toml
+from .verilog import LIBERTY, parse_function
 
 DIRECTIONS = ("input", "output", "inout")
 USES = ("power", "ground")
@@ -12,6 +13,9 @@ STAGE_KINDS = ("complementary", "transmission", "clocked")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PIN_CLASSES = {"input": "I", "output": "O", "inout": "B"}
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+STAGE_KEYS = ("kind", "output", "pull_down", "pull_up", "drive")
+FLIPFLOP_KEYS = ("clocked_on", "next_state", "clear")
+STATE_FUNCTIONS = ("IQ", "IQN")
 
 
 # NETWORKS
@@ -45,6 +49,24 @@ def conducts(network, values, kind):
     if isinstance(network, Series):
         return all(conducts(term, values, kind) for term in network.terms)
     return any(conducts(branch, values, kind) for branch in network.branches)
+
+
+def conduction(network, levels, kind):
+    """1 where the network conducts, 0 where it is open, None where an unknown gate decides."""
+    if isinstance(network, Transistor):
+        gate = levels[network.gate]
+        if gate is None:
+            return None
+        return int(gate == (1 if kind == "nmos" else 0))
+    if isinstance(network, Series):
+        found = [conduction(term, levels, kind) for term in network.terms]
+        if 0 in found:
+            return 0
+        return 1 if all(found) else None
+    found = [conduction(branch, levels, kind) for branch in network.branches]
+    if 1 in found:
+        return 1
+    return 0 if all(value == 0 for value in found) else None
 
 
 class ExpressionError(ValueError):
@@ -160,6 +182,14 @@ class Stage:
     output: str
     pull_down: object
     pull_up: object
+    drive: int = 1
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    clocked_on: str
+    next_state: str
+    clear: str
 
 
 @dataclass(frozen=True)
@@ -173,6 +203,7 @@ class Cell:
     devices: tuple
     path: str
     pcell: str = None
+    flipflop: FlipFlop = None
 
     def pins_with(self, direction):
         return [name for name in self.ports if self.pins[name].direction == direction]
@@ -195,6 +226,9 @@ class Cell:
 
     def evaluate(self, values):
         """Logic levels of every stage output for 0/1 levels on the inputs."""
+        if self.flipflop:
+            raise StepError(f"{self.name} is a flip-flop, whose stages feed back, so it has no "
+                            "level for its inputs alone; settle it from a state instead")
         levels = dict(values)
         for index, stage in enumerate(self.stages):
             try:
@@ -207,6 +241,110 @@ class Cell:
                 raise StepError(f"{self.name} stage {index + 1} {state} for inputs {values}")
             levels[stage.output] = 1 if up else 0
         return levels
+
+    def settle(self, values, state, passes=None):
+        """Levels of every net once the stages, run again and again in order, stop moving.
+
+        The inputs take values and the stage outputs start from state. A level is 0, 1 or None
+        for unknown, and an unknown gate leaves its stage unknown unless the other gates decide it.
+        The bound is a count of passes, by default twice the stage count.
+        """
+        stage_outputs = {stage.output for stage in self.stages}
+        for given, names, what in ((values, set(self.inputs), "inputs"), (state, stage_outputs, "stage outputs")):
+            strangers = sorted(set(given) - names)
+            if strangers:
+                raise StepError(f"{self.name} has no {what} {', '.join(strangers)}")
+            garbled = sorted(name for name, level in given.items() if level not in (0, 1, None))
+            if garbled:
+                raise StepError(f"{self.name}: the levels of {', '.join(garbled)} are not 0, 1 or None")
+        missing = sorted(set(self.inputs) - set(values))
+        if missing:
+            raise StepError(f"{self.name}: no level is given for the inputs {', '.join(missing)}")
+        limit = 2 * len(self.stages) if passes is None else passes
+        levels = {**state, **values}
+        for _ in range(limit):
+            moved = False
+            for index, stage in enumerate(self.stages):
+                try:
+                    down = conduction(stage.pull_down, levels, "nmos")
+                    up = conduction(stage.pull_up, levels, "pmos")
+                except KeyError as missing_net:
+                    raise StepError(f"{self.name} stage {index + 1} reads {missing_net}, "
+                                    "which has no level in the state") from None
+                if down == up and down is not None:
+                    how = "fights" if down else "floats"
+                    raise StepError(f"{self.name} stage {index + 1} {how} at {describe(levels)}")
+                level = {(1, 0): 0, (0, 1): 1}.get((down, up))
+                if stage.output not in levels or levels[stage.output] != level:
+                    levels[stage.output] = level
+                    moved = True
+            if not moved:
+                return levels
+        raise StepError(f"{self.name} does not settle in {limit} passes with inputs {describe(values)} "
+                        f"from {describe(state)}")
+
+    def settle_in_any_order(self, values, state, limit=4096):
+        """Levels of every net once the stages stop moving, the same whichever stage switches first.
+
+        The inputs take values at once and every stage output starts from its 0 or 1 in state.
+        Any stage whose networks give another level may switch next, and every such order is
+        followed. Fails where two orders end apart (a race), where an order can go round for
+        ever, or where more than limit states are reached.
+        """
+        outputs = [stage.output for stage in self.stages]
+        for given, names in ((values, self.inputs), (state, outputs)):
+            unknown = [name for name in names if given.get(name) not in (0, 1)]
+            if unknown:
+                raise StepError(f"{self.name}: {', '.join(unknown)} need a level of 0 or 1 "
+                                "to be followed in every order")
+
+        def moves(current):
+            levels = {**values, **dict(zip(outputs, current))}
+            found = []
+            for index, stage in enumerate(self.stages):
+                down = conduction(stage.pull_down, levels, "nmos")
+                up = conduction(stage.pull_up, levels, "pmos")
+                if down == up:
+                    raise StepError(f"{self.name} stage {index + 1} {'fights' if down else 'floats'} "
+                                    f"at {describe(levels)}")
+                if up != current[index]:
+                    found.append(current[:index] + (up,) + current[index + 1:])
+            return found
+
+        # DEPTH-FIRST WALK
+        first = tuple(state[net] for net in outputs)
+        following = {first: moves(first)}
+        finished = set()
+        ends = set()
+        path = [(first, iter(following[first]))]
+        while path:
+            current, pending = path[-1]
+            successor = next(pending, None)
+            if successor is None:
+                path.pop()
+                finished.add(current)
+                if not following[current]:
+                    ends.add(current)
+                continue
+            if successor in finished:
+                continue
+            if successor in following:
+                raise StepError(f"{self.name} can switch round for ever with inputs {describe(values)} "
+                                f"from {describe(state)}")
+            if len(following) >= limit:
+                raise StepError(f"{self.name} reaches more than {limit} states with inputs "
+                                f"{describe(values)} from {describe(state)}")
+            following[successor] = moves(successor)
+            path.append((successor, iter(following[successor])))
+        if len(ends) > 1:
+            apart = [net for index, net in enumerate(outputs) if len({end[index] for end in ends}) > 1]
+            raise StepError(f"{self.name}: {', '.join(apart)} end on a race with inputs {describe(values)} "
+                            f"from {describe(state)}")
+        return {**values, **dict(zip(outputs, ends.pop()))}
+
+
+def describe(levels):
+    return " ".join(f"{name}={'X' if level is None else level}" for name, level in levels.items())
 
 
 def load_cell(path):
@@ -277,7 +415,15 @@ def load_cell(path):
             fail(f"{where} has an unknown kind '{kind}' (not one of {', '.join(STAGE_KINDS)})")
         if kind != "complementary":
             fail(f"{where} is of kind '{kind}', which is not supported yet")
+        strangers = sorted(set(table) - set(STAGE_KEYS))
+        if strangers:
+            fail(f"{where} has the keys {', '.join(strangers)}, which are not among {', '.join(STAGE_KEYS)}")
         output = required(table, "output", where)
+        drive = table.get("drive", 1)
+        if not isinstance(drive, int) or isinstance(drive, bool):
+            fail(f"{where} drive {drive!r} is not a whole number")
+        if drive < 1:
+            fail(f"{where} drive {drive} is below 1")
         networks = {}
         for key in ("pull_down", "pull_up"):
             text = required(table, key, where)
@@ -292,7 +438,7 @@ def load_cell(path):
         if output in outputs:
             fail(f"{where} drives {output}, which stage {outputs[output] + 1} drives already")
         outputs[output] = index
-        stages.append(Stage(kind, output, networks["pull_down"], networks["pull_up"]))
+        stages.append(Stage(kind, output, networks["pull_down"], networks["pull_up"], drive))
     for pin in pins.values():
         if pin.direction == "output" and pin.name not in outputs:
             fail(f"no stage drives output {pin.name}")
@@ -330,10 +476,84 @@ def load_cell(path):
     if clashes:
         fail(f"internal nets {sorted(clashes)} clash with pins or stage outputs")
 
+    # SPELLING
+    # SPICE folds case, so ngspice would join a net d to the pin D.
+    for names, what in ((known | internal, "nets"), (seen, "devices")):
+        spellings = {}
+        for spelling in sorted(names):
+            spellings.setdefault(spelling.lower(), []).append(spelling)
+        for group in spellings.values():
+            if len(group) > 1:
+                fail(f"the {what} {' and '.join(group)} differ only in case, and SPICE reads them as one")
+
+    # FLIP-FLOP
+    flipflop = None
+    if "flipflop" in data:
+        table = data["flipflop"]
+        if not isinstance(table, dict):
+            fail("[flipflop] is not a table")
+        strangers = sorted(set(table) - set(FLIPFLOP_KEYS))
+        if strangers:
+            fail(f"[flipflop] has the keys {', '.join(strangers)}, which are not among {', '.join(FLIPFLOP_KEYS)}")
+        texts = {}
+        for key in FLIPFLOP_KEYS:
+            text = required(table, key, "[flipflop]")
+            for named in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text):
+                if named not in pins:
+                    fail(f"[flipflop] {key} '{text}' names {named}, which is not a pin of the cell")
+                if named not in inputs:
+                    fail(f"[flipflop] {key} '{text}' names {named}, which is not an input")
+            try:
+                parse_function(text, inputs, LIBERTY)
+            except StepError as error:
+                fail(f"[flipflop] {key}: {error}")
+            texts[key] = text
+        flipflop = FlipFlop(**texts)
+        for pin in pins.values():
+            if pin.direction == "output" and pin.function not in STATE_FUNCTIONS:
+                fail(f"output {pin.name} of a flip-flop has the function '{pin.function}', "
+                     f"which is not one of {', '.join(STATE_FUNCTIONS)}")
+    ring = loop(stages)
+    if ring and not flipflop:
+        fail(f"the stages feed back through {', '.join(ring)}, and the cell has no [flipflop] table")
+    if flipflop and not ring:
+        fail("the cell has a [flipflop] table, and no stage feeds back")
+
     pcell = data.get("pcell")
     if pcell is not None and not isinstance(pcell, str):
         fail("the cell key 'pcell' has the wrong type")
-    return Cell(name, function, neighbour, tuple(ports), pins, tuple(stages), tuple(devices), str(path), pcell)
+    return Cell(name, function, neighbour, tuple(ports), pins, tuple(stages), tuple(devices), str(path), pcell,
+                flipflop)
+
+
+def loop(stages):
+    """Outputs of the stages around one feedback loop, or an empty list where the stages feed forward."""
+    drivers = {stage.output: index for index, stage in enumerate(stages)}
+    sources = [sorted({drivers[device.gate] for network in (stage.pull_down, stage.pull_up)
+                       for device in transistors(network) if device.gate in drivers})
+               for stage in stages]
+    done = set()
+    path = []
+
+    def visit(index):
+        path.append(index)
+        for source in sources[index]:
+            if source in path:
+                return path[path.index(source):]
+            if source not in done:
+                found = visit(source)
+                if found:
+                    return found
+        path.pop()
+        done.add(index)
+        return []
+
+    for index in range(len(stages)):
+        if index not in done:
+            found = visit(index)
+            if found:
+                return [stages[member].output for member in reversed(found)]
+    return []
 
 
 def load_cells(folder, names=None):
@@ -345,6 +565,20 @@ def load_cells(folder, names=None):
             raise StepError(f"{path} describes {cell.name}, so its views would not carry the file's name")
         cells.append(cell)
     return cells
+
+
+def drawn_cells(folder, names=None):
+    """The described cells that name a PCell, or the cells named, each of which must name one."""
+    found = load_cells(folder, names)
+    if names:
+        for cell in found:
+            if not cell.pcell:
+                raise StepError(f"{cell.path} names no pcell, so {cell.name} cannot be drawn yet")
+        return found
+    drawn = [cell for cell in found if cell.pcell]
+    if not drawn:
+        raise StepError(f"no description in {folder} names a pcell")
+    return drawn
 
 
 def descriptions(folder, names=None):
