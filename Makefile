@@ -3,6 +3,8 @@ ZITRIM = $(PYTHON) -m zitrim.cli
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 CELLS := $(filter-out template,$(basename $(notdir $(wildcard cells/*.toml))))
+# Every cell is sized and folded, but only those whose description names a PCell are drawn
+DRAWN := $(basename $(notdir $(shell grep -l '^pcell *=' $(wildcard cells/zt_*.toml))))
 JOBS ?= $(shell nproc)
 STAGE = @start=$$(date +%s) && $(MAKE) --no-print-directory $(1) && echo "stage $(1): $$(( $$(date +%s) - start )) s"
 
@@ -23,10 +25,10 @@ library: build/fit/done
 	$(ZITRIM) template
 	$(ZITRIM) size
 	$(ZITRIM) fold
-	$(ZITRIM) layout
-	$(ZITRIM) lef
-	$(SIGNOFF) extract signoff/zitrim.toml $(CELLS)
-	$(ZITRIM) characterise --jobs $(JOBS)
+	$(ZITRIM) layout --cells $(DRAWN)
+	$(ZITRIM) lef --cells $(DRAWN)
+	$(SIGNOFF) extract signoff/zitrim.toml $(DRAWN)
+	$(ZITRIM) characterise --cells $(DRAWN) --jobs $(JOBS)
 
 # Committed copies of the generated views. Sign-off compares each with its build/ copy, so CI never runs this.
 views:
@@ -36,6 +38,7 @@ views:
 	cp build/doc/fit/*.png doc/fit/
 	cp build/template.toml cells/template.toml
 	cp build/cdl/*.cdl cdl/
+	cp build/doc/sizing.md doc/sizing.md
 	cp build/lef/*.lef lef/
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/

@@ -29,12 +29,12 @@ Findings of the design review
      - The paper's series splits have equal widths and the two P paths of nand2 are equal, so a swapped stack ratio and a balance against the worst P path both go unseen.
      - medium
      - A path is one conducting chain. A nominal ngspice test compares a stack at the sized and the swapped ratio, and a hand solution of Equation 3 checks a network whose P paths differ.
-     - Not built yet: the two sizing tests, run by the faults check of signoff/zitrim.toml on a clean and a patched copy.
+     - A nominal ngspice test of a two-device stack at the sized and the swapped ratio (tests/test_sizing_spice.py), and a hand solution of Equation 3 on the network of tests/cases/sizing/paths_differ.toml, whose three P paths differ (tests/test_balance.py). The faults check of signoff/zitrim.toml runs each on a clean and a patched copy in every CI run.
    * - 4
      - A nand2 balanced at tt alone reads 1.31 at the slow corner, outside 0.8 to 1.25, because the tt to ss current factor depends on W and L.
      - medium
      - Equation 3 is solved at both corners, the width centres the log ratio between them, and the sizing report prints the ratio at each corner.
-     - Not built yet: the sizing test of zt_nand2_1 and the locked ratio rows at both corners.
+     - The sizing test of zt_nand2_1 in tests/test_sizing_spice.py, which holds its predicted ratio to 10% of a nominal ngspice run of every arc at both corners, and doc/sizing.md, which prints the predicted ratio of every cell at each corner. Not built yet: the locked ratio rows of zt_nand2_1, which wait for its layout.
    * - 5
      - Datasheets were written before the sign-off report they quote exists on a fresh clone, and the spread study had no line in the CI budget.
      - medium
@@ -44,7 +44,7 @@ Findings of the design review
      - The build wrote the committed views in place, so a rebuilt row compared a file with itself and failed, and leaving the rows out would let a stale view pass.
      - high
      - Every step writes under build/, ``make views`` copies the committed files, and one rebuilt row pairs each committed view with its build/ copy.
-     - The rebuilt check of signoff/zitrim.toml, which pairs each committed view (cells/template.toml, cdl/, lef/, lib/, verilog/, models/ and doc/fit.md) with its build/ copy, in every CI run.
+     - The rebuilt check of signoff/zitrim.toml, which pairs each committed view (cells/template.toml, cdl/, doc/sizing.md, lef/, lib/, verilog/, models/ and doc/fit.md) with its build/ copy, in every CI run.
    * - 7
      - DONT_USE on the kit equivalents did not make Yosys use all our cells (no inv_2 in a stand-in mapping), and the mapping used nine kit cells that had no 0.30 V Liberty.
      - high
@@ -64,7 +64,7 @@ Findings of the design review
      - One pull-down and pull-up network per cell can only build an inverting function, so zt_clkbuf_2, zt_mux2_1 and zt_xor2_1 could not be described.
      - medium
      - Every multi-stage cell lists its stages, each stage is sized against its internal load, and the report prints the ratio of the whole arc at both corners.
-     - The description of a two-stage buffer in tests/cases/sizing/, which the cell description tests expand through its internal net. Not built yet: the sizing test of zt_clkbuf_2 against a nominal ngspice run of its CDL.
+     - The stages of zt_clkbuf_2, zt_mux2_1, zt_xor2_1 and zt_dfrbp_1 in cells/, which the cell description tests expand and check against each function, and the sizing test that holds the predicted whole-arc ratio of zt_clkbuf_2 to 10% of a nominal ngspice run of its CDL at both corners (tests/test_sizing_spice.py).
    * - 11
      - At ss a restart gate after a 16-bit carry left -0.4 us of slack at 32.768 kHz, and a restart on the combinational match -6.3 us, before wire load and mismatch margin.
      - high

@@ -363,7 +363,7 @@ def test_a_subset_leaves_the_library_and_models_of_the_whole_alone(fake_build, t
         assert [cell.name for cell in subset.find("cell")] == ["zt_inv_1"]
     assert (fake_build / "verilog" / "zt_inv_1.v").read_text() == "// an earlier run\n"
     assert "assign Y = ~A;" in (fake_build / "charac" / "subset" / "verilog" / "zt_inv_1.v").read_text()
-    assert "1 of 2 cells" in capsys.readouterr().out
+    assert "1 of 2 drawn cells" in capsys.readouterr().out
 
 
 def test_a_whole_run_writes_the_library_and_removes_a_dropped_corner(fake_build, two_cells, monkeypatch, capsys):

@@ -1,5 +1,6 @@
 import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -288,7 +289,11 @@ def sizing_record(build, devices=INVERTER):
 
 
 def step(build, *options):
-    return main(["--build", str(build), "fold", "--template", str(ROOT / "cells" / "template.toml"), *options])
+    folder = build / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "cells" / "zt_inv_1.toml", folder)
+    return main(["--build", str(build), "fold", "--template", str(ROOT / "cells" / "template.toml"),
+                 "--cell-folder", str(folder), *options])
 
 
 def test_step_writes_the_plan_and_the_folded_cdl(tmp_path):

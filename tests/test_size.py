@@ -1,47 +1,55 @@
-import argparse
 import dataclasses
 import json
 import math
 import re
-import tomllib
+import shutil
 from pathlib import Path
 
 import pytest
 
-from zitrim import cells, kit, size
-from zitrim.cells import load_cell
+from zitrim import cells, kit, models, size, template
+from zitrim.cells import load_cell, parse_network
+from zitrim.cli import main
 from zitrim.errors import StepError
-from zitrim.size import Candidate, Limits
+from zitrim.models import DeviceModel
+from zitrim.size import Arc, Candidate, Currents, Limits, SizedStage, StageSize
 from zitrim.spice import Job, read_points, run_job, run_jobs
 
 from records import BAD_DEVICE_FIELDS, DEVICES, with_device_field
+from synthetic import mean_of, sigma_of, surface
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
-INVERTER = ROOT / "cells" / "zt_inv_1.toml"
-LIMITS = Limits(n_height=106, p_height=134, n_width_min=15, p_width_min=15,
-                length_min=13, length_max=55, lengths=(13, 20, 30, 40, 50))
+WINDOWS = CASES / "windows"
+CELLS = ROOT / "cells"
+TEMPLATE = CELLS / "template.toml"
+MODELS = ROOT / "models"
+INVERTER = CELLS / "zt_inv_1.toml"
+TT = "tt_0p30V_25C"
+SS = "ss_0p30V_25C"
+WINDOW = (0.8, 1.25)
+LENGTHS = (13, 20, 30, 40, 50)
 
 
-def table(name):
-    rows = tomllib.loads((CASES / "candidates.toml").read_text())[name]
-    results = {}
-    for row in rows:
-        candidate = Candidate(row["n_length"], row["p_length"], row["n_width"], row["p_width"])
-        results[candidate] = {
-            "tt_0p30V_25C": {"rise": row["tt"][0], "fall": row["tt"][1]},
-            "ss_0p30V_25C": {"rise": row["ss"][0], "fall": row["ss"][1]},
-        }
-    return list(results), results
+def flat_model(kappa, dibl=0.1):
+    """An nmos with the synthetic current surfaces and one DIBL coefficient at every W and L."""
+    return DeviceModel("nmos", TT, surface(mean_of), surface(sigma_of), surface(lambda width, length: dibl),
+                       kappa, 1.0, 0.0)
 
 
-def swapped(results):
-    first, second = list(results)
-    return {first: results[second], second: results[first]}
+# Upper to lower ratios of exp(-0.1) = 0.9048 and exp(0.1) = 1.1052
+NARROW_TOP = flat_model(kappa=2.0)
+WIDE_TOP = flat_model(kappa=-2.0)
 
 
-def reversed_order(results):
-    return dict(reversed(list(results.items())))
+@pytest.fixture(scope="module")
+def fits():
+    return size.read_fits(MODELS)
+
+
+@pytest.fixture(scope="module")
+def library():
+    return size.library_limits(template.load(TEMPLATE), kit.read_rules())
 
 
 # RUNNER
@@ -123,7 +131,7 @@ def write(path, text):
 def template_text(n_height="1.06", p_height="1.34"):
     """The committed template with its largest heights replaced, or dropped where None."""
     lines = []
-    for line in (ROOT / "cells" / "template.toml").read_text().splitlines():
+    for line in TEMPLATE.read_text().splitlines():
         for key, value in (("n_height_max", n_height), ("p_height_max", p_height)):
             if line.startswith(f"{key} ="):
                 line = None if value is None else f"{key} = {value}"
@@ -132,16 +140,33 @@ def template_text(n_height="1.06", p_height="1.34"):
     return "\n".join(lines) + "\n"
 
 
-def test_template_heights_are_read(tmp_path):
+def limits_of(path):
+    return size.library_limits(template.load(path), kit.read_rules())
+
+
+def test_template_heights_set_the_limits(tmp_path):
     path = write(tmp_path / "template.toml", template_text())
-    assert size.read_template(path) == {"n_height_max": 1.06, "p_height_max": 1.34}
+    assert limits_of(path) == Limits(106, 134, 30, 30, LENGTHS)
+
+
+def test_committed_template_and_kit_give_the_library_limits(library):
+    # The least width holds a contact with its Activ enclosure, 0.16 + 2 * 0.07 um
+    assert library == Limits(96, 124, 30, 30, LENGTHS)
+
+
+def test_heights_at_the_least_width_are_allowed(tmp_path):
+    path = write(tmp_path / "template.toml", template_text(n_height="0.30", p_height="0.30"))
+    limits = limits_of(path)
+    assert (limits.n_height, limits.p_height) == (30, 30)
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "is missing"),
     (template_text(p_height=None), "lacks \\[diffusion\\] p_height_max"),
     (template_text(p_height='"wide"'), "lacks \\[diffusion\\] p_height_max"),
-    (template_text(p_height="0"), "p_height_max is not a positive number"),
+    (template_text(p_height="0"), "heights are below the kit's least device width"),
+    (template_text(p_height="0.29"), "heights are below the kit's least device width"),
+    (template_text(n_height="0.29"), "heights are below the kit's least device width"),
     ("[rails]\nwidth = 0.44\n", "lacks .*\\[diffusion\\]"),
     ("[diffusion\n", "cannot be read"),
 ])
@@ -150,7 +175,7 @@ def test_faulty_template_fails(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(StepError, match=message):
-        size.read_template(path)
+        limits_of(path)
 
 
 def test_kit_lengths_are_read():
@@ -162,23 +187,8 @@ def test_kit_lengths_are_read():
         kit.rule({}, "nmos_minW")
 
 
-def test_inverter_limits_from_the_kit_and_template():
-    cell = load_cell(INVERTER)
-    rules = kit.read_rules()
-    lef_text = kit.stdcell_lef().read_text()
-    assert size.neighbour_width(lef_text, "sg13g2_inv_1") == 1.44
-    assert size.largest_length(rules, 1.44, 1) == pytest.approx(0.55)
-    limits = size.cell_limits(cell, {"n_height_max": 1.06, "p_height_max": 1.34}, rules, lef_text)
-    assert limits == dataclasses.replace(LIMITS, n_width_min=30, p_width_min=30)
-
-
-def test_a_narrower_neighbour_drops_the_longest_gate():
-    cell = load_cell(INVERTER)
-    rules = kit.read_rules()
-    narrow = "MACRO sg13g2_inv_1\n  SIZE 1.38 BY 3.78 ;\nEND sg13g2_inv_1\n"
-    limits = size.cell_limits(cell, {"n_height_max": 1.06, "p_height_max": 1.34}, rules, narrow)
-    assert limits.length_max == 49
-    assert limits.lengths == (13, 20, 30, 40)
+def test_neighbour_width_of_the_kit_inverter():
+    assert size.neighbour_width(kit.stdcell_lef().read_text(), "sg13g2_inv_1") == 1.44
 
 
 def test_neighbour_without_a_size_fails():
@@ -186,259 +196,574 @@ def test_neighbour_without_a_size_fails():
         size.neighbour_width("MACRO sg13g2_inv_1\n  CLASS CORE ;\nEND sg13g2_inv_1\n", "sg13g2_inv_1")
 
 
-def test_gate_columns_of_the_cases():
-    assert size.gate_columns(load_cell(INVERTER)) == 1
-    assert size.gate_columns(load_cell(CASES / "nand2.toml")) == 2
-    assert size.gate_columns(load_cell(CASES / "buffer2.toml")) == 2
-    assert size.gate_columns(load_cell(CASES / "aoi21.toml")) == 3
-
-
 def test_unknown_neighbour_fails():
     with pytest.raises(StepError, match="no cell nokit_inv_1"):
         size.neighbour_width(kit.stdcell_lef().read_text(), "nokit_inv_1")
 
 
+# RATIO WINDOW
+
+def test_window_of_the_locked_limits():
+    assert size.ratio_window(ROOT / "signoff" / "zitrim.limits.toml", "zt_inv_1") == (0.8, 1.25)
+
+
+def test_a_window_just_wider_than_none_is_read():
+    assert size.ratio_window(WINDOWS / "narrow.toml", "zt_inv_1") == (0.999, 1.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_row", "gives no rise to fall window for zt_inv_1"),
+    ("missing_max", "gives no rise to fall window for zt_inv_1"),
+    ("min_above_max", "gives zt_inv_1 a rise to fall window of 1.25 to 0.8"),
+    ("min_equal_max", "gives zt_inv_1 a rise to fall window of 1.0 to 1.0"),
+    ("text_bound", "gives zt_inv_1 a rise to fall window of '0.8' to 1.25"),
+    ("garbled", "cannot be read"),
+    ("absent", "the limits file .*absent.toml is missing"),
+    ("infinite_max", "gives zt_inv_1 a rise to fall window of 0.8 to inf"),
+])
+def test_a_faulty_window_fails(name, message):
+    with pytest.raises(StepError, match=message):
+        size.ratio_window(WINDOWS / f"{name}.toml", "zt_inv_1")
+
+
+# FITTED MODELS
+
+def test_committed_fits_cover_both_corners_and_devices(fits):
+    assert sorted(fits) == sorted([SS, TT])
+    assert all(sorted(fitted) == ["nmos", "pmos"] for fitted in fits.values())
+    assert fits[SS]["nmos"].corner == SS
+
+
+def test_a_missing_fit_file_says_to_run_the_fit(tmp_path):
+    shutil.copy(models.path_for(TT, MODELS), tmp_path)
+    with pytest.raises(StepError, match=f"fit_{SS}.toml is missing, so run zitrim fit first"):
+        size.read_fits(tmp_path)
+
+
+def test_a_fit_file_of_another_corner_fails(tmp_path):
+    shutil.copy(models.path_for(TT, MODELS), tmp_path)
+    shutil.copy(models.path_for(TT, MODELS), models.path_for(SS, tmp_path))
+    with pytest.raises(StepError, match=f"holds the models of {TT}, not of {SS}"):
+        size.read_fits(tmp_path)
+
+
+# PATHS
+
+def test_pickers_take_the_least_and_greatest_in_both_orders():
+    low, high = (("MN0",), 1e-9), (("MN1",), 2e-9)
+    assert size.weakest([low, high]) == low
+    assert size.weakest([high, low]) == low
+    assert size.strongest([low, high]) == high
+    assert size.strongest([high, low]) == high
+
+
+def test_pickers_take_the_first_listed_among_equals():
+    first, second = (("MN0",), 1e-9), (("MN1",), 1e-9)
+    assert size.weakest([first, second]) == first
+    assert size.strongest([first, second]) == first
+    assert size.weakest([second, first]) == second
+    assert size.strongest([second, first]) == second
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("MN0:A", [("MN0",)]),
+    ("MN0:A & MN1:B", [("MN0", "MN1")]),
+    ("MN0:A | MN1:B", [("MN0",), ("MN1",)]),
+    ("MN0:A & MN1:B | MN2:C", [("MN0", "MN1"), ("MN2",)]),
+    ("MN0:A & (MN1:B | MN2:C) | MN3:D", [("MN0", "MN1"), ("MN0", "MN2"), ("MN3",)]),
+    ("(MN1:B | MN2:C) & MN0:A", [("MN1", "MN0"), ("MN2", "MN0")]),
+])
+def test_paths_run_from_the_output(text, expected):
+    assert size.paths(parse_network(text)) == expected
+
+
+# The stack is weaker than the lone device with the first widths and stronger with the second
+STACK_WEAK = {"MN0": 30, "MN1": 30, "MN2": 96}
+STACK_STRONG = {"MN0": 96, "MN1": 96, "MN2": 20}
+
+
+@pytest.mark.parametrize("text", ["MN0:A & MN1:B | MN2:C", "MN2:C | MN0:A & MN1:B"])
+@pytest.mark.parametrize("widths, weak, strong", [
+    (STACK_WEAK, ("MN0", "MN1"), ("MN2",)),
+    (STACK_STRONG, ("MN2",), ("MN0", "MN1")),
+])
+def test_worst_and_best_paths_in_both_orders(fits, text, widths, weak, strong):
+    model = fits[TT]["nmos"]
+    network = parse_network(text)
+    current = {path: size.path_current(model, path, widths, 13).current for path in (weak, strong)}
+    assert current[weak] < current[strong]
+    assert size.worst_n_path(model, network, widths, 13) == (weak, current[weak])
+    assert size.best_p_path(model, network, widths, 13) == (strong, current[strong])
+
+
+def test_equal_paths_go_to_the_first_listed(fits):
+    model = fits[TT]["pmos"]
+    widths = {"MP0": 40, "MP1": 40}
+    for text, first in (("MP0:A | MP1:B", "MP0"), ("MP1:B | MP0:A", "MP1")):
+        network = parse_network(text)
+        assert size.worst_n_path(model, network, widths, 13)[0] == (first,)
+        assert size.best_p_path(model, network, widths, 13)[0] == (first,)
+
+
+# ALGORITHM 1
+
+def test_upper_width_by_hand(fits):
+    assert size.upper_width(NARROW_TOP, 50, 13) == 45
+    assert size.upper_width(WIDE_TOP, 50, 13) == 55
+    # kappa 0.227256 and DIBL 2.3724 at 0.96 by 0.13 um give exp(-0.2696) = 0.7637
+    model = fits[TT]["nmos"]
+    assert models.upper_to_lower(model, 0.96, 0.13) == pytest.approx(
+        math.exp(-model.kappa * model.dibl_at(0.96, 0.13) / 2))
+    assert size.upper_width(model, 96, 13) == 73
+
+
+def test_a_lone_device_takes_the_size():
+    assert size.shape(NARROW_TOP, parse_network("MN0:A"), 50, 13) == {"MN0": 50}
+
+
+def test_a_stack_narrows_the_device_next_to_the_output():
+    widths = size.shape(NARROW_TOP, parse_network("MN0:A & MN1:B & MN2:C"), 50, 13)
+    assert widths == {"MN0": 45, "MN1": 50, "MN2": 50}
+
+
+def test_a_parallel_pair_has_equal_widths(fits):
+    assert size.shape(fits[TT]["nmos"], parse_network("MN0:A | MN1:B"), 40, 13) == {"MN0": 40, "MN1": 40}
+
+
+def test_a_stack_beside_a_device_carries_its_current(fits):
+    model = fits[TT]["nmos"]
+    widths = size.shape(model, parse_network("MN0:A & MN1:B | MN2:C"), 30, 13)
+    stack = parse_network("MN0:A & MN1:B")
+    target = size.device_current(model, 30, 13).current
+
+    def carried(lower):
+        return size.network_current(model, stack, size.shape(model, stack, lower, 13), 13).current
+
+    assert widths["MN2"] == 30
+    assert widths["MN0"] == size.upper_width(model, widths["MN1"], 13)
+    assert carried(widths["MN1"]) >= target
+    assert carried(widths["MN1"] - 1) < target
+
+
+def test_unit_bounds_of_a_lone_device():
+    assert size.unit_bounds(NARROW_TOP, parse_network("MN0:A"), 13, 30, 96) == (30, 96)
+
+
+# With the device next to the output at 0.9048 of the others, size 50 gives it 45 and size 49 gives 44
+@pytest.mark.parametrize("least, largest, bounds", [
+    (45, 96, (50, 96)),
+    (46, 96, (51, 96)),
+    (45, 50, (50, 50)),
+    (45, 49, None),
+])
+def test_unit_bounds_hold_the_narrowest_device_to_the_least_width(least, largest, bounds):
+    assert size.unit_bounds(NARROW_TOP, parse_network("MN0:A & MN1:B"), 13, least, largest) == bounds
+
+
+# With the device next to the output at 1.1052 of the others, size 87 gives it 96 and size 88 gives 97
+@pytest.mark.parametrize("least, largest, bounds", [
+    (30, 96, (30, 87)),
+    (30, 95, (30, 86)),
+    (30, 33, (30, 30)),
+    (30, 32, None),
+])
+def test_unit_bounds_hold_the_widest_device_to_the_cap(least, largest, bounds):
+    assert size.unit_bounds(WIDE_TOP, parse_network("MN0:A & MN1:B"), 13, least, largest) == bounds
+
+
+@pytest.mark.parametrize("largest", [96, 94, 93])
+def test_unit_bounds_of_a_stack_beside_a_device(fits, largest):
+    model = fits[TT]["nmos"]
+    network = parse_network("MN0:A & MN1:B | MN2:C")
+    low, high = size.unit_bounds(model, network, 13, 30, largest)
+    assert low == 30
+    assert max(size.shape(model, network, high, 13).values()) <= largest
+    assert max(size.shape(model, network, high + 1, 13).values()) > largest
+
+
+@pytest.mark.xfail(strict=True, reason="unit_bounds stops at size 18 for two stacks side by side, where the "
+                                       "device next to the output of each stack would fall below the fitted "
+                                       "widths, although the widths at size 17 need not lie below the least width")
+def test_unit_bounds_of_two_stacks_start_where_the_narrowest_reaches_the_least_width(fits):
+    model = fits[TT]["nmos"]
+    network = parse_network("MN1:A1 & MN2:S | MN3:A0 & MN4:sn")
+    low, _ = size.unit_bounds(model, network, 13, 30, 96)
+    assert min(size.shape(model, network, low - 1, 13).values()) < 30
+
+
+# EQUATION 3
+
+def test_swing_factor_of_a_lone_device_by_hand():
+    # x = 0.1 * 0.30 V / 2 = 0.015
+    factor = size.swing_factor(NARROW_TOP, ("MN0",), {"MN0": 50}, 13, 0.30)
+    assert factor == pytest.approx((1 - math.exp(-0.015)) / 0.015)
+    assert factor == pytest.approx(0.992537, abs=1e-6)
+
+
+def test_a_stack_keeps_its_current_over_the_swing():
+    assert size.swing_factor(NARROW_TOP, ("MN0", "MN1"), {"MN0": 45, "MN1": 50}, 13, 0.30) == 1.0
+
+
+def currents(n_mean, p_mean, n_nominal=None, p_nominal=None):
+    return Currents(("MN0",), ("MP0",), n_mean, p_mean,
+                    n_mean if n_nominal is None else n_nominal, p_mean if p_nominal is None else p_nominal)
+
+
+def test_balance_sums_the_log_ratio_over_the_corners():
+    assert size.balance({TT: currents(2.0, 1.0), SS: currents(1.0, 4.0)}) == pytest.approx(math.log(0.5))
+    assert size.balance({TT: currents(1.0, 4.0), SS: currents(2.0, 1.0)}) == pytest.approx(math.log(0.5))
+    assert size.balance({TT: currents(3.0, 1.0), SS: currents(1.0, 3.0)}) == pytest.approx(0.0, abs=1e-15)
+
+
+def stage_of(name, index=0):
+    return load_cell(CELLS / f"{name}.toml").stages[index]
+
+
+def balance_at(fits, stage, lengths, units):
+    widths = {}
+    for kind, network in (("nmos", stage.pull_down), ("pmos", stage.pull_up)):
+        widths.update(size.shape(fits[TT][kind], network, units[kind], lengths[kind]))
+    return size.balance(size.stage_currents(fits, stage, widths, lengths))
+
+
+@pytest.mark.parametrize("name, limited", [("zt_inv_1", "nmos"), ("zt_nand2_1", "nmos"), ("zt_nor2_1", "pmos")])
+def test_size_stage_centres_the_corners_within_one_step(fits, library, name, limited):
+    stage = stage_of(name)
+    lengths = {"nmos": 13, "pmos": 13}
+    found = size.size_stage(fits, stage, lengths, library, 1)
+    free = "pmos" if limited == "nmos" else "nmos"
+    networks = {"nmos": stage.pull_down, "pmos": stage.pull_up}
+    largest = {kind: size.unit_bounds(fits[TT][kind], networks[kind], 13, library.least(kind),
+                                      library.height(kind))[1] for kind in size.KINDS}
+
+    # The weaker network at its largest
+    assert found.limited == limited
+    assert found.units[limited] == largest[limited]
+    weaker_n = balance_at(fits, stage, lengths, largest) < 0
+    assert weaker_n == (limited == "nmos")
+
+    # The sign change next to the chosen size
+    assert found.centred
+
+    def signed(units):
+        value = balance_at(fits, stage, lengths, {limited: largest[limited], free: units})
+        return value if free == "nmos" else -value
+
+    chosen = found.units[free]
+    other = chosen - 1 if signed(chosen) > 0 else chosen + 1
+    assert (signed(chosen) > 0) != (signed(other) > 0)
+    assert abs(signed(chosen)) <= abs(signed(other))
+    assert size.balance(found.currents) == pytest.approx(balance_at(fits, stage, lengths, found.units))
+
+
+def test_size_stage_stays_at_the_least_size_when_that_is_too_strong(fits, library):
+    # With a 0.20 um N gate against a 0.13 um P gate the least N is still the stronger network
+    stage = stage_of("zt_inv_1")
+    lengths = {"nmos": 20, "pmos": 13}
+    found = size.size_stage(fits, stage, lengths, library, 1)
+    assert found.limited == "pmos"
+    assert found.units == {"pmos": library.p_height, "nmos": library.n_width_min}
+    assert not found.centred
+    assert balance_at(fits, stage, lengths, found.units) > 0
+
+
+# CHAINS
+
+def test_an_inverter_has_one_chain():
+    assert size.chains(load_cell(INVERTER)) == [("A", "Y", (0,))]
+
+
+def test_a_buffer_has_a_chain_of_two_stages():
+    assert size.chains(load_cell(CASES / "buffer2.toml")) == [("A", "X", (0, 1))]
+
+
+def test_flipflop_chains_are_finite_and_simple():
+    cell = load_cell(CELLS / "zt_dfrbp_1.toml")
+    found = size.chains(cell)
+    assert len(found) == len(set(found))
+    for pin, output, chain in found:
+        assert len(set(chain)) == len(chain)
+        assert any(device.gate == pin for device in cell.devices if device.stage == chain[0])
+        for earlier, later in zip(chain, chain[1:]):
+            assert any(device.gate == cell.stages[earlier].output
+                       for device in cell.devices if device.stage == later)
+        assert cell.stages[chain[-1]].output == output
+        assert output in cell.outputs
+    assert {(pin, output) for pin, output, _ in found} == {
+        (pin, output) for pin in cell.inputs for output in cell.outputs}
+    assert ("CLK", "Q", (2, 5, 6)) in found
+
+
+def test_the_flipflop_output_rises_and_falls_along_chains_of_either_parity():
+    cell = load_cell(CELLS / "zt_dfrbp_1.toml")
+    outputs = [stage.output for stage in cell.stages]
+    found = {output: (tuple(outputs[index] for index in rising), tuple(outputs[index] for index in lowering))
+             for pin, output, rising, lowering in size.edge_chains(cell)}
+    assert {pin for pin, *_ in size.edge_chains(cell)} == {"CLK"}
+    assert found == {"Q": (("b", "iq", "iqn", "Q"), ("c", "iqn", "Q")),
+                     "Q_N": (("c", "iqn", "iq", "Q_N"), ("b", "iq", "Q_N"))}
+
+
+def test_a_combinational_arc_rises_and_falls_along_one_chain():
+    cell = load_cell(CASES / "buffer2.toml")
+    assert size.edge_chains(cell) == [("A", "X", (0, 1), (0, 1))]
+
+
+def test_a_clock_of_more_than_one_pin_fails():
+    cell = load_cell(CELLS / "zt_dfrbp_1.toml")
+    clocked = dataclasses.replace(cell, flipflop=dataclasses.replace(cell.flipflop, clocked_on="CLK & D"))
+    with pytest.raises(StepError, match="reads a clock of one input pin"):
+        size.edge_chains(clocked)
+
+
+def test_an_output_that_never_moves_fails(monkeypatch):
+    cell = load_cell(CELLS / "zt_dfrbp_1.toml")
+    monkeypatch.setattr(size, "unit_steps", lambda cell, values, state: ({**state, **values}, {}))
+    with pytest.raises(StepError, match="Q does not both rise and fall after the edges of CLK"):
+        size.edge_chains(cell)
+
+
+def test_unit_steps_name_the_stage_that_sets_each_one_off():
+    cell = load_cell(CASES / "buffer2.toml")
+    levels, causes = size.unit_steps(cell, {"A": 1}, {"A": 0, "n1": 1, "X": 0})
+    assert levels == {"A": 1, "n1": 0, "X": 1}
+    assert causes == {0: None, 1: 0}
+
+
+def test_unit_steps_that_never_settle_fail():
+    ring = load_cell(ROOT / "tests" / "cases" / "cells" / "ring.toml")
+    state = {stage.output: 0 for stage in ring.stages}
+    with pytest.raises(StepError, match="does not settle in 16 unit steps"):
+        size.unit_steps(ring, {pin: 0 for pin in ring.inputs}, state)
+
+
+def test_a_description_with_no_chain_fails():
+    with pytest.raises(StepError, match="no_chain: no chain of stages leads from an input to an output"):
+        size.chains(load_cell(CASES / "no_chain.toml"))
+
+
+def sized_stage(output, n_mean, p_mean, n_nominal, p_nominal):
+    entry = Currents(("MN0",), ("MP0",), n_mean, p_mean, n_nominal, p_nominal)
+    return SizedStage(output, 1, StageSize({}, {}, "nmos", {TT: entry}, True))
+
+
+def test_chain_delays_of_two_stages_by_hand():
+    sized = [sized_stage("n1", 1.0, 0.5, 2.0, 4.0), sized_stage("X", 3.0, 2.0, 5.0, 8.0)]
+    loads = {"n1": 2.0, "X": 6.0}
+    # rise of X = fall of n1 + rise of X = 2 / 1 + 6 / 2, fall of X = 2 / 0.5 + 6 / 3
+    assert size.chain_delays((0, 1), sized, loads, TT) == pytest.approx((5.0, 6.0))
+    # nominal, 2 / 2 + 6 / 8 and 2 / 4 + 6 / 5
+    assert size.chain_delays((0, 1), sized, loads, TT, nominal=True) == pytest.approx((1.75, 1.7))
+    # the last stage alone
+    assert size.chain_delays((1,), sized, loads, TT) == pytest.approx((3.0, 2.0))
+
+
 # CHOICE
 
-def delays(tt, ss):
-    return {"tt_0p30V_25C": dict(zip(("rise", "fall"), tt)), "ss_0p30V_25C": dict(zip(("rise", "fall"), ss))}
+def candidate(n_length, ratio, delay, fits=True, stage_ratio=1.0, nominal=None):
+    """A one-arc candidate whose tt ratio and ss delay are made up; its ss ratio is 1."""
+    entry = Currents(("MN0",), ("MP0",), stage_ratio, 1.0, stage_ratio, 1.0)
+    stage = SizedStage("Y", 1, StageSize({}, {}, "nmos", {TT: entry, SS: entry}, True))
+    arc = Arc("A", "Y", ("Y",), ("Y",), {TT: ratio, SS: 1.0}, {TT: ratio if nominal is None else nominal, SS: 1.0}, delay)
+    return Candidate({"nmos": n_length, "pmos": 13}, (stage,), {}, (arc,), 144, fits)
 
 
-def test_score_takes_the_worse_corner_in_both_orders():
-    assert size.score(delays((120.0, 100.0), (1050.0, 1000.0))) == pytest.approx(math.log(1.2))
-    assert size.score(delays((105.0, 100.0), (1000.0, 1200.0))) == pytest.approx(math.log(1.2))
-
-
-def test_slow_delay_takes_the_slower_ss_edge_in_both_orders():
-    assert size.slow_delay(delays((1.0, 9.0), (700.0, 600.0))) == 700.0
-    assert size.slow_delay(delays((9.0, 1.0), (600.0, 700.0))) == 700.0
-
-
-def test_choice_picks_the_centred_candidate_in_both_orders():
-    (a, b), results = table("centred")
-    assert size.choose(results, LIMITS) == a
-    assert size.choose(reversed_order(results), LIMITS) == a
-    assert size.choose(swapped(results), LIMITS) == b
-    assert size.choose(reversed_order(swapped(results)), LIMITS) == b
-
-
-def test_near_equal_scores_go_to_the_smaller_ss_delay():
-    (a, b), results = table("tie")
-    assert size.choose(results, LIMITS) == a
-    assert size.choose(reversed_order(results), LIMITS) == a
-    assert size.choose(swapped(results), LIMITS) == b
-
-
-def test_a_score_just_past_the_tie_loses():
-    (a, b), results = table("past_tie")
-    assert size.choose(results, LIMITS) == b
-    assert size.choose(reversed_order(results), LIMITS) == b
-    assert size.choose(swapped(results), LIMITS) == a
-
-
-@pytest.mark.parametrize("change", [
-    {"n_width": 107}, {"p_width": 135}, {"n_width": 14}, {"p_width": 14},
-    {"n_length": 56}, {"p_length": 56}, {"n_length": 12},
+@pytest.mark.parametrize("ratio, margin, inside", [
+    (0.8801, size.PREDICTION_TOLERANCE, True),
+    (0.8799, size.PREDICTION_TOLERANCE, False),
+    (1.1363, size.PREDICTION_TOLERANCE, True),
+    (1.1364, size.PREDICTION_TOLERANCE, False),
+    (0.8, 1.0, True),
+    (0.7999, 1.0, False),
+    (1.25, 1.0, True),
+    (1.2501, 1.0, False),
 ])
-def test_a_candidate_past_a_limit_is_refused(change):
-    (a, b), results = table("limits")
-    assert size.choose(results, LIMITS) == a
-    moved = Candidate(**{**a.__dict__, **change})
-    assert not size.fits(moved, LIMITS)
-    assert size.choose({moved: results[a], b: results[b]}, LIMITS) == b
+def test_inside_the_window_at_its_ends(ratio, margin, inside):
+    assert candidate(13, ratio, 1.0).inside(WINDOW, margin) is inside
 
 
-def test_no_allowed_candidate_fails():
-    (a, _), results = table("limits")
-    moved = Candidate(a.n_length, a.p_length, 200, a.p_width)
-    with pytest.raises(StepError, match="no simulated candidate"):
-        size.choose({moved: results[a]}, LIMITS)
+@pytest.mark.parametrize("changes", [{"stage_ratio": 1.26}, {"stage_ratio": 0.79}, {"nominal": 1.26}])
+def test_a_stage_or_nominal_ratio_outside_puts_the_candidate_outside(changes):
+    assert candidate(13, 1.0, 1.0).inside(WINDOW)
+    assert not candidate(13, 1.0, 1.0, **changes).inside(WINDOW)
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("value", [0.0, -1.0, -0.0, math.nan, math.inf, None, "fast", True])
-def test_a_bad_delay_stops_the_choice(edge, value):
-    (a, b), results = table("limits")
-    broken = {corner: dict(delays) for corner, delays in results[a].items()}
-    broken["ss_0p30V_25C"][edge] = value
-    for order in ({a: broken, b: results[b]}, {b: results[b], a: broken}):
-        with pytest.raises(StepError, match=rf"{edge} delay of .* for {re.escape(str(a))} at ss_0p30V_25C"):
-            size.choose(order, LIMITS)
+def chosen_both_ways(first, second):
+    forward = size.choose([first, second], WINDOW)
+    assert size.choose([second, first], WINDOW) is forward
+    return forward
 
 
-def test_the_least_positive_delay_is_a_delay():
-    (a, b), results = table("limits")
-    quick = {corner: dict(delays) for corner, delays in results[b].items()}
-    quick["tt_0p30V_25C"]["fall"] = 1e-12
-    assert size.choose({a: results[a], b: quick}, LIMITS) == a
+def test_inside_the_narrowed_window_the_least_ss_delay_wins():
+    a, b = candidate(13, 1.0, 900.0), candidate(20, 1.1, 500.0)
+    assert chosen_both_ways(a, b) is b
+    a, b = candidate(13, 1.0, 500.0), candidate(20, 1.1, 900.0)
+    assert chosen_both_ways(a, b) is a
 
 
-@pytest.mark.parametrize("corner", ["tt_0p30V_25C", "ss_0p30V_25C"])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_a_missing_delay_stops_the_choice(corner, edge):
-    (a, b), results = table("limits")
-    missing_edge = {name: dict(delays) for name, delays in results[a].items()}
-    del missing_edge[corner][edge]
-    with pytest.raises(StepError, match=f"no {edge} delay for {re.escape(str(a))} at {corner}"):
-        size.choose({a: missing_edge, b: results[b]}, LIMITS)
-    missing_corner = {name: delays for name, delays in results[a].items() if name != corner}
-    with pytest.raises(StepError, match=f"no delays for {re.escape(str(a))} at {corner}"):
-        size.choose({a: missing_corner, b: results[b]}, LIMITS)
+@pytest.mark.parametrize("inner, outer", [(0.8801, 0.8799), (1.1363, 1.1364)])
+def test_the_narrowed_window_comes_before_a_faster_candidate(inner, outer):
+    slow_inside, fast_outside = candidate(13, inner, 900.0), candidate(20, outer, 500.0)
+    assert chosen_both_ways(slow_inside, fast_outside) is slow_inside
 
 
-def test_candidates_are_named_in_microns():
-    assert str(Candidate(13, 20, 74, 112)) == "the candidate with N 0.74/0.13 um and P 1.12/0.2 um"
+def test_inside_the_whole_window_only_the_least_ss_delay_wins():
+    a, b = candidate(13, 0.8799, 900.0), candidate(20, 1.1364, 500.0)
+    assert chosen_both_ways(a, b) is b
+    a, b = candidate(13, 0.8799, 500.0), candidate(20, 1.1364, 900.0)
+    assert chosen_both_ways(a, b) is a
 
 
-# SEARCH
-
-def model(factors):
-    """Delays from currents proportional to width times a factor per type, length and corner."""
-    def simulate(candidates):
-        results = {}
-        for candidate in candidates:
-            results[candidate] = {}
-            for corner, (n_factor, p_factor) in factors.items():
-                load = candidate.n_width + candidate.p_width
-                n_current = candidate.n_width * n_factor(candidate.n_length)
-                p_current = candidate.p_width * p_factor(candidate.p_length)
-                results[candidate][corner] = {"rise": load / p_current, "fall": load / n_current}
-        simulate.calls += 1
-        return results
-    simulate.calls = 0
-    return simulate
+def test_the_whole_window_comes_before_a_faster_candidate():
+    inside, outside = candidate(13, 1.2499, 900.0), candidate(20, 1.2501, 500.0)
+    assert chosen_both_ways(inside, outside) is inside
 
 
-def test_search_shrinks_the_nmos_when_the_pmos_is_weak():
-    # n needs 0.8 of the p width at tt and 0.4 at ss, so the centre is sqrt(0.32) of 1.34 um
-    simulate = model({"tt_0p30V_25C": (lambda length: 1.25, lambda length: 1.0),
-                      "ss_0p30V_25C": (lambda length: 2.5, lambda length: 1.0)})
-    limits = Limits(106, 134, 15, 15, 13, 55, (13,))
-    results = size.search(limits, simulate)
-    chosen = size.choose(results, limits)
-    assert chosen.p_width == 134
-    assert abs(chosen.n_width - 134 * math.sqrt(0.32)) <= 1
-    assert all(size.fits(candidate, limits) for candidate in results)
-    assert simulate.calls <= 1 + math.ceil(math.log2(106 - 15 + 2))
+def test_outside_the_window_the_best_score_wins():
+    # |ln 1.3| = 0.262 against |ln 0.7| = 0.357
+    a, b = candidate(13, 1.3, 900.0), candidate(20, 0.7, 500.0)
+    assert chosen_both_ways(a, b) is a
+    a, b = candidate(13, 0.7, 500.0), candidate(20, 1.3, 900.0)
+    assert chosen_both_ways(a, b) is b
 
 
-def test_search_shrinks_the_pmos_when_the_nmos_is_weak():
-    simulate = model({"tt_0p30V_25C": (lambda length: 0.5, lambda length: 1.0),
-                      "ss_0p30V_25C": (lambda length: 0.8, lambda length: 1.0)})
-    limits = Limits(106, 134, 15, 15, 13, 55, (13,))
-    chosen = size.choose(size.search(limits, simulate), limits)
-    assert chosen.n_width == 106
-    assert abs(chosen.p_width - 106 * math.sqrt(0.4)) <= 1
+@pytest.mark.parametrize("best, other", [
+    ((1.0, 100.0), (1.0, 900.0)),
+    ((1.0, 100.0), (0.85, 900.0)),
+    ((1.0, 100.0), (1.3, 900.0)),
+])
+def test_a_candidate_that_does_not_fit_is_never_chosen(best, other):
+    unfit, fitting = candidate(13, *best, fits=False), candidate(20, *other)
+    assert chosen_both_ways(unfit, fitting) is fitting
 
 
-def test_search_prefers_lengths_with_equal_corner_factors():
-    # the long n gate has the same tt to ss factor as the p gate, the short one does not
-    factors = {
-        "tt_0p30V_25C": (lambda length: 1.0 if length == 13 else 3.0, lambda length: 1.0),
-        "ss_0p30V_25C": (lambda length: 0.5 if length == 13 else 3.0, lambda length: 1.0),
-    }
-    limits = Limits(106, 134, 15, 15, 13, 55, (13, 30))
-    chosen = size.choose(size.search(limits, model(factors)), limits)
-    assert (chosen.n_length, chosen.p_length) == (30, 13)
-
-
-def test_search_stays_at_the_least_width_when_it_cannot_centre():
-    simulate = model({"tt_0p30V_25C": (lambda length: 40.0, lambda length: 1.0),
-                      "ss_0p30V_25C": (lambda length: 40.0, lambda length: 1.0)})
-    limits = Limits(106, 134, 15, 15, 13, 55, (13,))
-    assert size.choose(size.search(limits, simulate), limits).n_width == 15
-
-
-def negative_ss_fall(simulate, low=55, high=70):
-    """The model, with the ss fall delay read negative for nmos widths from low to high."""
-    def broken(candidates):
-        results = simulate(candidates)
-        for candidate, figures in results.items():
-            if low <= candidate.n_width <= high:
-                figures["ss_0p30V_25C"]["fall"] = -figures["ss_0p30V_25C"]["fall"]
-        return results
-    return broken
-
-
-def test_a_negative_delay_stops_the_search():
-    simulate = model({"tt_0p30V_25C": (lambda length: 1.25, lambda length: 1.0),
-                      "ss_0p30V_25C": (lambda length: 2.5, lambda length: 1.0)})
-    limits = Limits(106, 134, 15, 15, 13, 55, (13,))
-    with pytest.raises(StepError, match=r"fall delay of -[0-9.]+ ns for the candidate with N 0.6/0.13 um "
-                                        r"and P 1.34/0.13 um at ss_0p30V_25C"):
-        size.search(limits, negative_ss_fall(simulate))
-
-
-def test_search_round_count_is_bounded():
-    simulate = model({"tt_0p30V_25C": (lambda length: 1.0, lambda length: 1.0),
-                      "ss_0p30V_25C": (lambda length: 1.0, lambda length: 1.0)})
-    with pytest.raises(StepError, match="did not settle"):
-        size.search(Limits(106, 134, 15, 15, 13, 55, (13,)), simulate, rounds=3)
+@pytest.mark.parametrize("count", [0, 2])
+def test_no_fitting_candidate_fails(count):
+    unfit = [candidate(13 + index, 1.0, 100.0, fits=False) for index in range(count)]
+    with pytest.raises(StepError, match="no pair of gate lengths fits the kit neighbour's width"):
+        size.choose(unfit, WINDOW)
 
 
 # STEP
 
-def step_arguments(tmp_path, template):
-    return argparse.Namespace(build=str(tmp_path / "build"), cells=["zt_inv_1"],
-                              cell_folder=str(ROOT / "cells"), template=template, jobs=2)
+def size_step(build, *options):
+    return main(["--build", str(build), "size", "--template", str(TEMPLATE), *[str(item) for item in options]])
 
 
-def test_step_writes_stable_sizing_and_cdl(tmp_path, monkeypatch):
-    simulate = model({"tt_0p30V_25C": (lambda length: 1.25, lambda length: 1.0),
-                      "ss_0p30V_25C": (lambda length: 2.5, lambda length: 1.0)})
-    monkeypatch.setattr(size, "measure", lambda cell, candidates, *rest, **options: simulate(candidates))
-    template = write(tmp_path / "template.toml", template_text())
-    size.run(step_arguments(tmp_path, str(template)))
-    sizing = tmp_path / "build" / "sizing" / "zt_inv_1.json"
-    cdl = tmp_path / "build" / "cdl" / "zt_inv_1.cdl"
-    first = sizing.read_bytes(), cdl.read_bytes()
-    size.run(step_arguments(tmp_path, str(template)))
-    assert (sizing.read_bytes(), cdl.read_bytes()) == first
-
-    assert sizing.read_text().splitlines()[0] == '{"generator": "zitrim size",'
-    document = json.loads(sizing.read_text())
-    assert document["cell"] == "zt_inv_1"
-    assert document["method"] == "nominal balance"
-    assert document["devices"]["MP0"] == {"type": "pmos", "w": 1.34, "l": 0.13, "fingers": 1}
-    assert set(document["ratio"]) == {"tt_0p30V_25C", "ss_0p30V_25C"}
-    assert len(document["candidates"]) > 10
-    assert all("ratio" in entry for entry in document["candidates"])
-    assert cdl.read_text().splitlines()[0] == "* Generated by zitrim size"
-    assert size.read_record(sizing, load_cell(INVERTER)) == document
+@pytest.mark.parametrize("cell, message", [
+    ("bad_toml", "the cell description .*bad_toml.toml cannot be read, as it is not valid TOML"),
+    ("gateless_device", "stage 1 pull_down 'MN0:A & MN1' is garbled: 'MN1' is not a device written as NAME:GATE"),
+])
+def test_step_refuses_a_faulty_description(tmp_path, capsys, cell, message):
+    build = tmp_path / "build"
+    assert size_step(build, "--cell-folder", CASES, "--cells", cell) == 1
+    assert re.search(f"^zitrim size: .*{message}", capsys.readouterr().err, re.M)
+    assert not (build / "cdl").exists()
+    assert not (build / "sizing").exists()
 
 
-def test_step_stops_on_a_negative_delay_and_writes_no_cdl(tmp_path, monkeypatch):
-    simulate = negative_ss_fall(model({"tt_0p30V_25C": (lambda length: 1.25, lambda length: 1.0),
-                                       "ss_0p30V_25C": (lambda length: 2.5, lambda length: 1.0)}))
-    monkeypatch.setattr(size, "measure", lambda cell, candidates, *rest, **options: simulate(candidates))
-    template = write(tmp_path / "template.toml", template_text())
-    with pytest.raises(StepError, match="fall delay of .* at ss_0p30V_25C, which is not a positive number"):
-        size.run(step_arguments(tmp_path, str(template)))
-    assert not (tmp_path / "build" / "cdl").exists()
-    assert not (tmp_path / "build" / "sizing" / "zt_inv_1.json").exists()
+def test_step_without_fits_says_to_run_the_fit(tmp_path, capsys):
+    build, empty = tmp_path / "build", tmp_path / "models"
+    empty.mkdir()
+    assert size_step(build, "--cell-folder", CELLS, "--models", empty, "--cells", "zt_inv_1") == 1
+    assert f"the fitted model file {empty / f'fit_{TT}.toml'} is missing, so run zitrim fit first" \
+        in capsys.readouterr().err
+    assert not (build / "cdl").exists()
 
 
-def test_step_fails_without_a_template(tmp_path):
-    with pytest.raises(StepError, match="template .* is missing"):
-        size.run(step_arguments(tmp_path, None))
+def test_step_without_a_template_fails(tmp_path, capsys):
+    build = tmp_path / "build"
+    assert main(["--build", str(build), "size", "--cell-folder", str(CELLS), "--cells", "zt_inv_1"]) == 1
+    assert re.search(r"the template .*template.toml is missing; run zitrim template", capsys.readouterr().err)
+    assert not (build / "cdl").exists()
 
 
-def test_step_refuses_cells_the_bench_cannot_size():
-    with pytest.raises(StepError, match="single-stage cells with one input"):
-        size.bench_cell(load_cell(CASES / "nand2.toml"))
+def test_description_named_unlike_its_file_fails(tmp_path, capsys):
+    assert size_step(tmp_path / "build", "--cell-folder", CASES, "--cells", "nand2") == 1
+    assert "describes case_nand2" in capsys.readouterr().err
 
 
-def test_description_named_unlike_its_file_fails(tmp_path):
-    template = write(tmp_path / "template.toml", template_text())
-    arguments = step_arguments(tmp_path, str(template))
-    arguments.cell_folder, arguments.cells = str(CASES), ["nand2"]
-    with pytest.raises(StepError, match="describes case_nand2"):
-        size.run(arguments)
-
-
-def test_unknown_cell_fails(tmp_path):
+def test_unknown_cell_fails():
     with pytest.raises(StepError, match="no description for nokit_inv_1"):
-        cells.load_cells(ROOT / "cells", ["nokit_inv_1"])
+        cells.load_cells(CELLS, ["nokit_inv_1"])
+
+
+def test_step_writes_stable_sizing_and_cdl(tmp_path, capsys):
+    build = tmp_path / "build"
+    names = ("zt_inv_1", "zt_nand2_1")
+    outputs = [build / "sizing" / f"{name}.json" for name in names] + [build / "cdl" / f"{name}.cdl"
+                                                                      for name in names]
+    assert size_step(build, "--cell-folder", CELLS, "--cells", *names) == 0
+    first = [path.read_bytes() for path in outputs]
+    assert size_step(build, "--cell-folder", CELLS, "--cells", *names) == 0
+    assert [path.read_bytes() for path in outputs] == first
+    assert not (build / "doc").exists()
+
+    for name in names:
+        sizing = build / "sizing" / f"{name}.json"
+        assert sizing.read_text().splitlines()[0] == '{"generator": "zitrim size",'
+        document = json.loads(sizing.read_text())
+        assert document["cell"] == name
+        assert document["method"] == size.METHOD
+        assert document["window"] == [0.8, 1.25]
+        assert size.read_record(sizing, load_cell(CELLS / f"{name}.toml")) == document
+        assert (build / "cdl" / f"{name}.cdl").read_text().splitlines()[0] == "* Generated by zitrim size"
+    assert capsys.readouterr().err == ""
+
+
+# REPORT
+
+def report_document(cell, in_window=True, inside_margin=True, centred=True):
+    return {
+        "cell": cell,
+        "lengths": {"nmos": 0.2, "pmos": 0.13},
+        "devices": {"MN0": {"type": "nmos", "w": 0.3, "l": 0.2, "fingers": 1},
+                    "MP0": {"type": "pmos", "w": 1.24, "l": 0.13, "fingers": 1}},
+        "stages": [{"output": "Y", "devices": ["MN0", "MP0"], "drive": 1, "centred": centred}],
+        "ratio": {TT: 1.0357, SS: 1.0569},
+        "nominal_ratio": {TT: 0.9459, SS: 0.945},
+        "area_um2": 5.4432,
+        "neighbour": "sg13g2_inv_1",
+        "neighbour_area_um2": 5.4432,
+        "in_window": in_window,
+        "inside_margin": in_window and inside_margin,
+    }
+
+
+def results_rows(text):
+    lines = text.splitlines()
+    start = lines.index("## Results")
+    section = lines[start + 1:]
+    following = next((index for index, line in enumerate(section) if line.startswith("## ")), len(section))
+    return [line for line in section[:following] if line.startswith("| zt_")]
+
+
+def test_report_has_a_row_per_cell():
+    text = size.report_text([report_document("zt_inv_1"), report_document("zt_inv_2")])
+    first = text.splitlines()[0]
+    assert first.startswith("<!-- Generated by zitrim size") and first.endswith("-->")
+    assert results_rows(text) == [f"| {name} | 0.2 / 0.13 | 1.036 | 1.057 | 0.946 | 0.945 | 5.44 | sg13g2_inv_1 | "
+                                  "5.44 |" for name in ("zt_inv_1", "zt_inv_2")]
+    assert "Every predicted ratio lies inside the specification's window at both corners." in text
+    assert "These cells" not in text and "In these cells" not in text
+
+
+@pytest.mark.parametrize("flags", [(True, False), (False, True)])
+def test_report_names_the_cells_outside_the_window(flags):
+    names = ("zt_inv_1", "zt_inv_2")
+    text = size.report_text([report_document(name, flag) for name, flag in zip(names, flags)])
+    outside = names[flags.index(False)]
+    assert re.search(rf"^These cells have a predicted ratio outside the specification's window.*: {outside}\.$",
+                     text, re.M)
+    assert "Every predicted ratio lies inside" not in text
+
+
+def test_report_names_the_cells_near_the_window_edge_and_the_uncentred_stages():
+    text = size.report_text([report_document("zt_inv_1", inside_margin=False),
+                             report_document("zt_inv_2", centred=False)])
+    assert re.search(r"^These cells have a predicted ratio inside the window but within .*: zt_inv_1\.$", text, re.M)
+    assert re.search(r"^In these cells a stage stays at the least width .*: zt_inv_2 \(Y\)\.$", text, re.M)
+    assert not re.search(r"outside the specification's window.*: zt_", text)
 
 
 # RECORD
@@ -512,27 +837,3 @@ def test_sizing_record_with_a_bad_device_field_fails(tmp_path, field, value, mes
 def test_sizing_record_with_another_device_list_fails(tmp_path):
     path = sizing_record(tmp_path, devices={"MN0": DEVICES["MN0"], "MP9": DEVICES["MP0"]})
     record_refused(path, f"{re.escape(str(path))}: the field devices lists MN0, MP9, while zt_inv_1 has MN0, MP0")
-
-
-# NGSPICE
-
-@pytest.mark.ngspice
-def test_kit_inverter_in_our_bench_matches_the_planning_runs(tmp_path):
-    cell = load_cell(INVERTER)
-    kit_sizes = Candidate(13, 13, 74, 112)
-    weak_p = Candidate(13, 13, 74, 30)
-    weak_n = Candidate(13, 13, 20, 112)
-    results = size.measure(cell, [kit_sizes, weak_p, weak_n], tmp_path, corner_names=("tt_0p30V_25C",))
-    typical = results[kit_sizes]["tt_0p30V_25C"]
-    assert typical["rise"] == pytest.approx(85.0, rel=0.2)
-    assert typical["fall"] == pytest.approx(108.0, rel=0.2)
-
-    # A weaker pull-up must slow the output rising edge most, a weaker pull-down the falling one.
-    # The driver is a copy of the cell, so its slower input edge slows the other edge a little too.
-    def growth(candidate, edge):
-        return results[candidate]["tt_0p30V_25C"][edge] / typical[edge]
-
-    assert growth(weak_p, "rise") > 1.4
-    assert growth(weak_p, "rise") > 1.3 * growth(weak_p, "fall")
-    assert growth(weak_n, "fall") > 1.4
-    assert growth(weak_n, "fall") > 1.3 * growth(weak_n, "rise")

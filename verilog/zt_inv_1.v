@@ -7,9 +7,9 @@ module zt_inv_1 (Y, A);
 
   assign Y = ~A;
 
-  // Delays of the tt_0p30V_25C tables at an input slew of 46.6 ns and a load of 0.00735 pF
+  // Delays of the tt_0p30V_25C tables at an input slew of 47.1 ns and a load of 0.00731 pF
   specify
-    (A => Y) = (61.0063, 62.6577);
+    (A => Y) = (61.1367, 63.6145);
   endspecify
 endmodule
 `endcelldefine

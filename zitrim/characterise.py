@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import corners, liberty, verilog
-from .cells import descriptions, instance, load_cells
+from .cells import drawn_cells, instance, load_cells
 from .errors import StepError
 from .spice import POINT_MARK, Job, deck_text, point_lines, read_points, run_deck, run_jobs
 
@@ -519,7 +519,7 @@ def run(args):
     if args.jobs < 1:
         raise StepError("--jobs must be at least 1")
     corner_table = corners.read(args.limits)
-    cells = load_cells(args.cell_folder, args.cells)
+    cells = drawn_cells(args.cell_folder, args.cells)
     reference = load_cells(args.cell_folder, [REFERENCE_CELL])[0]
     for cell in cells:
         arcs(cell)
@@ -528,14 +528,14 @@ def run(args):
 
     # Each library's indices come from its own run's calibration, so the tables of a
     # subset are never merged with the others. A subset writes its views beside them.
-    described = {path.stem for path in descriptions(args.cell_folder)}
-    if {cell.name for cell in cells} == described:
+    drawn = {cell.name for cell in drawn_cells(args.cell_folder)}
+    if {cell.name for cell in cells} == drawn:
         lib_folder, verilog_folder = build / "lib", build / "verilog"
     else:
         subset = build / "charac" / "subset"
         shutil.rmtree(subset, ignore_errors=True)
         lib_folder, verilog_folder = subset / "lib", subset / "verilog"
-        print(f"characterise: {len(cells)} of {len(described)} cells, so {build / 'lib'} and "
+        print(f"characterise: {len(cells)} of {len(drawn)} drawn cells, so {build / 'lib'} and "
               f"{build / 'verilog'} are left as they are and the views go to {subset}")
 
     # Nothing of an earlier run stays behind when this one fails

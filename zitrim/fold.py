@@ -4,11 +4,10 @@ from dataclasses import dataclass
 from operator import mul
 from pathlib import Path
 
-from . import kit, template, units
+from . import kit, size, template, units
 from .cells import load_cells, write_cdl
 from .errors import StepError
 from .files import read_json, record_text
-from .size import check_devices, neighbour_width, read_record
 
 COMMAND = "zitrim fold"
 FINGER_GRID = 5
@@ -355,7 +354,7 @@ def read_plan(path, cell):
         raise StepError(f"{path}: the field cells.{cell.name}.{field} {text}")
 
     devices = cells[cell.name].get("devices")
-    check_devices(devices, cell, fail)
+    size.check_devices(devices, cell, fail)
     return devices
 
 
@@ -388,8 +387,8 @@ def run(args):
     row = row_of(template_data)
     lef_text = kit.stdcell_lef().read_text()
     cells = load_cells(args.cell_folder)
-    records = {cell.name: read_record(build / "sizing" / f"{cell.name}.json", cell) for cell in cells}
-    goals = {cell.name: units.database_units(neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
+    records = {cell.name: size.read_record(build / "sizing" / f"{cell.name}.json", cell) for cell in cells}
+    goals = {cell.name: units.database_units(size.neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
              for cell in cells}
 
     folded = fold_library(cells, records, limits, row, goals)

@@ -3,14 +3,14 @@ from pathlib import Path
 import klayout.db as db
 
 from . import units
-from .cells import load_cells
+from .cells import drawn_cells
 from .errors import StepError
 from .pcells import library
 from .fold import read_plan
 
 
 def arguments(parser):
-    parser.add_argument("--cells", nargs="*", help="cells to draw, every described cell by default")
+    parser.add_argument("--cells", nargs="*", help="cells to draw, every cell that names a pcell by default")
     parser.add_argument("--cell-folder", default="cells", help="folder of the cell descriptions")
     parser.add_argument("--template", help="template (default: <build>/template.toml)")
 
@@ -47,9 +47,7 @@ def run(args):
     template = Path(args.template) if args.template else build / "template.toml"
     if not template.is_file():
         raise StepError(f"there is no template {template}; run zitrim template first")
-    for cell in load_cells(args.cell_folder, args.cells):
-        if not cell.pcell:
-            raise StepError(f"{cell.path} names no pcell")
+    for cell in drawn_cells(args.cell_folder, args.cells):
         declaration = library().layout().pcell_declaration(cell.pcell)
         if declaration is None:
             raise StepError(f"the zitrim library has no PCell {cell.pcell}")

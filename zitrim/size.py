@@ -4,32 +4,26 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners, kit, template, units
-from .cells import instance, load_cells, subckt_lines, write_cdl
+from . import corners, fold, kit, models, template, units
+from .cells import Parallel, Series, Transistor, conduction, load_cells, transistors, write_cdl
 from .errors import StepError
-from .files import read_json, record_text
-from .spice import Job, deck_text, point_lines, run_jobs
+from .files import read_json, read_toml, record_text, write_whole
 
 COMMAND = "zitrim size"
-METHOD = "nominal balance"
-FANOUT = 4
+METHOD = "Algorithm 1 with the balance of Equation 3"
+KINDS = ("nmos", "pmos")
 LENGTH_CHOICES = (13, 20, 30, 40, 50)
-MAX_ROUNDS = 16
+REFERENCE_CELL = "zt_inv_1"
+FANOUT = 4
+TYPICAL_CORNER = "tt_0p30V_25C"
 SLOW_CORNER = "ss_0p30V_25C"
 
-# Scores closer than this (in ln of the ratio, about 1%) count as equal and go
-# to the smaller ss delay, since the 10 nm width grid cannot resolve finer.
-TIE = 0.01
+# The tests hold the predicted ratio to 10% of a nominal ngspice run, so a size is chosen with
+# that much room inside the specification's window where one exists.
+PREDICTION_TOLERANCE = 1.10
 
-# Bench timing per corner. The edge window is long enough for the weakest
-# candidate within the limits, and the time step stays fixed because the
-# step control of ngspice lets steps grow past the edges on these tiny charges.
-EDGE_SCALE = {"tt_0p30V_25C": 100e-9, "ss_0p30V_25C": 1e-6}
-WINDOW = 50
-STEPS_PER_SCALE = 20
-
-EDGES = ("rise", "fall")
-MEASURES = ("delay_rise", "delay_fall")
+# A parallel branch that is itself a stack may need this many times the width of a lone device.
+LARGEST_MATCH = 64
 
 
 # LIMITS
@@ -40,18 +34,13 @@ class Limits:
     p_height: int
     n_width_min: int
     p_width_min: int
-    length_min: int
-    length_max: int
     lengths: tuple
 
+    def height(self, kind):
+        return self.n_height if kind == "nmos" else self.p_height
 
-def read_template(path):
-    diffusion = template.load(path)["diffusion"]
-    heights = {key: float(diffusion[key]) for key in ("n_height_max", "p_height_max")}
-    for key, value in heights.items():
-        if value <= 0:
-            raise StepError(f"{path} [diffusion] {key} is not a positive number")
-    return heights
+    def least(self, kind):
+        return self.n_width_min if kind == "nmos" else self.p_width_min
 
 
 def neighbour_width(lef_text, name):
@@ -65,333 +54,676 @@ def neighbour_width(lef_text, name):
     return float(size.group(1))
 
 
-def gate_columns(cell):
-    columns = 0
-    for index in range(len(cell.stages)):
-        devices = [device for device in cell.devices if device.stage == index]
-        columns += max(sum(device.type == kind for device in devices) for kind in ("nmos", "pmos"))
-    return columns
-
-
-def largest_length(rules, cell_width, columns):
-    """Longest gate whose diffusion strip, with Act_b to the neighbour's strip, fits the cell width."""
-    fixed = (kit.rule(rules, "Act_b") + 2 * kit.rule(rules, "Cnt_c")
-             + (columns + 1) * kit.rule(rules, "Cnt_a") + 2 * columns * kit.rule(rules, "Cnt_f"))
-    return (cell_width - fixed) / columns
-
-
-def cell_limits(cell, heights, rules, lef_text):
-    width = neighbour_width(lef_text, cell.neighbour)
-    length_max = units.steps_below(largest_length(rules, width, gate_columns(cell)))
+def library_limits(template_data, rules):
+    diffusion = template_data["diffusion"]
     length_min = units.steps_above(max(kit.rule(rules, "nmos_minL"), kit.rule(rules, "pmos_minL")))
-    lengths = tuple(length for length in LENGTH_CHOICES if length_min <= length <= length_max)
-    if not lengths:
-        raise StepError(f"{cell.name}: no gate length fits {width:g} um "
-                        f"(largest {units.step_microns(length_max):g} um)")
     # Our PCells draw no dogbone, so a diffusion must hold a contact with its Activ enclosure.
     active = max(kit.rule(rules, "Act_a"), kit.rule(rules, "Cnt_a") + 2 * kit.rule(rules, "Cnt_c"))
     limits = Limits(
-        n_height=units.steps_below(heights["n_height_max"]),
-        p_height=units.steps_below(heights["p_height_max"]),
+        n_height=units.steps_below(diffusion["n_height_max"]),
+        p_height=units.steps_below(diffusion["p_height_max"]),
         n_width_min=units.steps_above(max(kit.rule(rules, "nmos_minW"), active)),
         p_width_min=units.steps_above(max(kit.rule(rules, "pmos_minW"), active)),
-        length_min=length_min,
-        length_max=length_max,
-        lengths=lengths,
+        lengths=tuple(length for length in LENGTH_CHOICES if length >= length_min),
     )
     if limits.n_width_min > limits.n_height or limits.p_width_min > limits.p_height:
-        raise StepError(f"{cell.name}: the template's heights are below the kit's least device width")
+        raise StepError("the template's heights are below the kit's least device width")
     return limits
 
 
-# CANDIDATES
-
-@dataclass(frozen=True, order=True)
-class Candidate:
-    n_length: int
-    p_length: int
-    n_width: int
-    p_width: int
-
-    def with_width(self, kind, width):
-        if kind == "nmos":
-            return Candidate(self.n_length, self.p_length, width, self.p_width)
-        return Candidate(self.n_length, self.p_length, self.n_width, width)
-
-    def size(self, kind):
-        if kind == "nmos":
-            return self.n_width, self.n_length
-        return self.p_width, self.p_length
-
-    def __str__(self):
-        n_width, n_length, p_width, p_length = (units.step_microns(value) for value in
-                                                (self.n_width, self.n_length, self.p_width, self.p_length))
-        return f"the candidate with N {n_width:g}/{n_length:g} um and P {p_width:g}/{p_length:g} um"
+def ratio_window(limits_path, cell_name):
+    """The least and greatest rise to fall ratio that the specification holds the cell to."""
+    data = read_toml(limits_path, "the limits file")
+    bounds = {}
+    for row in data.get("spec", []):
+        figure = row.get("figure") if isinstance(row, dict) else None
+        for end, key in (("ratio_min", "min"), ("ratio_max", "max")):
+            if figure == f"ratio_{cell_name}.{end}" and key in row:
+                bounds[key] = row[key]
+    if set(bounds) != {"min", "max"}:
+        raise StepError(f"{limits_path} gives no rise to fall window for {cell_name}")
+    low, high = bounds["min"], bounds["max"]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in (low, high)) or not 0 < low < high:
+        raise StepError(f"{limits_path} gives {cell_name} a rise to fall window of {low!r} to {high!r}")
+    return float(low), float(high)
 
 
-def fits(candidate, limits):
-    return (limits.n_width_min <= candidate.n_width <= limits.n_height
-            and limits.p_width_min <= candidate.p_width <= limits.p_height
-            and limits.length_min <= candidate.n_length <= limits.length_max
-            and limits.length_min <= candidate.p_length <= limits.length_max)
+def read_fits(folder):
+    """The fitted models of every library corner, by corner and device."""
+    return {corner: models.read(models.path_for(corner, folder), corner) for corner in corners.library()}
 
 
-def positive_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < math.inf
+# NETWORK CURRENTS
+
+def microns(steps):
+    return units.step_microns(steps)
 
 
-def check_delays(candidate, figures):
-    """Stops on a delay that is missing, not a number, zero or negative, naming the candidate and corner."""
-    if not isinstance(figures, dict):
-        raise StepError(f"the bench returned no delays for {candidate}")
-    for corner in corners.library():
-        delays = figures.get(corner)
-        if not isinstance(delays, dict):
-            raise StepError(f"the bench returned no delays for {candidate} at {corner}")
-        for edge in EDGES:
-            if edge not in delays:
-                raise StepError(f"the bench returned no {edge} delay for {candidate} at {corner}")
-            value = delays[edge]
-            if not positive_number(value):
-                raise StepError(f"the bench read a {edge} delay of {value!r} ns for {candidate} at {corner}, "
-                                "which is not a positive number")
+def device_current(model, width, length):
+    return model.single(microns(width), microns(length))
 
 
-def log_ratio(delays):
-    return math.log(delays["rise"] / delays["fall"])
+def network_current(model, network, widths, length):
+    """ln(I) of a network with every device on."""
+    if isinstance(network, Transistor):
+        return device_current(model, widths[network.name], length)
+    if isinstance(network, Parallel):
+        return models.parallel_of(model, [network_current(model, branch, widths, length)
+                                          for branch in network.branches])
+    parts = [network_current(model, term, widths, length) for term in network.terms]
+    weights = [1.0] + [model.lower_weight(microns(max(widths[device.name] for device in transistors(term))),
+                                          microns(length))
+                       for term in network.terms[1:]]
+    return models.series_of(model, parts, weights)
 
 
-def balance(figures):
-    return sum(log_ratio(delays) for delays in figures.values())
+def paths(network):
+    """Every conducting chain from the stage output to the rail, its devices listed from the output."""
+    if isinstance(network, Transistor):
+        return [(network.name,)]
+    if isinstance(network, Parallel):
+        return [path for branch in network.branches for path in paths(branch)]
+    return [sum(chain, ()) for chain in itertools.product(*(paths(term) for term in network.terms))]
 
 
-def score(figures):
-    return max(abs(log_ratio(delays)) for delays in figures.values())
+def path_current(model, path, widths, length):
+    return models.series(model, [microns(widths[name]) for name in path], microns(length))
 
 
-def slow_delay(figures):
-    return max(figures[SLOW_CORNER]["rise"], figures[SLOW_CORNER]["fall"])
+def weakest(currents):
+    """The (path, current) of least current; the first listed among equals."""
+    return min(currents, key=lambda item: item[1])
 
 
-def choose(results, limits):
-    """The allowed candidate whose log ratio lies most evenly between the corners."""
-    for candidate, figures in results.items():
-        check_delays(candidate, figures)
-    scored = [(score(figures), slow_delay(figures), candidate)
-              for candidate, figures in results.items() if fits(candidate, limits)]
-    if not scored:
-        raise StepError("no simulated candidate fits the limits")
-    best = min(entry[0] for entry in scored)
-    near = [entry for entry in scored if entry[0] <= best + TIE]
-    return min(near, key=lambda entry: (entry[1], entry[0], entry[2]))[2]
+def strongest(currents):
+    """The (path, current) of greatest current; the first listed among equals."""
+    return max(currents, key=lambda item: item[1])
 
 
-def search(limits, simulate, rounds=MAX_ROUNDS):
-    """Bisection of one width for every pair of lengths, all pairs advancing together.
+def worst_n_path(model, network, widths, length):
+    return weakest([(path, path_current(model, path, widths, length).current) for path in paths(network)])
 
-    The device that must be the stronger one stays at its largest height. The other
-    width is bisected on the 10 nm grid to where ln r_tt + ln r_ss changes sign.
+
+def best_p_path(model, network, widths, length):
+    return strongest([(path, path_current(model, path, widths, length).current) for path in paths(network)])
+
+
+# ALGORITHM 1
+
+def upper_width(model, lower, length):
+    """Width of the device next to the output, in steps, for a stack whose other devices are lower wide."""
+    return max(1, round(lower * models.upper_to_lower(model, microns(lower), microns(length))))
+
+
+def shape(model, network, size, length):
+    """Widths in steps of every device of a network sized from size by Algorithm 1.
+
+    A lone device takes size. In a stack, the devices away from the output take size and the one next
+    to it the fitted upper to lower ratio of it. Branches in parallel carry equal current: a device
+    takes size and a stack takes the width at which it carries what a device of that size does.
     """
+    if isinstance(network, Transistor):
+        return {network.name: size}
+    widths = {}
+    if isinstance(network, Series):
+        upper = upper_width(model, size, length)
+        for index, term in enumerate(network.terms):
+            widths.update(shape(model, term, upper if index == 0 else size, length))
+        return widths
+    target = device_current(model, size, length).current
+    for branch in network.branches:
+        if isinstance(branch, Transistor):
+            widths[branch.name] = size
+        else:
+            widths.update(shape(model, branch, matched_size(model, branch, target, size, length), length))
+    return widths
+
+
+def matched_size(model, branch, target, size, length):
+    """Least size at which the branch, every device on, carries at least the target mean current."""
+
+    def carries(trial):
+        return network_current(model, branch, shape(model, branch, trial, length), length).current >= target
+
+    low, high = size, size
+    while not carries(high):
+        low, high = high, high * 2
+        if high > LARGEST_MATCH * size:
+            raise StepError(f"a parallel branch does not carry the current of a {microns(size):g} um device "
+                            f"at {LARGEST_MATCH} times its width")
+    if low == high:
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (low, middle) if carries(middle) else (middle, high)
+    return high
+
+
+def unit_bounds(model, network, length, least, largest):
+    """The least and the largest size whose widths all lie between least and largest, or None."""
+
+    def widest(size):
+        return max(shape(model, network, size, length).values())
+
+    def narrowest(size):
+        return min(shape(model, network, size, length).values())
+
+    # A network with no lone device may reach the least width from a smaller size, but never below
+    # the narrowest device that the model was fitted on.
+    floor = units.steps_above(model.mean.widths[0])
+    low_size = least
+    while narrowest(low_size) < least:
+        low_size += 1
+        if low_size > largest:
+            return None
+    while low_size - 1 >= floor:
+        try:
+            if narrowest(low_size - 1) < least:
+                break
+        except StepError:
+            # A stack next to the output falls below the fitted widths first
+            break
+        low_size -= 1
+    if widest(low_size) > largest:
+        return None
+    low, high = low_size, largest
+    while high - low > 0:
+        middle = (low + high + 1) // 2
+        if widest(middle) <= largest:
+            low = middle
+        else:
+            high = middle - 1
+    return low_size, low
+
+
+# EQUATION 3
+
+@dataclass(frozen=True)
+class Currents:
+    """Worst N and best P path currents of a stage at one corner, mean and nominal."""
+    n_path: tuple
+    p_path: tuple
+    n_mean: float
+    p_mean: float
+    n_nominal: float
+    p_nominal: float
+
+    @property
+    def ratio(self):
+        return self.n_mean / self.p_mean
+
+    @property
+    def nominal_ratio(self):
+        return self.n_nominal / self.p_nominal
+
+
+def swing_factor(model, path, widths, length, vdd):
+    """Mean current over the output's swing from the rail to VDD/2, over the current at |Vds| = VDD.
+
+    The fitted DIBL coefficient gives the fall of a lone device's current as its |Vds| falls to VDD/2.
+    In a stack the node below the device next to the output follows the output down, so a stack is
+    taken to keep its current over that half of the swing.
+    """
+    if len(path) > 1:
+        return 1.0
+    drop = model.dibl_at(microns(widths[path[0]]), microns(length)) * vdd / 2
+    return -math.expm1(-drop) / drop if drop > 0 else 1.0
+
+
+def stage_currents(fits, stage, widths, lengths):
+    """Currents of the worst-timing N path and the best-timing P path of a stage at every corner.
+
+    The rise time follows the P path and the fall time the N path, so their ratio is I_N / I_P. Paths
+    are ranked on the current at |Vds| = VDD, and both currents are then taken over the output's swing.
+    """
+    found = {}
+    for corner, fitted in fits.items():
+        vdd = corners.library()[corner].vdd
+        n_model, p_model = fitted["nmos"], fitted["pmos"]
+        n_path, n_mean = worst_n_path(n_model, stage.pull_down, widths, lengths["nmos"])
+        p_path, p_mean = best_p_path(p_model, stage.pull_up, widths, lengths["pmos"])
+        n_swing = swing_factor(n_model, n_path, widths, lengths["nmos"], vdd)
+        p_swing = swing_factor(p_model, p_path, widths, lengths["pmos"], vdd)
+        n_nominal = math.exp(path_current(n_model, n_path, widths, lengths["nmos"]).mean)
+        p_nominal = math.exp(path_current(p_model, p_path, widths, lengths["pmos"]).mean)
+        found[corner] = Currents(n_path, p_path, n_mean * n_swing, p_mean * p_swing,
+                                 n_nominal * n_swing, p_nominal * p_swing)
+    return found
+
+
+def balance(currents):
+    """Sum over the corners of ln(I_N / I_P) with the spread term; zero where the corners are centred."""
+    return sum(math.log(entry.ratio) for entry in currents.values())
+
+
+@dataclass(frozen=True)
+class StageSize:
+    widths: dict
+    units: dict
+    limited: str
+    currents: dict
+    centred: bool
+
+
+def size_stage(fits, stage, lengths, limits, drive):
+    """Both networks of a stage by Algorithm 1, their units set by Equation 3 at both corners.
+
+    The network that cannot keep up stays at its largest size, no device wider than drive fold heights,
+    and the other is bisected on the 10 nm grid to where ln r_tt + ln r_ss changes sign.
+    """
+    shaping = fits[TYPICAL_CORNER]
+    networks = {"nmos": stage.pull_down, "pmos": stage.pull_up}
+    bounds = {}
+    for kind in KINDS:
+        found = unit_bounds(shaping[kind], networks[kind], lengths[kind], limits.least(kind),
+                            drive * limits.height(kind))
+        if found is None:
+            raise StepError(f"stage {stage.output}: the {kind} network cannot be drawn between "
+                            f"{microns(limits.least(kind)):g} and {microns(drive * limits.height(kind)):g} um")
+        bounds[kind] = found
+
+    def evaluate(sizes):
+        widths = {}
+        for kind in KINDS:
+            widths.update(shape(shaping[kind], networks[kind], sizes[kind], lengths[kind]))
+        return widths, stage_currents(fits, stage, widths, lengths)
+
+    largest = {kind: bounds[kind][1] for kind in KINDS}
+    _, currents = evaluate(largest)
+    # A slow rise keeps the pmos at its largest and narrows the nmos
+    limited = "pmos" if balance(currents) >= 0 else "nmos"
+    free = "nmos" if limited == "pmos" else "pmos"
+
+    def value(size):
+        widths, found = evaluate({limited: largest[limited], free: size})
+        return balance(found), widths, found
+
+    low, high = bounds[free]
     results = {}
 
-    def run(candidates):
-        fresh = sorted(set(candidates) - set(results))
-        if fresh:
-            figures = simulate(fresh)
-            for candidate in fresh:
-                check_delays(candidate, figures.get(candidate))
-            results.update({candidate: figures[candidate] for candidate in fresh})
+    def signed(size):
+        if size not in results:
+            results[size] = value(size)
+        # Positive where the free network is too strong
+        return results[size][0] if free == "nmos" else -results[size][0]
 
-    starts = {
-        (n_length, p_length): Candidate(n_length, p_length, limits.n_height, limits.p_height)
-        for n_length in limits.lengths for p_length in limits.lengths
-    }
-    run(starts.values())
-
-    # Brackets with the strong side high
-    brackets = {}
-    for pair, start in starts.items():
-        # A slow rise keeps the pmos at its height and shrinks the nmos
-        if balance(results[start]) >= 0:
-            brackets[pair] = ("nmos", limits.n_width_min - 1, limits.n_height)
-        else:
-            brackets[pair] = ("pmos", limits.p_width_min - 1, limits.p_height)
-
-    for _ in range(rounds):
-        probes = {}
-        for pair, (kind, low, high) in brackets.items():
-            if high - low > 1:
-                probes[pair] = starts[pair].with_width(kind, (low + high) // 2)
-        if not probes:
-            return results
-        run(probes.values())
-        for pair, probe in probes.items():
-            kind, low, high = brackets[pair]
-            value = balance(results[probe])
+    if signed(low) > 0:
+        chosen, centred = low, False
+    else:
+        while high - low > 1:
             middle = (low + high) // 2
-            strong = value >= 0 if kind == "nmos" else value <= 0
-            brackets[pair] = (kind, low, middle) if strong else (kind, middle, high)
-    raise StepError(f"the width bisection did not settle in {rounds} rounds")
+            if signed(middle) > 0:
+                high = middle
+            else:
+                low = middle
+        chosen = min((low, high), key=lambda size: (abs(signed(size)), size))
+        centred = True
+    _, widths, currents = results[chosen]
+    return StageSize(widths, {limited: largest[limited], free: chosen}, limited, currents, centred)
 
 
-# BENCH
+# WHOLE ARCS
 
-def bench_cell(cell):
-    """Input, output and polarity of a cell that the nominal balance can size."""
-    if len(cell.stages) != 1 or len(cell.inputs) != 1 or len(cell.outputs) != 1:
-        raise StepError(f"{cell.name}: the nominal balance sizes single-stage cells "
-                        "with one input and one output so far")
-    source, output = cell.inputs[0], cell.outputs[0]
-    low = cell.evaluate({source: 0})[output]
-    high = cell.evaluate({source: 1})[output]
-    if low == high:
-        raise StepError(f"{cell.name}: output {output} does not follow input {source}")
-    return source, output, low == 1
+def gate_area(cell, widths, lengths, net):
+    """Gate area in um2 on a net, which sets the load of the stage that drives it."""
+    return sum(microns(widths[device.name]) * microns(lengths[device.type])
+               for device in cell.devices if device.gate == net)
 
 
-def parameter_text(steps):
-    return f"{steps * units.SIZING_STEP}n"
+def stage_loads(cell, widths, lengths, external):
+    return {stage.output: gate_area(cell, widths, lengths, stage.output)
+            + (external if stage.output in cell.outputs else 0.0) for stage in cell.stages}
 
 
-def candidate_parameters(cell, candidate):
-    parameters = {}
-    for device in cell.devices:
-        width, length = candidate.size(device.type)
-        parameters[f"w_{device.name}"] = parameter_text(width)
-        parameters[f"l_{device.name}"] = parameter_text(length)
-    return parameters
+def chains(cell):
+    """Every chain of stages from an input pin to an output pin, as (input, output, stage indices)."""
+    feeds = {index: [other for other in range(len(cell.stages))
+                     if any(device.gate == stage.output for device in cell.devices if device.stage == other)]
+             for index, stage in enumerate(cell.stages)}
+    found = []
+
+    def walk(pin, trail):
+        stage = cell.stages[trail[-1]]
+        if stage.output in cell.outputs:
+            found.append((pin, stage.output, tuple(trail)))
+        for following in feeds[trail[-1]]:
+            if following not in trail:
+                walk(pin, trail + [following])
+
+    for pin in cell.inputs:
+        for index in range(len(cell.stages)):
+            if any(device.gate == pin for device in cell.devices if device.stage == index):
+                walk(pin, [index])
+    if not found:
+        raise StepError(f"{cell.name}: no chain of stages leads from an input to an output")
+    return found
 
 
-def bench_deck(cell, corner_name, candidates):
-    if corner_name not in corners.library() or corner_name not in EDGE_SCALE:
-        raise StepError(f"the sizing bench has no time scale for {corner_name}")
-    corner = corners.library()[corner_name]
-    scale = EDGE_SCALE[corner_name]
-    source, output, inverting = bench_cell(cell)
-    supplies = {cell.power: "vdd", cell.ground: "vss"}
-
-    fields = {device.name: f"w={{w_{device.name}}} l={{l_{device.name}}} ng=1" for device in cell.devices}
-    first = candidate_parameters(cell, candidates[0])
-    netlist = corners.lines(corner)
-    netlist.append(".param " + " ".join(f"{name}={value}" for name, value in first.items()))
-    netlist += subckt_lines(cell, fields, prefix="X")
-
-    # Driver, device under test and its fanout
-    vdd = corner.vdd
-    start, ramp, window = scale, scale, WINDOW * scale
-    second = start + ramp + window
-    netlist += [
-        f"Vvdd vdd 0 {vdd:g}",
-        "Vvss vss 0 0",
-        f"Vsource source 0 pwl(0 0 {start:.6g} 0 {start + ramp:.6g} {vdd:g} "
-        f"{second:.6g} {vdd:g} {second + ramp:.6g} 0)",
-        instance(cell, "driver", {source: "source", output: "dut_in", **supplies}),
-        instance(cell, "dut", {source: "dut_in", output: "dut_out", **supplies}),
-    ]
-    for index in range(1, FANOUT + 1):
-        netlist.append(instance(cell, f"load{index}", {source: "dut_out", output: f"load_out{index}", **supplies}))
-
-    # Output rising follows a falling input when the cell inverts
-    half = f"{vdd / 2:g}"
-    before_rise = "fall" if inverting else "rise"
-    before_fall = "rise" if inverting else "fall"
-    measures = [
-        ("delay_rise", f"trig v(dut_in) val={half} {before_rise}=1 targ v(dut_out) val={half} rise=1"),
-        ("delay_fall", f"trig v(dut_in) val={half} {before_fall}=1 targ v(dut_out) val={half} fall=1"),
-    ]
-    step = scale / STEPS_PER_SCALE
-    stop = second + ramp + window
-    points = [point_lines(index, candidate_parameters(cell, candidate), step, stop, measures)
-              for index, candidate in enumerate(candidates)]
-    return deck_text(COMMAND, netlist, points)
+def single_pin(cell, text, what):
+    """The pin of a flip-flop expression of one pin, and the level at which it is active."""
+    found = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", text)
+    if not found or found.group(2) not in cell.inputs:
+        raise StepError(f"{cell.name}: the sizing reads a {what} of one input pin, not '{text}'")
+    return found.group(2), 0 if found.group(1) else 1
 
 
-def measure(cell, candidates, folder, corner_names=None, jobs=2, label="run"):
-    """Rise and fall delays in ns of each candidate at each corner."""
-    candidates = list(candidates)
-    corner_names = list(corner_names or corners.library())
-    chunks = max(1, jobs // len(corner_names))
-    size = math.ceil(len(candidates) / chunks)
-    work = []
-    for corner_name in corner_names:
-        for chunk in range(chunks):
-            part = candidates[chunk * size:(chunk + 1) * size]
-            if part:
-                folder_name = Path(folder) / f"{label}_{corner_name}_{chunk}"
-                deck = bench_deck(cell, corner_name, part)
-                work.append((corner_name, part, Job(folder_name, deck, len(part), MEASURES)))
-    figures = run_jobs([job for _, _, job in work], workers=jobs)
-    results = {candidate: {} for candidate in candidates}
-    for (corner_name, part, _), points in zip(work, figures):
-        for candidate, point in zip(part, points):
-            results[candidate][corner_name] = {
-                "rise": point["delay_rise"] * 1e9,
-                "fall": point["delay_fall"] * 1e9,
-            }
-    return results
+def unit_steps(cell, values, state):
+    """The stages switched in unit steps after the inputs change, each with the stage that set it off.
+
+    A stage switches one step after the last of its gates to move. The cause of a stage is the stage
+    whose output moved in the step before, or None where an input pin moved.
+    """
+    levels = {**state, **values}
+    moved = {pin for pin in cell.inputs if state.get(pin) != values[pin]}
+    causes = {}
+    for _ in range(4 * len(cell.stages)):
+        switching = []
+        for index, stage in enumerate(cell.stages):
+            down = conduction(stage.pull_down, levels, "nmos")
+            up = conduction(stage.pull_up, levels, "pmos")
+            level = {(1, 0): 0, (0, 1): 1}.get((down, up))
+            if level is not None and level != levels[stage.output]:
+                switching.append((index, level))
+        if not switching:
+            return levels, causes
+        drivers = {stage.output: index for index, stage in enumerate(cell.stages)}
+        for index, level in switching:
+            gates = [device.gate for device in cell.devices if device.stage == index and device.gate in moved]
+            causes[index] = drivers.get(gates[0]) if gates else None
+        for index, level in switching:
+            levels[cell.stages[index].output] = level
+        moved = {cell.stages[index].output for index, _ in switching}
+    raise StepError(f"{cell.name} does not settle in {4 * len(cell.stages)} unit steps after {values}")
 
 
-# STEP
+def clock_chains(cell):
+    """Every output of a flip-flop as (clock, output, chain it rises along, chain it falls along).
 
-def size_cell(cell, limits, folder, jobs):
-    bench_cell(cell)
-    counter = itertools.count()
+    The flip-flop is cleared and then takes a 1 and a 0 on its data pin, so that every output both
+    rises and falls on the active clock edge. Each chain is traced back from the output through the
+    unit steps that the edge sets off.
+    """
+    clock, active = single_pin(cell, cell.flipflop.clocked_on, "clock")
+    data, _ = single_pin(cell, cell.flipflop.next_state, "next state")
+    clear, cleared = single_pin(cell, cell.flipflop.clear, "clear")
+    idle = 1 - active
+    released = 1 - cleared
+    nets = [stage.output for stage in cell.stages]
 
-    def simulate(candidates):
-        return measure(cell, candidates, folder, jobs=jobs, label=f"round{next(counter):02d}")
+    def settled(values, levels):
+        return cell.settle(values, {net: levels[net] for net in nets})
 
-    results = search(limits, simulate)
-    return choose(results, limits), results
+    state = settled({clock: idle, data: 0, clear: cleared}, dict.fromkeys(nets))
+    state = settled({clock: idle, data: 0, clear: released}, state)
+
+    found = {output: {} for output in cell.outputs}
+    drivers = {stage.output: index for index, stage in enumerate(cell.stages)}
+    for value in (1, 0):
+        state = settled({clock: idle, data: value, clear: released}, state)
+        after, causes = unit_steps(cell, {clock: active, data: value, clear: released}, state)
+        for output in cell.outputs:
+            if after[output] == state[output]:
+                continue
+            chain = [drivers[output]]
+            while causes[chain[0]] is not None:
+                chain.insert(0, causes[chain[0]])
+            found[output]["rise" if after[output] else "fall"] = tuple(chain)
+        state = after
+    arcs = []
+    for output in cell.outputs:
+        if set(found[output]) != {"rise", "fall"}:
+            raise StepError(f"{cell.name}: {output} does not both rise and fall after the edges of {clock}")
+        arcs.append((clock, output, found[output]["rise"], found[output]["fall"]))
+    return arcs
 
 
-def rounded(value, digits):
+def edge_chains(cell):
+    """Every arc as (input, output, chain its output rises along, chain it falls along).
+
+    A flip-flop's outputs move on one edge of its clock alone, along chains traced at switch level.
+    Its data and clear pins start no delay arc of the balance.
+    """
+    if cell.flipflop:
+        return clock_chains(cell)
+    return [(pin, output, chain, chain) for pin, output, chain in chains(cell)]
+
+
+def chain_delays(chain, sized, loads, corner, nominal=False):
+    """Rise and fall delay of the chain's output, in um2 of gate per A; every stage inverts."""
+    rise = fall = 0.0
+    edge = "rise"
+    for index in reversed(chain):
+        stage_size = sized[index]
+        entry = stage_size.currents[corner]
+        n_current = entry.n_nominal if nominal else entry.n_mean
+        p_current = entry.p_nominal if nominal else entry.p_mean
+        load = loads[stage_size.output]
+        if edge == "rise":
+            rise += load / p_current
+            fall += load / n_current
+        else:
+            rise += load / n_current
+            fall += load / p_current
+        edge = "fall" if edge == "rise" else "rise"
+    return rise, fall
+
+
+@dataclass(frozen=True)
+class SizedStage:
+    output: str
+    drive: int
+    size: StageSize
+
+    @property
+    def currents(self):
+        return self.size.currents
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    rise_stages: tuple
+    fall_stages: tuple
+    ratio: dict
+    nominal_ratio: dict
+    slow_delay: float
+
+
+def arcs_of(cell, sized, widths, lengths, external):
+    loads = stage_loads(cell, widths, lengths, external)
+    found = []
+    for pin, output, rising, lowering in edge_chains(cell):
+
+        def delays(corner, nominal=False):
+            return (chain_delays(rising, sized, loads, corner, nominal)[0],
+                    chain_delays(lowering, sized, loads, corner, nominal)[1])
+
+        ratio, nominal_ratio = {}, {}
+        for corner in sized[0].currents:
+            rise, fall = delays(corner)
+            ratio[corner] = rise / fall
+            rise, fall = delays(corner, nominal=True)
+            nominal_ratio[corner] = rise / fall
+        found.append(Arc(pin, output, tuple(cell.stages[index].output for index in rising),
+                         tuple(cell.stages[index].output for index in lowering), ratio, nominal_ratio,
+                         max(delays(SLOW_CORNER))))
+    return found
+
+
+def worst_arc(arcs):
+    """The arc whose ratio lies furthest from 1 at either corner; the first listed among equals."""
+    return max(arcs, key=lambda arc: max(abs(math.log(value)) for value in arc.ratio.values()))
+
+
+# CELL
+
+@dataclass(frozen=True)
+class Candidate:
+    lengths: dict
+    stages: tuple
+    widths: dict
+    arcs: tuple
+    width: int
+    fits: bool
+
+    @property
+    def score(self):
+        return max(abs(math.log(value)) for value in worst_arc(self.arcs).ratio.values())
+
+    @property
+    def slow_delay(self):
+        return max(arc.slow_delay for arc in self.arcs)
+
+    def ratios(self):
+        """Every predicted ratio, balanced and nominal, of every arc and every stage at every corner."""
+        for arc in self.arcs:
+            yield from arc.ratio.values()
+            yield from arc.nominal_ratio.values()
+        for sized in self.stages:
+            for entry in sized.currents.values():
+                yield entry.ratio
+                yield entry.nominal_ratio
+
+    def inside(self, window, margin=1.0):
+        """Every predicted ratio inside the window narrowed by margin at both ends.
+
+        Stages count as well as whole arcs, because opposite skews of two stages cancel in the arc only
+        as far as the estimated loads weigh them right.
+        """
+        low, high = window
+        return all(low * margin <= value <= high / margin for value in self.ratios())
+
+    def label(self):
+        return f"L {microns(self.lengths['nmos']):g} um (N) and {microns(self.lengths['pmos']):g} um (P)"
+
+
+def device_records(cell, widths, lengths):
+    return {device.name: {"type": device.type, "w": microns(widths[device.name]),
+                          "l": microns(lengths[device.type]), "fingers": 1}
+            for device in cell.devices}
+
+
+def folded_width(cell, widths, lengths, limits, row):
+    pairs = fold.cell_pairs(cell, device_records(cell, widths, lengths), row)
+    return fold.cell_width(pairs, limits.p_height, limits.n_height, row)
+
+
+def size_at(cell, fits, lengths, limits, row, goal, external):
+    sized = []
+    widths = {}
+    for stage in cell.stages:
+        found = size_stage(fits, stage, lengths, limits, stage.drive)
+        sized.append(SizedStage(stage.output, stage.drive, found))
+        widths.update(found.widths)
+    load = external(widths, lengths) if callable(external) else external
+    arcs = arcs_of(cell, sized, widths, lengths, load)
+    width = folded_width(cell, widths, lengths, limits, row)
+    return Candidate(lengths, tuple(sized), widths, tuple(arcs), width, width <= goal)
+
+
+def choose(candidates, window):
+    """The fitting candidate of least ss delay whose predicted ratios lie inside the window.
+
+    The window is first narrowed by the tolerance to which the tests hold the prediction to ngspice.
+    Where no candidate lies inside even the whole window, the best centred one is taken.
+    """
+    fitting = [candidate for candidate in candidates if candidate.fits]
+    if not fitting:
+        raise StepError("no pair of gate lengths fits the kit neighbour's width")
+    for margin in (PREDICTION_TOLERANCE, 1.0):
+        inside = [candidate for candidate in fitting if candidate.inside(window, margin)]
+        if inside:
+            return min(inside, key=lambda candidate: (candidate.slow_delay, candidate.score,
+                                                      candidate.lengths["nmos"], candidate.lengths["pmos"]))
+    return min(fitting, key=lambda candidate: (candidate.score, candidate.slow_delay,
+                                               candidate.lengths["nmos"], candidate.lengths["pmos"]))
+
+
+def size_cell(cell, fits, limits, row, goal, window, external):
+    candidates = []
+    for n_length, p_length in itertools.product(limits.lengths, repeat=2):
+        lengths = {"nmos": n_length, "pmos": p_length}
+        try:
+            candidates.append(size_at(cell, fits, lengths, limits, row, goal, external))
+        except StepError as error:
+            raise StepError(f"{cell.name} at L {microns(n_length):g} um (N) and {microns(p_length):g} um (P): "
+                            f"{error}") from None
+    return choose(candidates, window), candidates
+
+
+def reference_load(cell):
+    """Gate area of FANOUT inputs of the reference cell, as a function of its own sizes."""
+
+    def load(widths, lengths):
+        return FANOUT * gate_area(cell, widths, lengths, cell.inputs[0])
+
+    return load
+
+
+# RECORD
+
+def rounded(value, digits=4):
     return round(value, digits) + 0.0
 
 
-def figures_record(figures):
+def arc_record(arc):
+    return {"input": arc.pin, "output": arc.output, "rise_stages": list(arc.rise_stages),
+            "fall_stages": list(arc.fall_stages),
+            "ratio": {corner: rounded(value) for corner, value in arc.ratio.items()},
+            "nominal_ratio": {corner: rounded(value) for corner, value in arc.nominal_ratio.items()}}
+
+
+def stage_record(cell, index, sized):
+    size = sized.size
     return {
-        "ratio": {corner: rounded(delays["rise"] / delays["fall"], 4) for corner, delays in figures.items()},
-        "delay_ns": {corner: {edge: rounded(delays[edge], 3) for edge in EDGES}
-                     for corner, delays in figures.items()},
+        "output": sized.output,
+        "devices": [device.name for device in cell.devices if device.stage == index],
+        "drive": sized.drive,
+        "limited": size.limited,
+        "centred": size.centred,
+        "unit_um": {kind: microns(value) for kind, value in sorted(size.units.items())},
+        "worst_n_path": {corner: list(entry.n_path) for corner, entry in size.currents.items()},
+        "best_p_path": {corner: list(entry.p_path) for corner, entry in size.currents.items()},
+        "ratio": {corner: rounded(entry.ratio) for corner, entry in size.currents.items()},
+        "nominal_ratio": {corner: rounded(entry.nominal_ratio) for corner, entry in size.currents.items()},
     }
 
 
-def device_record(cell, candidate):
-    records = {}
-    for device in cell.devices:
-        width, length = candidate.size(device.type)
-        records[device.name] = {"type": device.type, "w": units.step_microns(width),
-                                "l": units.step_microns(length), "fingers": 1}
-    return records
+def cell_ratio(arcs, field):
+    """The ratio furthest from 1 over the arcs, at each corner."""
+    corners_found = getattr(arcs[0], field)
+    return {corner: rounded(max((getattr(arc, field)[corner] for arc in arcs),
+                                key=lambda value: abs(math.log(value))))
+            for corner in corners_found}
 
 
-def sizing_text(cell, chosen, results, limits):
-    candidates = []
-    for candidate in sorted(results):
-        figures = results[candidate]
-        entry = {
-            "n": {"w": units.step_microns(candidate.n_width), "l": units.step_microns(candidate.n_length)},
-            "p": {"w": units.step_microns(candidate.p_width), "l": units.step_microns(candidate.p_length)},
-            "score": rounded(score(figures), 4),
-        }
-        entry.update(figures_record(results[candidate]))
-        candidates.append(entry)
-    document = {
+def sizing_document(cell, chosen, candidates, goal, row, window):
+    return {
         "cell": cell.name,
         "method": METHOD,
-        "devices": device_record(cell, chosen),
-        "limits": {
-            "n_height_max": units.step_microns(limits.n_height),
-            "p_height_max": units.step_microns(limits.p_height),
-            "n_width_min": units.step_microns(limits.n_width_min),
-            "p_width_min": units.step_microns(limits.p_width_min),
-            "length_max": units.step_microns(limits.length_max),
-            "lengths": [units.step_microns(length) for length in limits.lengths],
-        },
-        "candidates": candidates,
+        "neighbour": cell.neighbour,
+        "lengths": {kind: microns(value) for kind, value in chosen.lengths.items()},
+        "devices": device_records(cell, chosen.widths, chosen.lengths),
+        "stages": [stage_record(cell, index, sized) for index, sized in enumerate(chosen.stages)],
+        "arcs": [arc_record(arc) for arc in chosen.arcs],
+        "window": list(window),
+        "in_window": chosen.inside(window),
+        "inside_margin": chosen.inside(window, PREDICTION_TOLERANCE),
+        "ratio": cell_ratio(chosen.arcs, "ratio"),
+        "nominal_ratio": cell_ratio(chosen.arcs, "nominal_ratio"),
+        "width": units.microns(chosen.width),
+        "area_um2": rounded(units.microns(chosen.width) * units.microns(row.height), 4),
+        "neighbour_width": units.microns(goal),
+        "neighbour_area_um2": rounded(units.microns(goal) * units.microns(row.height), 4),
+        "candidates": [
+            {"l_n": microns(candidate.lengths["nmos"]), "l_p": microns(candidate.lengths["pmos"]),
+             "score": rounded(candidate.score), "fits": candidate.fits, "in_window": candidate.inside(window),
+             "width": units.microns(candidate.width)}
+            for candidate in candidates
+        ],
     }
-    document.update(figures_record(results[chosen]))
-    return record_text(COMMAND, document)
 
 
 def read_record(path, cell):
@@ -409,6 +741,10 @@ def read_record(path, cell):
         fail("cell", f"names {record.get('cell')!r}, not {cell.name}")
     check_devices(record.get("devices"), cell, fail)
     return record
+
+
+def positive_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < math.inf
 
 
 def check_devices(devices, cell, fail):
@@ -438,42 +774,158 @@ def check_devices(devices, cell, fail):
             fail(f"{field}.fingers", f"is {fingers!r}, not a positive whole number")
 
 
-def summary(cell, chosen, figures):
+# REPORT
+
+def summary(cell, document):
     lines = [f"{cell.name}", f"  {'device':<8}{'type':<6}{'w (um)':>8}{'l (um)':>8}"]
-    for name, record in device_record(cell, chosen).items():
+    for name, record in document["devices"].items():
         lines.append(f"  {name:<8}{record['type']:<6}{record['w']:>8.2f}{record['l']:>8.2f}")
-    lines.append(f"  {'corner':<14}{'rise (ns)':>11}{'fall (ns)':>11}{'ratio':>8}")
-    for corner, delays in figures.items():
-        ratio = delays["rise"] / delays["fall"]
-        lines.append(f"  {corner:<14}{delays['rise']:>11.2f}{delays['fall']:>11.2f}{ratio:>8.3f}")
+    ratios = "  ".join(f"{corner} {value:.3f} (nominal {document['nominal_ratio'][corner]:.3f})"
+                       for corner, value in document["ratio"].items())
+    lines.append(f"  predicted ratio {ratios}")
+    lines.append(f"  folded {document['width']:g} um against {document['neighbour']} at "
+                 f"{document['neighbour_width']:g} um")
     return "\n".join(lines)
 
+
+def report_text(documents):
+    corner_names = list(corners.library())
+    lines = [
+        f"<!-- Generated by {COMMAND} (make library) from zitrim/size.py -->",
+        "",
+        "# Cell sizes",
+        "",
+        "We size every cell of cells/ by Algorithm 1 of \"Sub-Threshold Standard Cell Sizing Methodology and "
+        "Library Comparison\" (Section 2.5) on the networks of its description, from the fitted models in "
+        "models/. No simulation runs in this step. The figures below come from `zitrim size` in `make library` "
+        "on the committed models and template.",
+        "",
+        "## Method",
+        "",
+        "- Devices in parallel carry equal current. A lone device takes the unit width, and a stack beside it "
+        "takes the least width at which it carries as much with every device on.",
+        "- In a stack the devices away from the output take the unit width and the one next to it the fitted "
+        "upper to lower ratio of it, which gives the most stack current.",
+        "- Equation 3 balances the mean current of the worst N path against that of the best P path, the spread "
+        "term included, each taken over the output's swing from the rail to VDD/2. The network that cannot "
+        "keep up stays at its largest, and the other is set on the 10 nm grid where ln r_tt + ln r_ss is "
+        "nearest zero.",
+        "- No device is wider than its stage's drive times the template's largest diffusion height, and the cell, "
+        "folded at those heights, must be no wider than its kit neighbour.",
+        "- Every pair of gate lengths from 0.13 to 0.5 um is sized. We keep the one of least predicted ss delay "
+        "whose predicted ratios, of every stage and whole arc, lie inside the specification's window narrowed "
+        f"by {round((PREDICTION_TOLERANCE - 1) * 100)}%, the tolerance to which the tests hold the prediction "
+        "to ngspice. Where none does, the whole window is used, and then the best centred pair.",
+        "- A stage drives the gate area on its output, and the last stage four zt_inv_1 inputs as on the ratio "
+        "bench. Drain and wire capacitance are left out of the loads.",
+        "- The spread constraint of the architecture, which would hold the sigma of ln(delay) of each edge to "
+        "the kit neighbour's, is not applied yet.",
+        "",
+        "The balanced ratio is the rise to fall delay ratio of the mean currents, which Equation 3 centres. "
+        "The nominal ratio leaves the spread term out and is what a nominal ngspice run should read. For a "
+        "cell of several stages both are those of the whole arc furthest from 1. A flip-flop's arcs run from "
+        "its clock along the stages that switch, in unit steps, after the active edge, so an output may rise "
+        "and fall through different numbers of stages.",
+        "",
+        "The unit tests hold the nominal ratio of zt_nand2_1 and zt_nor2_1, and the whole-arc ratio of "
+        "zt_clkbuf_2, to 10% of a nominal ngspice run of every arc at both corners. The same run on the other "
+        "combinational cells lists the side states that miss by more, where a parallel device beside the "
+        "predicted path is on or the far end of a stack switches.",
+        "",
+        "## Results",
+        "",
+        "| Cell | L N / P (um) | "
+        + " | ".join(f"Balanced {name}" for name in corner_names) + " | "
+        + " | ".join(f"Nominal {name}" for name in corner_names)
+        + " | Area (um2) | Neighbour | Neighbour area (um2) |",
+        "|---|---|" + "---|" * (2 * len(corner_names)) + "---|---|---|",
+    ]
+    for document in documents:
+        lengths = f"{document['lengths']['nmos']:g} / {document['lengths']['pmos']:g}"
+        balanced = " | ".join(f"{document['ratio'][name]:.3f}" for name in corner_names)
+        nominal = " | ".join(f"{document['nominal_ratio'][name]:.3f}" for name in corner_names)
+        lines.append(f"| {document['cell']} | {lengths} | {balanced} | {nominal} | "
+                     f"{document['area_um2']:.2f} | {document['neighbour']} | "
+                     f"{document['neighbour_area_um2']:.2f} |")
+
+    outside = [document["cell"] for document in documents if not document["in_window"]]
+    narrow = [document["cell"] for document in documents if document["in_window"] and not document["inside_margin"]]
+    uncentred = [f"{document['cell']} ({', '.join(stage['output'] for stage in document['stages'] if not stage['centred'])})"
+                 for document in documents if not all(stage["centred"] for stage in document["stages"])]
+    lines.append("")
+    if outside:
+        lines.append("These cells have a predicted ratio outside the specification's window: "
+                     + ", ".join(outside) + ".")
+    else:
+        lines.append("Every predicted ratio lies inside the specification's window at both corners.")
+    if narrow:
+        lines.append("These cells have a predicted ratio inside the window but within the prediction's "
+                     "tolerance of its edge: " + ", ".join(narrow) + ".")
+    if uncentred:
+        lines.append("In these cells a stage stays at the least width of its stronger network, whose balance "
+                     "therefore leans away from zero: " + ", ".join(uncentred) + ".")
+
+    lines += ["", "## Devices", "", "| Cell | Stage | Drive | N widths (um) | P widths (um) |", "|---|---|---|---|---|"]
+    for document in documents:
+        for stage in document["stages"]:
+            widths = {kind: " ".join(f"{name} {document['devices'][name]['w']:g}" for name in stage["devices"]
+                                     if document["devices"][name]["type"] == kind) for kind in KINDS}
+            lines.append(f"| {document['cell']} | {stage['output']} | {stage['drive']} | {widths['nmos']} | "
+                         f"{widths['pmos']} |")
+    return "\n".join(lines) + "\n"
+
+
+# STEP
 
 def arguments(parser):
     parser.add_argument("--cells", nargs="+", metavar="CELL", help="size only these cells")
     parser.add_argument("--cell-folder", default="cells", help="folder of the cell descriptions")
     parser.add_argument("--template", help="template to read instead of <build>/template.toml")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--models", default=str(models.FOLDER), help="folder of the fitted models")
+    parser.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the ratio window")
 
 
 def run(args):
     build = Path(args.build)
-    heights = read_template(args.template or build / "template.toml")
-    if args.jobs < 1:
-        raise StepError("--jobs must be at least 1")
+    template_data = template.load(args.template or build / "template.toml")
     rules = kit.read_rules()
+    limits = library_limits(template_data, rules)
+    row = fold.row_of(template_data)
     lef_text = kit.stdcell_lef().read_text()
+    fits = read_fits(args.models)
     cells = load_cells(args.cell_folder, args.cells)
+    windows = {cell.name: ratio_window(args.limits, cell.name) for cell in cells}
+    goals = {cell.name: units.database_units(neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
+             for cell in cells}
+
+    # The reference cell loads every other cell's arc, so it is sized first
+    reference = next((cell for cell in cells if cell.name == REFERENCE_CELL), None) \
+        or load_cells(args.cell_folder, [REFERENCE_CELL])[0]
+    reference_goal = units.database_units(neighbour_width(lef_text, reference.neighbour), "the reference width")
+    reference_window = ratio_window(args.limits, REFERENCE_CELL)
+    chosen_reference, _ = size_cell(reference, fits, limits, row, reference_goal, reference_window,
+                                    reference_load(reference))
+    external = reference_load(reference)(chosen_reference.widths, chosen_reference.lengths)
+
+    # Nothing of an earlier run stays behind when this one fails
+    report = build / "doc" / "sizing.md"
+    targets = [build / "sizing" / f"{cell.name}.json" for cell in cells]
+    targets += [build / "cdl" / f"{cell.name}.cdl" for cell in cells]
+    for target in targets + ([] if args.cells else [report]):
+        target.unlink(missing_ok=True)
+
+    documents = {}
     for cell in cells:
-        bench_cell(cell)
+        load = reference_load(cell) if cell.name == REFERENCE_CELL else external
+        chosen, candidates = size_cell(cell, fits, limits, row, goals[cell.name], windows[cell.name], load)
+        documents[cell.name] = sizing_document(cell, chosen, candidates, goals[cell.name], row, windows[cell.name])
+
     for cell in cells:
-        limits = cell_limits(cell, heights, rules, lef_text)
-        chosen, results = size_cell(cell, limits, build / "sizing" / "runs" / cell.name, args.jobs)
-        sizing = build / "sizing" / f"{cell.name}.json"
-        sizing.parent.mkdir(parents=True, exist_ok=True)
-        sizing.write_text(sizing_text(cell, chosen, results, limits))
-        sizes = {name: (record["w"], record["l"], record["fingers"])
-                 for name, record in device_record(cell, chosen).items()}
+        document = documents[cell.name]
+        write_whole(build / "sizing" / f"{cell.name}.json", record_text(COMMAND, document))
+        sizes = {name: (record["w"], record["l"], record["fingers"]) for name, record in document["devices"].items()}
         write_cdl(cell, sizes, build / "cdl" / f"{cell.name}.cdl", COMMAND)
-        print(summary(cell, chosen, results[chosen]))
-        print(f"  {len(results)} candidates simulated at {len(corners.library())} corners")
+        print(summary(cell, document))
+    if not args.cells:
+        write_whole(report, report_text(list(documents.values())))
+        print(f"zitrim size: wrote {report}")

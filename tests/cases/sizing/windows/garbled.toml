@@ -1,0 +1,2 @@
+[[spec]
+name = "zt_inv_1_ratio_min"

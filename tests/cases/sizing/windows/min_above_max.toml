@@ -1,0 +1,9 @@
+[[spec]]
+name = "zt_inv_1_ratio_min"
+figure = "ratio_zt_inv_1.ratio_min"
+min = 1.25
+
+[[spec]]
+name = "zt_inv_1_ratio_max"
+figure = "ratio_zt_inv_1.ratio_max"
+max = 0.8

@@ -1,0 +1,27 @@
+name = "stack_nmos"
+function = "Y = !(A & B)"
+neighbour = "sg13g2_nand2_1"
+ports = ["Y", "A", "B", "VDD", "VSS"]
+
+[pins.Y]
+direction = "output"
+function = "!(A & B)"
+
+[pins.A]
+direction = "input"
+
+[pins.B]
+direction = "input"
+
+[pins.VDD]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"
+
+[[stage]]
+output = "Y"
+pull_down = "MN0:A & MN1:B"
+pull_up = "MP0:A | MP1:B"

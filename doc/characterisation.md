@@ -50,17 +50,17 @@ Liberty and Verilog read the same operators with different precedence. Liberty b
 
 | Corner | Rise delay (ns) | Fall delay (ns) | Ratio | Input slew, rise and fall (ns) |
 |---|---|---|---|---|
-| tt_0p30V_25C | 44.77 | 44.78 | 0.9997 | 16.7, 17.5 |
-| ss_0p30V_25C | 462.3 | 459.1 | 1.007 | 172.4, 180.9 |
+| tt_0p30V_25C | 44.77 | 45.28 | 0.9888 | 16.6, 17.7 |
+| ss_0p30V_25C | 465.0 | 469.8 | 0.9898 | 172.7, 185.8 |
 
 ## Known offsets
 
-The Liberty tables predict a slower fanout of four than the bench measures. Interpolated at the bench's input slew and at four times the pin capacitance, the tt tables give 49.2 ns (rise) and 49.9 ns (fall), and the ss tables 506.9 ns and 509.9 ns, about 10% above the bench. Charge over swing counts the charge that the load inverters draw through their gate to drain capacitance after the edge has passed its 50% point, and that charge does little to slow the edge. Timing of the block on these tables is therefore pessimistic for setup and optimistic for hold by about that much on short nets.
+The Liberty tables predict a slower fanout of four than the bench measures. Interpolated at the bench's input slew and at four times the pin capacitance, the tt tables give 49.1 ns (rise) and 50.7 ns (fall), and the ss tables 508.3 ns and 525.5 ns, 9 to 12% above the bench. Charge over swing counts the charge that the load inverters draw through their gate to drain capacitance after the edge has passed its 50% point, and that charge does little to slow the edge. Timing of the block on these tables is therefore pessimistic for setup and optimistic for hold by about that much on short nets.
 
 The falling output of zt_inv_1 has a small negative internal energy at many points, down to -1.6e-5 pJ in the tt table against about 1.9e-4 pJ on the rise. The input's rising edge pushes charge back into the supply through the pmos gate to source capacitance while the output falls. The sum of rise and fall, which sign-off compares with ngspice, is positive.
 
 ## Checks of our own
 
-Sign-off repeats the delays, slews, capacitances, leakage and energies with its own ngspice runs. Besides that, `make library-tests` runs a deck of its own on the extracted zt_inv_1 at the tt point where rise and fall differ most, and holds both delays to 2% and to the right edge. On the library of this commit that point is the largest slew and the smallest load, where the table gives 92.99 ns (rise) and 98.05 ns (fall) and the deck 93.17 ns and 98.16 ns. The unit tests hold the specify delays to the table entries at the stated point, the energy of one point to a hand calculation, and the ratio pickers to unequal values in both orders.
+Sign-off repeats the delays, slews, capacitances, leakage and energies with its own ngspice runs. Besides that, `make library-tests` runs a deck of its own on the extracted zt_inv_1 at the tt point where rise and fall differ most, and holds both delays to 2% and to the right edge. On the library of this commit that point is the largest slew and the smallest load, where the table gives 94.22 ns (rise) and 100.13 ns (fall) and the deck 94.39 ns and 100.26 ns. The unit tests hold the specify delays to the table entries at the stated point, the energy of one point to a hand calculation, and the ratio pickers to unequal values in both orders.
 
-The step parses each library it has made before it writes anything, and fails when an index of a timing or power table runs past the input's `max_transition` or the output's `max_capacitance`. Both limits are the last index of the tables, and the library tests hold the built libraries to that. A run with `--cells` that names only some of the described cells writes its views to build/charac/subset/ and leaves build/lib/ and build/verilog/ alone, because each library's indices come from its own run's calibration. A library of a corner that the limits no longer list is removed.
+The step parses each library it has made before it writes anything, and fails when an index of a timing or power table runs past the input's `max_transition` or the output's `max_capacitance`. Both limits are the last index of the tables, and the library tests hold the built libraries to that. A run with `--cells` that names only some of the drawn cells (those whose description names a PCell) writes its views to build/charac/subset/ and leaves build/lib/ and build/verilog/ alone, because each library's indices come from its own run's calibration. A library of a corner that the limits no longer list is removed.
