@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from zitrim import characterise, corners, fold, kit, size, template, units
+from zitrim import characterise, corners, size
 from zitrim.cells import instance, load_cell, spice_text
 from zitrim.errors import StepError
 from zitrim.spice import POINT_MARK, Job, deck_text, point_lines, run_jobs
@@ -25,44 +25,16 @@ SETTLED = 0.02
 
 # SIZING
 
-@dataclass(frozen=True)
-class Sizing:
-    fits: dict
-    limits: size.Limits
-    row: object
-    lef_text: str
-    reference: object
-    reference_choice: size.Candidate
-    external: float
-
-
 def sizing(template_path=TEMPLATE, models=MODELS, limits_path=LIMITS):
-    """The inputs of zitrim size and its sized reference cell, as size.run gathers them."""
-    template_data = template.load(template_path)
-    limits = size.library_limits(template_data, kit.read_rules())
-    row = fold.row_of(template_data)
-    lef_text = kit.stdcell_lef().read_text()
-    fits = size.read_fits(models)
-    reference = load_cell(CELLS / f"{size.REFERENCE_CELL}.toml")
-    goal = neighbour_goal(lef_text, reference)
-    window = size.ratio_window(limits_path, reference.name)
-    choice, _ = size.size_cell(reference, fits, limits, row, goal, window, size.reference_load(reference))
-    external = size.reference_load(reference)(choice.widths, choice.lengths)
-    return Sizing(fits, limits, row, lef_text, reference, choice, external)
+    """The setting of zitrim size, with its sized reference cell."""
+    return size.setting(template_path, models, limits_path, load_cell(CELLS / f"{size.REFERENCE_CELL}.toml"))
 
 
-def neighbour_goal(lef_text, cell):
-    return units.database_units(size.neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
-
-
-def size_cell(setup, cell, limits_path=LIMITS):
+def size_cell(setup, cell):
     """The candidate that zitrim size chooses for the cell."""
     if cell.name == setup.reference.name:
         return setup.reference_choice
-    window = size.ratio_window(limits_path, cell.name)
-    choice, _ = size.size_cell(cell, setup.fits, setup.limits, setup.row, neighbour_goal(setup.lef_text, cell),
-                               window, setup.external)
-    return choice
+    return setup.size(cell)[0]
 
 
 # NETLISTS

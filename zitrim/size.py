@@ -18,8 +18,8 @@ FANOUT = 4
 TYPICAL_CORNER = "tt_0p30V_25C"
 SLOW_CORNER = "ss_0p30V_25C"
 
-# The tests hold the predicted ratio to 10% of a nominal ngspice run, so a size is chosen with
-# that much room inside the specification's window where one exists.
+# The tests hold the predicted ratio of zt_nand2_1, zt_nor2_1 and zt_clkbuf_2 to 10% of a nominal
+# ngspice run, so a size is chosen with that much room inside the specification's window where one exists.
 PREDICTION_TOLERANCE = 1.10
 
 # A parallel branch that is itself a stack may need this many times the width of a lone device.
@@ -111,6 +111,7 @@ def network_current(model, network, widths, length):
     if isinstance(network, Parallel):
         return models.parallel_of(model, [network_current(model, branch, widths, length)
                                           for branch in network.branches])
+    # A term of several devices takes the DIBL weight of its widest device
     parts = [network_current(model, term, widths, length) for term in network.terms]
     weights = [1.0] + [model.lower_weight(microns(max(widths[device.name] for device in transistors(term))),
                                           microns(length))
@@ -312,6 +313,7 @@ def size_stage(fits, stage, lengths, limits, drive):
     The network that cannot keep up stays at its largest size, no device wider than drive fold heights,
     and the other is bisected on the 10 nm grid to where ln r_tt + ln r_ss changes sign.
     """
+    # The stack ratio and the parallel matching come from the typical fit, so both corners see one geometry
     shaping = fits[TYPICAL_CORNER]
     networks = {"nmos": stage.pull_down, "pmos": stage.pull_up}
     bounds = {}
@@ -885,27 +887,54 @@ def arguments(parser):
     parser.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the ratio window")
 
 
-def run(args):
-    build = Path(args.build)
-    template_data = template.load(args.template or build / "template.toml")
-    rules = kit.read_rules()
-    limits = library_limits(template_data, rules)
+@dataclass(frozen=True)
+class Setting:
+    """What every cell is sized against: models, limits, row, kit neighbours and the sized reference."""
+    fits: dict
+    limits: Limits
+    row: object
+    lef_text: str
+    limits_path: Path
+    reference: object
+    reference_choice: Candidate
+    external: float
+
+    def goal(self, cell):
+        return units.database_units(neighbour_width(self.lef_text, cell.neighbour), f"{cell.neighbour} width")
+
+    def window(self, cell):
+        return ratio_window(self.limits_path, cell.name)
+
+    def size(self, cell):
+        """The chosen candidate of a cell and every candidate tried."""
+        if cell.name == self.reference.name:
+            load = reference_load(cell)
+        else:
+            load = self.external
+        return size_cell(cell, self.fits, self.limits, self.row, self.goal(cell), self.window(cell), load)
+
+
+def setting(template_path, models_folder, limits_path, reference):
+    """The setting of a sizing run, with the reference cell sized first, since it loads every other arc."""
+    template_data = template.load(template_path)
+    limits = library_limits(template_data, kit.read_rules())
     row = fold.row_of(template_data)
     lef_text = kit.stdcell_lef().read_text()
-    fits = read_fits(args.models)
-    cells = load_cells(args.cell_folder, args.cells)
-    windows = {cell.name: ratio_window(args.limits, cell.name) for cell in cells}
-    goals = {cell.name: units.database_units(neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
-             for cell in cells}
+    fits = read_fits(models_folder)
+    partial = Setting(fits, limits, row, lef_text, Path(limits_path), reference, None, 0.0)
+    choice, _ = partial.size(reference)
+    external = reference_load(reference)(choice.widths, choice.lengths)
+    return Setting(fits, limits, row, lef_text, Path(limits_path), reference, choice, external)
 
-    # The reference cell loads every other cell's arc, so it is sized first
+
+def run(args):
+    build = Path(args.build)
+    cells = load_cells(args.cell_folder, args.cells)
     reference = next((cell for cell in cells if cell.name == REFERENCE_CELL), None) \
         or load_cells(args.cell_folder, [REFERENCE_CELL])[0]
-    reference_goal = units.database_units(neighbour_width(lef_text, reference.neighbour), "the reference width")
-    reference_window = ratio_window(args.limits, REFERENCE_CELL)
-    chosen_reference, _ = size_cell(reference, fits, limits, row, reference_goal, reference_window,
-                                    reference_load(reference))
-    external = reference_load(reference)(chosen_reference.widths, chosen_reference.lengths)
+    found = setting(args.template or build / "template.toml", args.models, args.limits, reference)
+    for cell in cells:
+        found.window(cell)
 
     # Nothing of an earlier run stays behind when this one fails
     report = build / "doc" / "sizing.md"
@@ -916,9 +945,9 @@ def run(args):
 
     documents = {}
     for cell in cells:
-        load = reference_load(cell) if cell.name == REFERENCE_CELL else external
-        chosen, candidates = size_cell(cell, fits, limits, row, goals[cell.name], windows[cell.name], load)
-        documents[cell.name] = sizing_document(cell, chosen, candidates, goals[cell.name], row, windows[cell.name])
+        chosen, candidates = found.size(cell)
+        documents[cell.name] = sizing_document(cell, chosen, candidates, found.goal(cell), found.row,
+                                               found.window(cell))
 
     for cell in cells:
         document = documents[cell.name]
