@@ -809,9 +809,9 @@ def report_text(documents):
         "- In a stack the devices away from the output take the unit width and the one next to it the fitted "
         "upper to lower ratio of it, which gives the most stack current.",
         "- Equation 3 balances the mean current of the worst N path against that of the best P path, the spread "
-        "term included, each taken over the output's swing from the rail to VDD/2. The network that cannot "
-        "keep up stays at its largest, and the other is set on the 10 nm grid where ln r_tt + ln r_ss is "
-        "nearest zero.",
+        "term included. A lone device's current is averaged over the output's swing from the rail to VDD/2 "
+        "through its DIBL coefficient, while a stack keeps its current there. The network that cannot keep up "
+        "stays at its largest, and the other is set on the 10 nm grid where ln r_tt + ln r_ss is nearest zero.",
         "- No device is wider than its stage's drive times the template's largest diffusion height, and the cell, "
         "folded at those heights, must be no wider than its kit neighbour.",
         "- Every pair of gate lengths from 0.13 to 0.5 um is sized. We keep the one of least predicted ss delay "
