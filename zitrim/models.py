@@ -193,7 +193,7 @@ def equation4_width(model, widths, length):
     """Equation 4 of the sizing paper with the DIBL weights: 1/W = sum of a_i / W_i.
 
     The kit's narrow devices carry more current per um than wide ones, so a single device of this width
-    does not carry the stack's current. The figure is kept for the report only.
+    does not carry the stack's current, and the sizing matches currents rather than widths.
     """
     widths = check_widths(widths)
     weights = [1.0] + [model.lower_weight(width, length) for width in widths[1:]]
@@ -273,10 +273,6 @@ def equivalent_width(model, network, length):
         else:
             high = middle
     return math.exp((low + high) / 2)
-
-
-def parallel_width(model, widths, length):
-    return equivalent_width(model, parallel(model, widths, length), length)
 
 
 # FILES
