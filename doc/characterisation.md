@@ -55,7 +55,7 @@ Liberty and Verilog read the same operators with different precedence. Liberty b
 
 ## Known offsets
 
-The Liberty tables predict a slower fanout of four than the bench measures. Interpolated at the bench's input slew and at four times the pin capacitance, the tt tables give 49.1 ns (rise) and 50.7 ns (fall), and the ss tables 508.3 ns and 525.5 ns, 9 to 12% above the bench. Charge over swing counts the charge that the load inverters draw through their gate to drain capacitance after the edge has passed its 50% point, and that charge does little to slow the edge. Timing of the block on these tables is therefore pessimistic for setup and optimistic for hold by about that much on short nets.
+The Liberty tables predict a slower fanout of four than the bench measures. Interpolated bilinearly at the bench's input slew and at four times the pin capacitance, the tables that `make library` built from this commit give at tt 49.1 ns (rise) and 50.7 ns (fall), and at ss 508.3 ns and 525.5 ns, 9 to 12% above the bench. Charge over swing counts the charge that the load inverters draw through their gate to drain capacitance after the edge has passed its 50% point, and that charge does little to slow the edge. Timing of the block on these tables is therefore pessimistic for setup and optimistic for hold by about that much on short nets.
 
 The falling output of zt_inv_1 has a small negative internal energy at many points, down to -1.6e-5 pJ in the tt table against about 1.9e-4 pJ on the rise. The input's rising edge pushes charge back into the supply through the pmos gate to source capacitance while the output falls. The sum of rise and fall, which sign-off compares with ngspice, is positive.
 
