@@ -9,15 +9,16 @@ from zitrim import fold, kit, template
 from zitrim.cells import load_cell
 from zitrim.cli import main
 from zitrim.errors import StepError
+from zitrim.row import Pair, Row, cell_pairs, row_of
 
 ROOT = Path(__file__).parent.parent
-ROW = fold.Row(height=3780, site=480, gate_clearance=380, overhead=510)
+ROW = Row(height=3780, site=480, gate_clearance=380, overhead=510)
 LIMITS = fold.Bounds(p_least=15, p_largest=124, n_least=15, n_largest=96)
 SHORT = ROW.column(130)
 
 
 def pairs_of(*widths, column=SHORT):
-    return [fold.Pair(p, n, column) for p, n in widths]
+    return [Pair(p, n, column) for p, n in widths]
 
 
 # BOUNDS FROM THE TEMPLATE
@@ -25,7 +26,7 @@ def pairs_of(*widths, column=SHORT):
 def test_bounds_of_the_committed_template():
     data = template.load(ROOT / "cells" / "template.toml")
     assert fold.bounds(data, kit.read_rules()) == LIMITS
-    assert fold.row_of(data) == ROW
+    assert row_of(data) == ROW
 
 
 def test_a_template_without_columns_fails(tmp_path):
@@ -86,7 +87,7 @@ def test_estimate_of_three_pairs_by_hand():
 
 
 def test_a_longer_gate_widens_its_columns():
-    pairs = [fold.Pair(150, 50, ROW.column(500)), fold.Pair(60, 40, SHORT)]
+    pairs = [Pair(150, 50, ROW.column(500)), Pair(60, 40, SHORT)]
     assert fold.estimate(pairs, 124, 96, ROW) == 3780 * (2 * 880 + 510 + 510)
 
 
@@ -225,7 +226,7 @@ def test_pairs_of_a_cell_follow_their_inputs(tmp_path):
     cell = cell_file(tmp_path, "zt_nand2_1", "MN0:A & MN1:B", "MP0:A | MP1:B")
     devices = {"MN0": device("nmos", 0.5), "MN1": device("nmos", 0.6, 0.2),
                "MP0": device("pmos", 0.7), "MP1": device("pmos", 0.8)}
-    pairs = fold.cell_pairs(cell, devices, ROW)
+    pairs = cell_pairs(cell, devices, ROW)
     assert [(pair.p_device, pair.n_device, pair.p, pair.n, pair.column) for pair in pairs] == [
         ("MP0", "MN0", 70, 50, 510), ("MP1", "MN1", 80, 60, 580)]
 
@@ -234,7 +235,7 @@ def test_a_transistor_without_a_dual_is_paired_with_zero(tmp_path):
     cell = cell_file(tmp_path, "zt_nand2_1", "MN0:A & MN1:B & MN2:B", "MP0:A | MP1:B")
     devices = {"MN0": device("nmos", 0.5), "MN1": device("nmos", 0.6), "MN2": device("nmos", 0.4),
                "MP0": device("pmos", 0.7), "MP1": device("pmos", 0.8)}
-    pairs = fold.cell_pairs(cell, devices, ROW)
+    pairs = cell_pairs(cell, devices, ROW)
     assert [(pair.p_device, pair.n_device, pair.p, pair.n) for pair in pairs] == [
         ("MP0", "MN0", 70, 50), ("MP1", "MN1", 80, 60), ("", "MN2", 0, 40)]
 
@@ -244,7 +245,7 @@ def test_a_width_off_the_10_nm_grid_fails(tmp_path):
     devices = {"MN0": device("nmos", 0.505), "MN1": device("nmos", 0.6),
                "MP0": device("pmos", 0.7), "MP1": device("pmos", 0.8)}
     with pytest.raises(StepError, match="MN0 width 0.505 um is off the 10 nm grid"):
-        fold.cell_pairs(cell, devices, ROW)
+        cell_pairs(cell, devices, ROW)
 
 
 def library_of(tmp_path, p_width):

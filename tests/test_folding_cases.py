@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from zitrim import fold, template
+from zitrim.row import Pair, row_of
 
 CASES = Path(__file__).resolve().parent / "cases" / "folding"
 GENERATOR = CASES / "generate.py"
@@ -28,7 +29,7 @@ def limits():
 
 @pytest.fixture(scope="module")
 def row():
-    return fold.row_of(template.load(generate.TEMPLATE))
+    return row_of(template.load(generate.TEMPLATE))
 
 
 def read(name, row):
@@ -127,7 +128,7 @@ def test_dropping_one_candidate_matches_a_search_without_it_in_both_orders(row):
     column = row.column(GATE_LENGTH)
     p_heights, n_heights = [124, 62, 15], [96, 48, 15]
     dropped = {}
-    for kind, pair in (("P", fold.Pair(124, 15, column)), ("N", fold.Pair(15, 96, column))):
+    for kind, pair in (("P", Pair(124, 15, column)), ("N", Pair(15, 96, column))):
         p_dropped, n_dropped = least_without_each([pair], p_heights, n_heights, row)
         for height in p_heights:
             rest = [other for other in p_heights if other != height]

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from zitrim.errors import StepError
+from zitrim.row import Row
 
 ROOT = Path(__file__).parent.parent
 SPEC = importlib.util.spec_from_file_location("speed", ROOT / "benches" / "folding" / "speed.py")
@@ -56,7 +57,7 @@ def test_the_report_names_heights_ratio_and_run(tmp_path, monkeypatch):
 
 def test_the_grid_counts_every_height_pair_of_the_bounds(tmp_path):
     limits = speed.fold.Bounds(15, 124, 15, 96)
-    row = speed.fold.Row(3780, 480, 380, 510)
+    row = Row(3780, 480, 380, 510)
     path = tmp_path / "random_10_1.txt"
     path.write_text("124 96\n")
     measured = speed.measure(path, limits, row, 1)
@@ -94,7 +95,7 @@ def test_the_ratio_range_at_1000_pairs_runs_from_least_to_greatest_in_both_order
     library = {"p": 1.24, "n": 0.96, "p_candidates": 9, "n_candidates": 4, "estimate_um2": 4.1202, "cells": {}}
     label = {"commit": "abc1234", "date": "2026-12-22", "python": "3.11", "processor": "cpu"}
     limits = speed.fold.Bounds(15, 124, 15, 96)
-    row = speed.fold.Row(3780, 480, 380, 510)
+    row = Row(3780, 480, 380, 510)
     fast, slow = thousand_pair_row("a", 1.0, 9.0), thousand_pair_row("b", 1.0, 10.0)
     for rows in ([fast, slow], [slow, fast]):
         text = speed.render(rows, library, label, limits, row)

@@ -13,6 +13,7 @@ from zitrim.cli import main
 from zitrim.errors import StepError
 from zitrim.pcells import LIBRARY, library
 from zitrim.pcells.inverter import ZtInv
+from zitrim.row import cell_pairs, cell_width, row_of
 
 from records import BAD_DEVICE_FIELDS, DEVICES, with_device_field
 
@@ -104,11 +105,11 @@ def with_lengths(n_length, p_length):
 def test_drawn_width_equals_the_folding_estimate(template, n_length, p_length, width):
     devices = with_lengths(n_length, p_length)
     template_data = template_file.load(template)
-    row = fold.row_of(template_data)
-    pairs = fold.cell_pairs(load_cell(INVERTER), devices, row)
+    row = row_of(template_data)
+    pairs = cell_pairs(load_cell(INVERTER), devices, row)
     assert len(pairs) == 1
     choice, _, _ = fold.reduced(pairs, fold.bounds(template_data, kit.read_rules()), row)
-    estimate = fold.cell_width(pairs, choice.p_height, choice.n_height, row)
+    estimate = cell_width(pairs, choice.p_height, choice.n_height, row)
 
     layout = layout_step.draw("zt_inv_1", "ZtInv", ZtInv.parameters(devices), template)
     drawn = shapes(layout, "zt_inv_1")[(189, 4)][0].box.width()

@@ -1,13 +1,14 @@
-import itertools
 import re
 from dataclasses import dataclass
 from operator import mul
 from pathlib import Path
 
-from . import kit, size, template, units
+from . import kit, template, units
 from .cells import load_cells, write_cdl
 from .errors import StepError
 from .files import read_json, record_text
+from .record import check_devices, read_sizing
+from .row import Pair, cell_pairs, cell_width, column_width, folds, row_of, width_steps
 
 COMMAND = "zitrim fold"
 FINGER_GRID = 5
@@ -20,33 +21,11 @@ TIE_BREAK = ("equal estimates go to the larger P height, then to the larger N he
 # WIDTH SETS
 
 @dataclass(frozen=True)
-class Pair:
-    """A P and an N transistor on one gate column, widths in 10 nm steps, 0 where one is missing."""
-    p: int
-    n: int
-    column: int
-    p_device: str = ""
-    n_device: str = ""
-
-
-@dataclass(frozen=True)
 class Bounds:
     p_least: int
     p_largest: int
     n_least: int
     n_largest: int
-
-
-@dataclass(frozen=True)
-class Row:
-    height: int
-    site: int
-    gate_clearance: int
-    overhead: int
-
-    def column(self, length):
-        """Width in nm of one contacted gate column of the given gate length in nm."""
-        return length + self.gate_clearance
 
 
 def bounds(template_data, rules):
@@ -60,16 +39,6 @@ def bounds(template_data, rules):
     if found.p_largest < found.p_least or found.n_largest < found.n_least:
         raise StepError("the template's largest diffusion heights lie below the kit's least device width")
     return found
-
-
-def row_of(template_data):
-    columns = template_data["columns"]
-    return Row(
-        height=units.database_units(template_data["row"]["height"], "the row height"),
-        site=units.database_units(template_data["row"]["site_width"], "the site width"),
-        gate_clearance=units.database_units(columns["gate_clearance"], "the gate clearance"),
-        overhead=units.database_units(columns["overhead"], "the horizontal overhead"),
-    )
 
 
 def check_pairs(pairs, limits, where="the width set"):
@@ -118,11 +87,6 @@ def read_widths(path, row, length):
 
 # CANDIDATE HEIGHTS
 
-def folds(width, height):
-    """Fingers of a width folded at a height; a missing transistor takes none."""
-    return -(-width // height)
-
-
 def candidate_heights(widths, least, largest):
     """The reduced set of Theorem 1, largest first.
 
@@ -159,11 +123,6 @@ class Choice:
     @property
     def um2(self):
         return self.estimate / units.UNITS_PER_MICRON ** 2
-
-
-def column_width(pairs, p_height, n_height):
-    """Summed gate column width in nm at the given fold heights."""
-    return sum(pair.column * max(folds(pair.p, p_height), folds(pair.n, n_height)) for pair in pairs)
 
 
 def estimate(pairs, p_height, n_height, row, overheads=1):
@@ -230,37 +189,6 @@ def fingers(width, height, least):
 
 
 # CELLS
-
-def width_steps(cell, device, record):
-    return units.on_grid(record["w"], units.SIZING_STEP, f"{cell.name} {device.name} width") // units.SIZING_STEP
-
-
-def cell_pairs(cell, devices, row):
-    """Pairs of the P and N devices that one input drives in one stage, in description order."""
-    groups = {}
-    for device in cell.devices:
-        groups.setdefault((device.stage, device.gate), {"nmos": [], "pmos": []})[device.type].append(device)
-    pairs = []
-    for group in groups.values():
-        for p_device, n_device in itertools.zip_longest(group["pmos"], group["nmos"]):
-            widths, lengths = {}, []
-            for kind, device in (("p", p_device), ("n", n_device)):
-                if device is None:
-                    widths[kind] = 0
-                    continue
-                record = devices[device.name]
-                widths[kind] = width_steps(cell, device, record)
-                lengths.append(units.database_units(record["l"], f"{cell.name} {device.name} length"))
-            pairs.append(Pair(widths["p"], widths["n"], row.column(max(lengths)),
-                              p_device.name if p_device else "", n_device.name if n_device else ""))
-    return pairs
-
-
-def cell_width(pairs, p_height, n_height, row):
-    """Folded width in nm, rounded up to whole sites."""
-    width = column_width(pairs, p_height, n_height) + row.overhead
-    return -(-width // row.site) * row.site
-
 
 def finger_plan(cell, devices, choice, limits):
     plan = {}
@@ -354,7 +282,7 @@ def read_plan(path, cell):
         raise StepError(f"{path}: the field cells.{cell.name}.{field} {text}")
 
     devices = cells[cell.name].get("devices")
-    size.check_devices(devices, cell, fail)
+    check_devices(devices, cell, fail)
     return devices
 
 
@@ -387,8 +315,8 @@ def run(args):
     row = row_of(template_data)
     lef_text = kit.stdcell_lef().read_text()
     cells = load_cells(args.cell_folder)
-    records = {cell.name: size.read_record(build / "sizing" / f"{cell.name}.json", cell) for cell in cells}
-    goals = {cell.name: units.database_units(size.neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
+    records = {cell.name: read_sizing(build / "sizing" / f"{cell.name}.json", cell) for cell in cells}
+    goals = {cell.name: units.database_units(kit.neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
              for cell in cells}
 
     folded = fold_library(cells, records, limits, row, goals)

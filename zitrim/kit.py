@@ -63,6 +63,20 @@ def spice_init():
     return kit_file("libs.tech", "ngspice", ".spiceinit")
 
 
+# CELL SIZES
+
+def neighbour_width(lef_text, name):
+    """Width in um of a kit cell, from the SIZE of its MACRO in the kit's LEF."""
+    match = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      lef_text, re.M | re.S)
+    if not match:
+        raise KitError(f"the kit's LEF has no cell {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
+    if not size:
+        raise KitError(f"the kit's LEF gives no SIZE for {name}")
+    return float(size.group(1))
+
+
 # LAYERS AND RULES
 
 def read_layers(path=None):

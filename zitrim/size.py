@@ -4,12 +4,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import corners, fold, kit, models, template, units
+from . import corners, kit, models, template, units
 from .cells import Parallel, Series, Transistor, conduction, load_cells, transistors, write_cdl
 from .errors import StepError
-from .files import read_json, read_toml, record_text, write_whole
+from .files import read_toml, record_text, write_whole
+from .record import SIZE_COMMAND
+from .row import cell_pairs, cell_width, row_of
 
-COMMAND = "zitrim size"
+COMMAND = SIZE_COMMAND
 METHOD = "Algorithm 1 with the balance of Equation 3"
 KINDS = ("nmos", "pmos")
 LENGTH_CHOICES = (13, 20, 30, 40, 50)
@@ -41,17 +43,6 @@ class Limits:
 
     def least(self, kind):
         return self.n_width_min if kind == "nmos" else self.p_width_min
-
-
-def neighbour_width(lef_text, name):
-    match = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
-                      lef_text, re.M | re.S)
-    if not match:
-        raise StepError(f"the kit's LEF has no cell {name}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.M)
-    if not size:
-        raise StepError(f"the kit's LEF gives no SIZE for {name}")
-    return float(size.group(1))
 
 
 def library_limits(template_data, rules):
@@ -608,8 +599,8 @@ def device_records(cell, widths, lengths):
 
 
 def folded_width(cell, widths, lengths, limits, row):
-    pairs = fold.cell_pairs(cell, device_records(cell, widths, lengths), row)
-    return fold.cell_width(pairs, limits.p_height, limits.n_height, row)
+    pairs = cell_pairs(cell, device_records(cell, widths, lengths), row)
+    return cell_width(pairs, limits.p_height, limits.n_height, row)
 
 
 def size_at(cell, fits, lengths, limits, row, goal, external):
@@ -726,54 +717,6 @@ def sizing_document(cell, chosen, candidates, goal, row, window):
             for candidate in candidates
         ],
     }
-
-
-def read_record(path, cell):
-    """The sizing record of one cell, refused where a field that the later steps read is wrong."""
-    record = read_json(path, f"there is no sizing result {path}; run zitrim size first")
-
-    def fail(field, text):
-        raise StepError(f"{path}: the field {field} {text}")
-
-    if not isinstance(record, dict):
-        raise StepError(f"{path} holds no JSON object")
-    if record.get("generator") != COMMAND:
-        fail("generator", f"is {record.get('generator')!r}, not '{COMMAND}'")
-    if record.get("cell") != cell.name:
-        fail("cell", f"names {record.get('cell')!r}, not {cell.name}")
-    check_devices(record.get("devices"), cell, fail)
-    return record
-
-
-def positive_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < math.inf
-
-
-def check_devices(devices, cell, fail):
-    """Refuses a device table that does not give every device of the cell its type, w, l and fingers."""
-    if not isinstance(devices, dict):
-        fail("devices", "is missing or not a table")
-    names = [device.name for device in cell.devices]
-    if sorted(devices) != sorted(names):
-        fail("devices", f"lists {', '.join(sorted(devices))}, while {cell.name} has {', '.join(sorted(names))}")
-
-    for device in cell.devices:
-        entry = devices[device.name]
-        field = f"devices.{device.name}"
-        if not isinstance(entry, dict):
-            fail(field, "is not a table")
-        for key in ("type", "w", "l", "fingers"):
-            if key not in entry:
-                fail(f"{field}.{key}", "is missing")
-        if entry["type"] != device.type:
-            fail(f"{field}.type", f"is {entry['type']!r}, while {cell.name} makes {device.name} a {device.type}")
-        for key in ("w", "l"):
-            value = entry[key]
-            if not positive_number(value):
-                fail(f"{field}.{key}", f"is {value!r}, not a positive length in um")
-        fingers = entry["fingers"]
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            fail(f"{field}.fingers", f"is {fingers!r}, not a positive whole number")
 
 
 # REPORT
@@ -900,7 +843,7 @@ class Setting:
     external: float
 
     def goal(self, cell):
-        return units.database_units(neighbour_width(self.lef_text, cell.neighbour), f"{cell.neighbour} width")
+        return units.database_units(kit.neighbour_width(self.lef_text, cell.neighbour), f"{cell.neighbour} width")
 
     def window(self, cell):
         return ratio_window(self.limits_path, cell.name)
@@ -918,7 +861,7 @@ def setting(template_path, models_folder, limits_path, reference):
     """The setting of a sizing run, with the reference cell sized first, since it loads every other arc."""
     template_data = template.load(template_path)
     limits = library_limits(template_data, kit.read_rules())
-    row = fold.row_of(template_data)
+    row = row_of(template_data)
     lef_text = kit.stdcell_lef().read_text()
     fits = read_fits(models_folder)
     partial = Setting(fits, limits, row, lef_text, Path(limits_path), reference, None, 0.0)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from zitrim import fold, kit, template, units
 from zitrim.errors import StepError
+from zitrim.row import row_of
 
 SIZES = (10, 100, 1000)
 # Repetitions by count, so that a slow machine takes longer rather than measuring less.
@@ -179,7 +180,7 @@ def main(argv=None):
     try:
         data = template.load(args.template)
         limits = fold.bounds(data, kit.read_rules())
-        row = fold.row_of(data)
+        row = row_of(data)
         library = read_library(args.plan)
         rows = [measure(path, limits, row, REPEATS[size]) for size in SIZES for path in sets_of(args.cases, size)]
         misses = [entry["set"] for entry in rows if not entry["same"]]
