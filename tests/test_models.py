@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -289,6 +290,26 @@ def test_a_model_file_with_something_else_where_a_number_belongs_fails(tmp_path,
     path = write_models(tmp_path, model_text(**{old: new}))
     with pytest.raises(StepError, match=message):
         models.read(path)
+
+
+def with_first_figure(name, value):
+    """The model text with the first figure of the nmos surface of that name replaced."""
+    return re.sub(rf"^({name} = \[\n  \[)[^,]+", rf"\g<1>{value}", model_text(), count=1, flags=re.M)
+
+
+@pytest.mark.parametrize("name", ["sigma", "dibl"])
+@pytest.mark.parametrize("value, message", [
+    ("0", "holds 0, which is not positive"),
+    ("-0.5", "holds -0.5, which is not positive"),
+    ("1e-09", None),
+])
+def test_a_model_file_with_a_figure_that_is_not_positive_names_file_and_field(tmp_path, name, value, message):
+    path = write_models(tmp_path, with_first_figure(name, value))
+    if message is None:
+        assert getattr(models.read(path)["nmos"], name).values[0][0] == float(value)
+    else:
+        with pytest.raises(StepError, match=rf"{re.escape(str(path))} \[nmos\] {name}\[0\]\[0\] {message}"):
+            models.read(path)
 
 
 def test_a_model_file_with_a_whole_number_reads_it_as_one(tmp_path):

@@ -221,6 +221,8 @@ def test_a_window_just_wider_than_none_is_read():
     ("garbled", "cannot be read"),
     ("absent", "the limits file .*absent.toml is missing"),
     ("infinite_max", "gives zt_inv_1 a rise to fall window of 0.8 to inf"),
+    ("twice_min", "gives the field ratio_zt_inv_1.ratio_min min twice, in spec rows 1 and 3"),
+    ("twice_max", "gives the field ratio_zt_inv_1.ratio_max max twice, in spec rows 2 and 3"),
 ])
 def test_a_faulty_window_fails(name, message):
     with pytest.raises(StepError, match=message):
@@ -405,6 +407,77 @@ def test_a_stack_keeps_its_current_over_the_swing():
     assert size.swing_factor(NARROW_TOP, ("MN0", "MN1"), {"MN0": 45, "MN1": 50}, 13, 0.30) == 1.0
 
 
+@pytest.mark.parametrize("dibl", [0.0, -0.1])
+def test_a_lone_device_without_a_positive_dibl_fails(dibl):
+    with pytest.raises(StepError, match=f"the nmos model of {TT} gives a DIBL coefficient of {dibl:g} at W 0.5 um"):
+        size.swing_factor(flat_model(kappa=2.0, dibl=dibl), ("MN0",), {"MN0": 50}, 13, 0.30)
+
+
+def test_a_lone_device_with_a_small_positive_dibl_keeps_almost_all_its_current():
+    factor = size.swing_factor(flat_model(kappa=2.0, dibl=1e-6), ("MN0",), {"MN0": 50}, 13, 0.30)
+    assert factor == pytest.approx(1 - 0.25 * 0.3e-6, rel=1e-12)
+
+
+# Constant DIBL coefficients of 2.0 (nmos) and 1.0 (pmos), so that the swing factors differ by kind
+HAND_FITS = {TT: {
+    "nmos": DeviceModel("nmos", TT, surface(mean_of), surface(sigma_of), surface(lambda width, length: 2.0),
+                        0.2, 1.0, 0.0),
+    "pmos": DeviceModel("pmos", TT, surface(lambda width, length: mean_of(width, length) - 0.5), surface(sigma_of),
+                        surface(lambda width, length: 1.0), 0.2, 1.0, 0.0),
+}}
+
+
+def swing_by_hand(dibl):
+    drop = dibl * 0.30 / 2
+    return (1 - math.exp(-drop)) / drop
+
+
+def lone_by_hand(kind, width):
+    """Mean and nominal current of a lone device of HAND_FITS over the swing, from the surface formulas."""
+    mean = mean_of(width, 0.13) - (0.5 if kind == "pmos" else 0.0)
+    sigma = sigma_of(width, 0.13)
+    swing = swing_by_hand(2.0 if kind == "nmos" else 1.0)
+    return math.exp(mean + sigma ** 2 / 2) * swing, math.exp(mean) * swing
+
+
+@pytest.mark.parametrize("pull_down, pull_up, lone", [
+    ("MN0:A | MN1:B", "MP0:A & MP1:B", "nmos"),
+    ("MN0:A & MN1:B", "MP0:A | MP1:B", "pmos"),
+])
+def test_balance_of_a_lone_path_against_a_stack_by_hand(pull_down, pull_up, lone):
+    stage = cells.Stage("complementary", "Y", parse_network(pull_down), parse_network(pull_up))
+    widths = {"MN0": 50, "MN1": 80, "MP0": 80, "MP1": 50}
+    lengths = {"nmos": 13, "pmos": 13}
+    entry = size.stage_currents(HAND_FITS, stage, widths, lengths)[TT]
+
+    # The weaker N device and the stronger P device are the lone paths
+    lone_path, lone_width = (("MN0",), 0.5) if lone == "nmos" else (("MP0",), 0.8)
+    stacked = "pmos" if lone == "nmos" else "nmos"
+    stack = models.series(HAND_FITS[TT][stacked], [0.5, 0.8] if stacked == "nmos" else [0.8, 0.5], 0.13)
+    mean, nominal = lone_by_hand(lone, lone_width)
+    if lone == "nmos":
+        assert entry.n_path == lone_path
+        assert (entry.n_mean, entry.n_nominal) == pytest.approx((mean, nominal), rel=1e-9)
+        assert (entry.p_mean, entry.p_nominal) == pytest.approx((stack.current, math.exp(stack.mean)), rel=1e-12)
+        ratio, nominal_ratio = mean / stack.current, nominal / math.exp(stack.mean)
+    else:
+        assert entry.p_path == lone_path
+        assert (entry.p_mean, entry.p_nominal) == pytest.approx((mean, nominal), rel=1e-9)
+        assert (entry.n_mean, entry.n_nominal) == pytest.approx((stack.current, math.exp(stack.mean)), rel=1e-12)
+        ratio, nominal_ratio = stack.current / mean, math.exp(stack.mean) / nominal
+    assert entry.ratio == pytest.approx(ratio, rel=1e-9)
+    assert entry.nominal_ratio == pytest.approx(nominal_ratio, rel=1e-9)
+    assert size.balance({TT: entry}) == pytest.approx(math.log(ratio), rel=1e-9)
+
+
+def test_nominal_ratio_of_the_inverter_by_hand():
+    # exp(mean_N) (1 - e^-0.3) / 0.3 over exp(mean_P) (1 - e^-0.15) / 0.15, at 0.5 um N and 0.8 um P
+    stage = cells.Stage("complementary", "Y", parse_network("MN0:A"), parse_network("MP0:A"))
+    entry = size.stage_currents(HAND_FITS, stage, {"MN0": 50, "MP0": 80}, {"nmos": 13, "pmos": 13})[TT]
+    hand = math.exp(mean_of(0.5, 0.13) - mean_of(0.8, 0.13) + 0.5) * (0.8639393 / 0.9286135)
+    assert entry.nominal_ratio == pytest.approx(hand, rel=1e-6)
+
+
 def currents(n_mean, p_mean, n_nominal=None, p_nominal=None):
     return Currents(("MN0",), ("MP0",), n_mean, p_mean,
                     n_mean if n_nominal is None else n_nominal, p_mean if p_nominal is None else p_nominal)
@@ -559,13 +632,67 @@ def test_chain_delays_of_two_stages_by_hand():
     assert size.chain_delays((1,), sized, loads, TT) == pytest.approx((3.0, 2.0))
 
 
+# PICKERS OVER ARCS
+
+def arc_of(pin, tt, ss, delay=1.0):
+    return Arc(pin, "Y", ("Y",), ("Y",), {TT: tt, SS: ss}, {TT: tt, SS: ss}, delay)
+
+
+def two_arcs(first, second):
+    return Candidate({"nmos": 13, "pmos": 13}, (), {}, (first, second), 144, True)
+
+
+# |ln 1.3| = 0.262, |ln 0.75| = 0.288, |ln 1.2| = 0.182, |ln 0.9| = 0.105
+@pytest.mark.parametrize("worse, better", [
+    ((1.3, 1.0), (1.2, 1.0)),
+    ((0.75, 1.0), (1.2, 1.0)),
+    ((1.0, 1.3), (1.2, 0.9)),
+    ((1.0, 0.75), (1.3, 1.0)),
+])
+def test_the_worst_arc_lies_furthest_from_one_in_both_orders(worse, better):
+    first, second = arc_of("A", *worse), arc_of("B", *better)
+    assert size.worst_arc([first, second]) is first
+    assert size.worst_arc([second, first]) is first
+    expected = max(abs(math.log(value)) for value in worse)
+    assert two_arcs(first, second).score == pytest.approx(expected)
+    assert two_arcs(second, first).score == pytest.approx(expected)
+
+
+def test_the_slow_delay_of_a_candidate_is_its_slowest_arc_in_both_orders():
+    fast, slow = arc_of("A", 1.0, 1.0, delay=500.0), arc_of("B", 1.0, 1.0, delay=900.0)
+    assert two_arcs(fast, slow).slow_delay == 900.0
+    assert two_arcs(slow, fast).slow_delay == 900.0
+
+
+@pytest.mark.parametrize("n_ss, p_ss, rise, fall", [(1.0, 4.0, 0.5, 2.0), (4.0, 1.0, 2.0, 0.5)])
+def test_an_arc_takes_the_slower_of_its_ss_rise_and_fall(n_ss, p_ss, rise, fall):
+    # A load of 2 um2 on Y; the tt currents give slower edges, which the ss delay must not take
+    cell = load_cell(INVERTER)
+    entries = {TT: Currents(("MN0",), ("MP0",), 0.1, 0.1, 0.1, 0.1),
+               SS: Currents(("MN0",), ("MP0",), n_ss, p_ss, n_ss, p_ss)}
+    sized = [SizedStage("Y", 1, StageSize({}, {}, "nmos", entries, True))]
+    (arc,) = size.arcs_of(cell, sized, {"MN0": 30, "MP0": 124}, {"nmos": 20, "pmos": 13}, 2.0)
+    assert arc.ratio[SS] == pytest.approx(rise / fall)
+    assert arc.slow_delay == pytest.approx(max(rise, fall))
+
+
+# Furthest from 1 at tt is 1.3 against 0.8, and at ss 0.9 against 1.1
+@pytest.mark.parametrize("field", ["ratio", "nominal_ratio"])
+def test_the_cell_ratio_is_the_one_furthest_from_one_at_each_corner_in_both_orders(field):
+    first, second = arc_of("A", 1.3, 1.1), arc_of("B", 0.8, 0.9)
+    assert size.cell_ratio([first, second], field) == {TT: 1.3, SS: 0.9}
+    assert size.cell_ratio([second, first], field) == {TT: 1.3, SS: 0.9}
+
+
 # CHOICE
 
-def candidate(n_length, ratio, delay, fits=True, stage_ratio=1.0, nominal=None):
-    """A one-arc candidate whose tt ratio and ss delay are made up; its ss ratio is 1."""
-    entry = Currents(("MN0",), ("MP0",), stage_ratio, 1.0, stage_ratio, 1.0)
-    stage = SizedStage("Y", 1, StageSize({}, {}, "nmos", {TT: entry, SS: entry}, True))
-    arc = Arc("A", "Y", ("Y",), ("Y",), {TT: ratio, SS: 1.0}, {TT: ratio if nominal is None else nominal, SS: 1.0}, delay)
+def candidate(n_length, ratio, delay, fits=True, stage_ratio=1.0, nominal=None, ss_ratio=1.0, ss_stage_ratio=1.0):
+    """A one-arc candidate whose ratios at both corners and ss delay are made up."""
+    stage = SizedStage("Y", 1, StageSize({}, {}, "nmos", {
+        TT: Currents(("MN0",), ("MP0",), stage_ratio, 1.0, stage_ratio, 1.0),
+        SS: Currents(("MN0",), ("MP0",), ss_stage_ratio, 1.0, ss_stage_ratio, 1.0)}, True))
+    arc = Arc("A", "Y", ("Y",), ("Y",), {TT: ratio, SS: ss_ratio},
+              {TT: ratio if nominal is None else nominal, SS: ss_ratio}, delay)
     return Candidate({"nmos": n_length, "pmos": 13}, (stage,), {}, (arc,), 144, fits)
 
 
@@ -587,6 +714,21 @@ def test_inside_the_window_at_its_ends(ratio, margin, inside):
 def test_a_stage_or_nominal_ratio_outside_puts_the_candidate_outside(changes):
     assert candidate(13, 1.0, 1.0).inside(WINDOW)
     assert not candidate(13, 1.0, 1.0, **changes).inside(WINDOW)
+
+
+@pytest.mark.parametrize("changes", [
+    {"ss_ratio": 1.26}, {"ss_ratio": 0.79}, {"ratio": 1.26}, {"ratio": 0.79},
+    {"ss_stage_ratio": 1.26}, {"ss_stage_ratio": 0.79}, {"stage_ratio": 1.26}, {"stage_ratio": 0.79},
+])
+def test_an_arc_or_stage_outside_at_one_corner_puts_the_candidate_outside(changes):
+    assert candidate(13, 1.0, 1.0).inside(WINDOW)
+    assert not candidate(13, **{"ratio": 1.0, "delay": 1.0, **changes}).inside(WINDOW)
+
+
+@pytest.mark.parametrize("outside", [{"ss_ratio": 0.592}, {"ss_stage_ratio": 0.592}])
+def test_a_faster_candidate_outside_at_ss_alone_is_not_chosen(outside):
+    slow_inside, fast_outside = candidate(13, 1.0, 900.0), candidate(20, 1.0, 500.0, **outside)
+    assert chosen_both_ways(slow_inside, fast_outside) is slow_inside
 
 
 def chosen_both_ways(first, second):
@@ -669,6 +811,21 @@ def test_step_without_fits_says_to_run_the_fit(tmp_path, capsys):
     assert size_step(build, "--cell-folder", CELLS, "--models", empty, "--cells", "zt_inv_1") == 1
     assert f"the fitted model file {empty / f'fit_{TT}.toml'} is missing, so run zitrim fit first" \
         in capsys.readouterr().err
+    assert not (build / "cdl").exists()
+
+
+def test_step_with_a_negative_nmos_dibl_names_file_and_field(tmp_path, capsys):
+    folder = tmp_path / "models"
+    shutil.copytree(MODELS, folder)
+    path = models.path_for(TT, folder)
+    text = path.read_text()
+    start = text.index("dibl = [", text.index("[nmos]"))
+    end = text.index("\n]\n", start)
+    path.write_text(text[:start] + re.sub(r"(?<=[\[ ])(\d)", r"-\1", text[start:end]) + text[end:])
+    assert "[-1.29198, -1.56438" in path.read_text()
+    build = tmp_path / "build"
+    assert size_step(build, "--cell-folder", CELLS, "--models", folder, "--cells", "zt_inv_1") == 1
+    assert f"zitrim size: {path} [nmos] dibl[0][0] holds -1.29198, which is not positive" in capsys.readouterr().err
     assert not (build / "cdl").exists()
 
 

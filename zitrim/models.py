@@ -363,7 +363,10 @@ def read(path, corner=None):
             except StepError as error:
                 raise StepError(f"{where} {name}: {error}") from None
         parameters = {name: number(table[name], f"{where} {name}") for name in ("kappa", "beta", "rho")}
-        if any(value <= 0 for row in surfaces["sigma"].values for value in row):
-            raise StepError(f"{where} has a sigma that is not positive")
+        for name in ("sigma", "dibl"):
+            for index, row in enumerate(surfaces[name].values):
+                for column, value in enumerate(row):
+                    if value <= 0:
+                        raise StepError(f"{where} {name}[{index}][{column}] holds {value:g}, which is not positive")
         models[device] = DeviceModel(device, found, **surfaces, **parameters)
     return models

@@ -65,12 +65,15 @@ def library_limits(template_data, rules):
 def ratio_window(limits_path, cell_name):
     """The least and greatest rise to fall ratio that the specification holds the cell to."""
     data = read_toml(limits_path, "the limits file")
-    bounds = {}
-    for row in data.get("spec", []):
+    bounds, rows = {}, {}
+    for number, row in enumerate(data.get("spec", []), 1):
         figure = row.get("figure") if isinstance(row, dict) else None
         for end, key in (("ratio_min", "min"), ("ratio_max", "max")):
             if figure == f"ratio_{cell_name}.{end}" and key in row:
-                bounds[key] = row[key]
+                if key in bounds:
+                    raise StepError(f"{limits_path} gives the field {figure} {key} twice, in spec rows "
+                                    f"{rows[key]} and {number}")
+                bounds[key], rows[key] = row[key], number
     if set(bounds) != {"min", "max"}:
         raise StepError(f"{limits_path} gives no rise to fall window for {cell_name}")
     low, high = bounds["min"], bounds["max"]
@@ -259,8 +262,13 @@ def swing_factor(model, path, widths, length, vdd):
     """
     if len(path) > 1:
         return 1.0
-    drop = model.dibl_at(microns(widths[path[0]]), microns(length)) * vdd / 2
-    return -math.expm1(-drop) / drop if drop > 0 else 1.0
+    width, gate = microns(widths[path[0]]), microns(length)
+    coefficient = model.dibl_at(width, gate)
+    if not coefficient > 0:
+        raise StepError(f"the {model.device} model of {model.corner} gives a DIBL coefficient of {coefficient:g} "
+                        f"at W {width:g} um and L {gate:g} um, where the swing needs a positive one")
+    drop = coefficient * vdd / 2
+    return -math.expm1(-drop) / drop
 
 
 def stage_currents(fits, stage, widths, lengths):
