@@ -347,126 +347,156 @@ def describe(levels):
     return " ".join(f"{name}={'X' if level is None else level}" for name, level in levels.items())
 
 
+class DescriptionError(ValueError):
+    pass
+
+
+def required(table, key, where, kind=str):
+    if key not in table:
+        raise DescriptionError(f"{where} has no key '{key}'")
+    entry = table[key]
+    if not isinstance(entry, kind):
+        raise DescriptionError(f"{where} key '{key}' has the wrong type")
+    return entry
+
+
 def load_cell(path):
     path = Path(path)
     data = read_toml(path, "the cell description")
+    try:
+        name = required(data, "name", "the cell")
+        function = required(data, "function", "the cell")
+        neighbour = required(data, "neighbour", "the cell")
+        ports = required(data, "ports", "the cell", list)
+        pin_tables = required(data, "pins", "the cell", dict)
+        stage_tables = required(data, "stage", "the cell", list)
+        if not NAME.match(name):
+            raise DescriptionError(f"'{name}' is not a valid cell name")
 
-    def fail(text):
-        raise StepError(f"{path}: {text}")
+        pins = read_pins(pin_tables, ports)
+        stages = read_stages(stage_tables, pins)
+        devices = read_devices(stages, pins)
+        flipflop = read_flipflop(data, pins, stages)
 
-    def required(table, key, where, kind=str):
-        if key not in table:
-            fail(f"{where} has no key '{key}'")
-        value = table[key]
-        if not isinstance(value, kind):
-            fail(f"{where} key '{key}' has the wrong type")
-        return value
+        pcell = data.get("pcell")
+        if pcell is not None and not isinstance(pcell, str):
+            raise DescriptionError("the cell key 'pcell' has the wrong type")
+        cell = Cell(name, function, neighbour, tuple(ports), pins, stages, devices, str(path), pcell, flipflop)
+    except DescriptionError as error:
+        raise StepError(f"{path}: {error}") from None
+    return cell
 
-    name = required(data, "name", "the cell")
-    function = required(data, "function", "the cell")
-    neighbour = required(data, "neighbour", "the cell")
-    ports = required(data, "ports", "the cell", list)
-    pin_tables = required(data, "pins", "the cell", dict)
-    stage_tables = required(data, "stage", "the cell", list)
-    if not NAME.match(name):
-        fail(f"'{name}' is not a valid cell name")
 
-    # PINS
+def read_pins(pin_tables, ports):
+    """Pins by name, in the order of the description, each of them a port."""
     pins = {}
     for pin_name, table in pin_tables.items():
         where = f"pin {pin_name}"
         if not NAME.match(pin_name):
-            fail(f"'{pin_name}' is not a valid pin name")
+            raise DescriptionError(f"'{pin_name}' is not a valid pin name")
         if not isinstance(table, dict):
-            fail(f"{where} is not a table")
+            raise DescriptionError(f"{where} is not a table")
         direction = required(table, "direction", where)
         if direction not in DIRECTIONS:
-            fail(f"{where} has an unknown direction '{direction}' (not one of {', '.join(DIRECTIONS)})")
+            raise DescriptionError(f"{where} has an unknown direction '{direction}' "
+                                   f"(not one of {', '.join(DIRECTIONS)})")
         use = table.get("use")
         if use is not None and use not in USES:
-            fail(f"{where} has an unknown use '{use}' (not one of {', '.join(USES)})")
+            raise DescriptionError(f"{where} has an unknown use '{use}' (not one of {', '.join(USES)})")
         if use is not None and direction != "inout":
-            fail(f"{where} is a supply and must have direction inout")
+            raise DescriptionError(f"{where} is a supply and must have direction inout")
         pin_function = required(table, "function", where) if direction == "output" else None
         pins[pin_name] = Pin(pin_name, direction, use, pin_function)
     for use in USES:
         count = sum(pin.use == use for pin in pins.values())
         if count != 1:
-            fail(f"the cell needs exactly one {use} pin, it has {count}")
+            raise DescriptionError(f"the cell needs exactly one {use} pin, it has {count}")
 
+    # PORTS
     if not all(isinstance(port, str) for port in ports):
-        fail("the ports must be pin names")
+        raise DescriptionError("the ports must be pin names")
     if len(set(ports)) != len(ports):
-        fail("a port is listed twice")
+        raise DescriptionError("a port is listed twice")
     if set(ports) != set(pins):
-        fail(f"the ports {sorted(ports)} and the pins {sorted(pins)} differ")
+        raise DescriptionError(f"the ports {sorted(ports)} and the pins {sorted(pins)} differ")
+    return pins
 
-    # STAGES
+
+def read_stages(stage_tables, pins):
+    """Stages in the order of the description, each driving a net of its own."""
     if not stage_tables:
-        fail("the cell has no stage")
+        raise DescriptionError("the cell has no stage")
     stages = []
     outputs = {}
     for index, table in enumerate(stage_tables):
         where = f"stage {index + 1}"
         if not isinstance(table, dict):
-            fail(f"{where} is not a table")
+            raise DescriptionError(f"{where} is not a table")
         kind = table.get("kind", "complementary")
         if kind not in STAGE_KINDS:
-            fail(f"{where} has an unknown kind '{kind}' (not one of {', '.join(STAGE_KINDS)})")
+            raise DescriptionError(f"{where} has an unknown kind '{kind}' (not one of {', '.join(STAGE_KINDS)})")
         if kind != "complementary":
-            fail(f"{where} is of kind '{kind}', which is not supported yet")
+            raise DescriptionError(f"{where} is of kind '{kind}', which is not supported yet")
         strangers = sorted(set(table) - set(STAGE_KEYS))
         if strangers:
-            fail(f"{where} has the keys {', '.join(strangers)}, which are not among {', '.join(STAGE_KEYS)}")
+            raise DescriptionError(f"{where} has the keys {', '.join(strangers)}, "
+                                   f"which are not among {', '.join(STAGE_KEYS)}")
         output = required(table, "output", where)
         drive = table.get("drive", 1)
         if not isinstance(drive, int) or isinstance(drive, bool):
-            fail(f"{where} drive {drive!r} is not a whole number")
+            raise DescriptionError(f"{where} drive {drive!r} is not a whole number")
         if drive < 1:
-            fail(f"{where} drive {drive} is below 1")
+            raise DescriptionError(f"{where} drive {drive} is below 1")
         networks = {}
         for key in ("pull_down", "pull_up"):
             text = required(table, key, where)
             try:
                 networks[key] = parse_network(text)
             except ExpressionError as error:
-                fail(f"{where} {key} '{text}' is garbled: {error}")
+                raise DescriptionError(f"{where} {key} '{text}' is garbled: {error}") from None
         if not NAME.match(output):
-            fail(f"{where} output '{output}' is not a valid net name")
+            raise DescriptionError(f"{where} output '{output}' is not a valid net name")
         if output in pins and pins[output].direction != "output":
-            fail(f"{where} drives pin {output}, which is not an output")
+            raise DescriptionError(f"{where} drives pin {output}, which is not an output")
         if output in outputs:
-            fail(f"{where} drives {output}, which stage {outputs[output] + 1} drives already")
+            raise DescriptionError(f"{where} drives {output}, which stage {outputs[output] + 1} drives already")
         outputs[output] = index
         stages.append(Stage(kind, output, networks["pull_down"], networks["pull_up"], drive))
     for pin in pins.values():
         if pin.direction == "output" and pin.name not in outputs:
-            fail(f"no stage drives output {pin.name}")
+            raise DescriptionError(f"no stage drives output {pin.name}")
+    return tuple(stages)
 
-    # DEVICES
+
+def read_devices(stages, pins):
+    """Devices of the stages' networks, checked for their gates, their names and the nets they make."""
     ground = next(pin.name for pin in pins.values() if pin.use == "ground")
     power = next(pin.name for pin in pins.values() if pin.use == "power")
-    inputs = {pin.name for pin in pins.values() if pin.direction == "input"}
+    inputs = [pin.name for pin in pins.values() if pin.direction == "input"]
+    outputs = {stage.output for stage in stages}
     devices = []
     for index, stage in enumerate(stages):
         for network, kind, rail in ((stage.pull_down, "nmos", ground), (stage.pull_up, "pmos", power)):
             for transistor in transistors(network):
                 if transistor.gate not in inputs and transistor.gate not in outputs:
-                    fail(f"device {transistor.name} has gate {transistor.gate}, "
-                         "which is neither an input nor a stage output")
+                    raise DescriptionError(f"device {transistor.name} has gate {transistor.gate}, "
+                                           "which is neither an input nor a stage output")
                 if transistor.gate == stage.output:
-                    fail(f"device {transistor.name} is gated by the output of its own stage")
+                    raise DescriptionError(f"device {transistor.name} is gated by the output of its own stage")
             devices.extend(expand(network, stage.output, rail, kind, rail, index))
+
+    # NAMES
     seen = set()
     for device in devices:
         if not device.name.upper().startswith("M"):
-            fail(f"the device name {device.name} must begin with M, the CDL letter of a MOS device")
+            raise DescriptionError(f"the device name {device.name} must begin with M, "
+                                   "the CDL letter of a MOS device")
         if device.name in seen:
-            fail(f"the device name {device.name} is used twice")
+            raise DescriptionError(f"the device name {device.name} is used twice")
         if device.name in pins or device.name in outputs:
-            fail(f"the device name {device.name} is also a net name")
+            raise DescriptionError(f"the device name {device.name} is also a net name")
         seen.add(device.name)
-    known = set(pins) | set(outputs)
+    known = set(pins) | outputs
     internal = set()
     for device in devices:
         for net in (device.drain, device.source):
@@ -474,7 +504,7 @@ def load_cell(path):
                 internal.add(net)
     clashes = internal & known
     if clashes:
-        fail(f"internal nets {sorted(clashes)} clash with pins or stage outputs")
+        raise DescriptionError(f"internal nets {sorted(clashes)} clash with pins or stage outputs")
 
     # SPELLING
     # SPICE folds case, so ngspice would join a net d to the pin D.
@@ -484,46 +514,52 @@ def load_cell(path):
             spellings.setdefault(spelling.lower(), []).append(spelling)
         for group in spellings.values():
             if len(group) > 1:
-                fail(f"the {what} {' and '.join(group)} differ only in case, and SPICE reads them as one")
+                raise DescriptionError(f"the {what} {' and '.join(group)} differ only in case, "
+                                       "and SPICE reads them as one")
+    return tuple(devices)
 
-    # FLIP-FLOP
+
+def read_flipflop(data, pins, stages):
+    """The [flipflop] table, or None for a cell whose stages feed forward."""
     flipflop = None
     if "flipflop" in data:
         table = data["flipflop"]
         if not isinstance(table, dict):
-            fail("[flipflop] is not a table")
+            raise DescriptionError("[flipflop] is not a table")
         strangers = sorted(set(table) - set(FLIPFLOP_KEYS))
         if strangers:
-            fail(f"[flipflop] has the keys {', '.join(strangers)}, which are not among {', '.join(FLIPFLOP_KEYS)}")
+            raise DescriptionError(f"[flipflop] has the keys {', '.join(strangers)}, "
+                                   f"which are not among {', '.join(FLIPFLOP_KEYS)}")
         texts = {}
         for key in FLIPFLOP_KEYS:
-            text = required(table, key, "[flipflop]")
-            for named in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text):
-                if named not in pins:
-                    fail(f"[flipflop] {key} '{text}' names {named}, which is not a pin of the cell")
-                if named not in inputs:
-                    fail(f"[flipflop] {key} '{text}' names {named}, which is not an input")
-            try:
-                parse_function(text, inputs, LIBERTY)
-            except StepError as error:
-                fail(f"[flipflop] {key}: {error}")
-            texts[key] = text
+            texts[key] = required(table, key, "[flipflop]")
+            read_function(texts[key], f"[flipflop] {key}", pins)
         flipflop = FlipFlop(**texts)
         for pin in pins.values():
             if pin.direction == "output" and pin.function not in STATE_FUNCTIONS:
-                fail(f"output {pin.name} of a flip-flop has the function '{pin.function}', "
-                     f"which is not one of {', '.join(STATE_FUNCTIONS)}")
+                raise DescriptionError(f"output {pin.name} of a flip-flop has the function '{pin.function}', "
+                                       f"which is not one of {', '.join(STATE_FUNCTIONS)}")
     ring = loop(stages)
     if ring and not flipflop:
-        fail(f"the stages feed back through {', '.join(ring)}, and the cell has no [flipflop] table")
+        raise DescriptionError(f"the stages feed back through {', '.join(ring)}, "
+                               "and the cell has no [flipflop] table")
     if flipflop and not ring:
-        fail("the cell has a [flipflop] table, and no stage feeds back")
+        raise DescriptionError("the cell has a [flipflop] table, and no stage feeds back")
+    return flipflop
 
-    pcell = data.get("pcell")
-    if pcell is not None and not isinstance(pcell, str):
-        fail("the cell key 'pcell' has the wrong type")
-    return Cell(name, function, neighbour, tuple(ports), pins, tuple(stages), tuple(devices), str(path), pcell,
-                flipflop)
+
+def read_function(text, where, pins):
+    """The tree of a Liberty function, which may name the cell's inputs alone."""
+    inputs = [pin.name for pin in pins.values() if pin.direction == "input"]
+    for named in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text):
+        if named not in pins:
+            raise DescriptionError(f"{where} '{text}' names {named}, which is not a pin of the cell")
+        if named not in inputs:
+            raise DescriptionError(f"{where} '{text}' names {named}, which is not an input")
+    try:
+        return parse_function(text, inputs, LIBERTY)
+    except StepError as error:
+        raise DescriptionError(f"{where}: {error}") from None
 
 
 def loop(stages):
