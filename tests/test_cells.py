@@ -1,14 +1,15 @@
 import itertools
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from zitrim import kit
-from zitrim.cells import (cdl_text, conducts, descriptions, drawn_cells, load_cell, parse_network, spice_text,
-                          transistors, write_cdl)
-from zitrim.cli import parser
+from zitrim.cells import (cdl_text, conducts, descriptions, drawn_cells, load_cell, load_cells, parse_network,
+                          spice_text, transistors, write_cdl)
+from zitrim.cli import main, parser
 from zitrim.errors import StepError
 from zitrim.verilog import LIBERTY, parse_function, value
 
@@ -485,7 +486,10 @@ def test_settle_bounds_are_counts_just_met_and_just_missed():
 
 @pytest.mark.parametrize("levels, message", [({"A": 1, "B": 0}, "fights"), ({"A": 0, "B": 1}, "floats")])
 def test_settle_fails_where_a_stage_fights_or_floats(levels, message):
-    cell = load_cell(CELL_CASES / "mismatched.toml")
+    # The stage of the mismatched case goes in past load_cell, which refuses it.
+    nand2 = load_cell(CASES / "nand2.toml")
+    cell = replace(nand2, stages=(replace(nand2.stages[0], pull_down=parse_network("MN0:A"),
+                                          pull_up=parse_network("MP0:B")),))
     for run in (lambda: cell.settle(levels, {}), lambda: cell.settle_in_any_order(levels, {"Y": 0}),
                 lambda: cell.evaluate(levels)):
         with pytest.raises(StepError, match=message):
@@ -558,6 +562,87 @@ def altered(tmp_path, name, old, new):
 def test_faulty_variant_of_a_library_description_fails(tmp_path, name, old, new, message):
     with pytest.raises(StepError, match=message):
         load_cell(altered(tmp_path, name, old, new))
+
+
+def test_every_committed_description_loads():
+    assert [cell.name for cell in load_cells(LIBRARY)] == sorted([*FUNCTIONS, *FLIPFLOPS])
+
+
+# NETWORKS AGAINST THE FUNCTION
+
+def refused(path, message):
+    return pytest.raises(StepError, match=f"^{re.escape(f'{path}: {message}')}$")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nand2_one_input", "input B gates no device"),
+    ("flipflop_unused_input", "input SET_B gates no device"),
+    ("second_output_wrong", "pin X function '!A' gives 1 at A=0, where the networks make 0"),
+    ("mismatched", "case_mismatched stage 1 floats for inputs {'A': 0, 'B': 1}"),
+    ("stages_out_of_order", "stages_out_of_order stage 1 reads 'an' before it is driven"),
+])
+def test_networks_that_do_not_make_the_description_fail(case, message):
+    path = CELL_CASES / f"{case}.toml"
+    with refused(path, message):
+        load_cell(path)
+
+
+@pytest.mark.parametrize("name, function, message", [
+    ("zt_nand2_1", "A ^ B", "gives 0 at A=0 B=0, where the networks make 1"),
+    ("zt_nand2_1", "!A", "gives 0 at A=1 B=0, where the networks make 1"),
+    ("zt_nand2_1", "!(A & B) | A", "gives 1 at A=1 B=1, where the networks make 0"),
+    ("zt_nand2_1", "!(A | B)", "gives 0 at A=0 B=1, where the networks make 1"),
+    ("zt_mux2_1", "(S & A0) | (!S & A1)", "gives 1 at A0=0 A1=1 S=0, where the networks make 0"),
+])
+def test_a_function_unlike_the_networks_fails_at_the_first_vector_apart(tmp_path, name, function, message):
+    cell = library_cell(name)
+    output = cell.outputs[0]
+    path = altered(tmp_path, name, f'function = "{cell.pins[output].function}"', f'function = "{function}"')
+    with refused(path, f"pin {output} function '{function}' {message}"):
+        load_cell(path)
+
+
+@pytest.mark.parametrize("function", ["!A | !B", "(A B)'", "A' + B'"])
+def test_the_same_function_written_otherwise_loads(tmp_path, function):
+    assert load_cell(altered(tmp_path, "zt_nand2_1", '"!(A & B)"', f'"{function}"')).pins["Y"].function == function
+
+
+def test_a_second_output_that_makes_its_function_loads(tmp_path):
+    text = (CELL_CASES / "second_output_wrong.toml").read_text()
+    old = '[pins.X]\ndirection = "output"\nfunction = "!A"'
+    assert text.count(old) == 1
+    path = tmp_path / "second_output_wrong.toml"
+    path.write_text(text.replace(old, old.replace('"!A"', '"A"')))
+    assert load_cell(path).outputs == ["Y", "X"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ('function = "!(A & C)"', "pin Y function '!(A & C)' names C, which is not a pin of the cell"),
+    ('function = "!(A & VDD)"', "pin Y function '!(A & VDD)' names VDD, which is not an input"),
+    ('function = "!(A & Y)"', "pin Y function '!(A & Y)' names Y, which is not an input"),
+    ('function = "!(A &"', "pin Y function: the Liberty function '!(A &' ends where an input belongs"),
+    ('function = ""', "pin Y function: the Liberty function '' is empty"),
+    ('function = 0', "pin Y key 'function' has the wrong type"),
+    ("", "pin Y has no key 'function'"),
+])
+def test_a_missing_or_garbled_output_function_fails(tmp_path, line, message):
+    path = altered(tmp_path, "zt_nand2_1", 'function = "!(A & B)"', line)
+    with refused(path, message):
+        load_cell(path)
+
+
+def test_size_step_refuses_a_description_whose_input_gates_nothing(tmp_path, capsys):
+    folder, build = tmp_path / "cells", tmp_path / "build"
+    folder.mkdir()
+    # The step loads the reference inverter along with the cells named, so it goes in the folder too.
+    shutil.copy(LIBRARY / "zt_inv_1.toml", folder)
+    text = (CELL_CASES / "nand2_one_input.toml").read_text()
+    (folder / "zt_nand2_1.toml").write_text(text.replace('name = "nand2_one_input"', 'name = "zt_nand2_1"'))
+    assert main(["--build", str(build), "size", "--template", str(LIBRARY / "template.toml"),
+                 "--cell-folder", str(folder), "--cells", "zt_nand2_1"]) == 1
+    assert capsys.readouterr().err == f"zitrim size: {folder / 'zt_nand2_1.toml'}: input B gates no device\n"
+    assert not (build / "cdl").exists()
+    assert not (build / "sizing").exists()
 
 
 def test_feedback_through_a_later_stage_is_found_in_any_stage_order(tmp_path):

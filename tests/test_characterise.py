@@ -386,7 +386,7 @@ def test_a_function_that_the_networks_do_not_make_fails_before_any_run(fake_buil
     path = two_cells / "zt_inv_9.toml"
     path.write_text(path.read_text().replace('function = "!A"', 'function = "A"'))
     assert main(["--build", str(fake_build), "characterise", "--cell-folder", str(two_cells)]) == 1
-    assert "zt_inv_9 pin Y: the Verilog 'A' of the function 'A' differs" in capsys.readouterr().err
+    assert "zt_inv_9.toml: pin Y function 'A' gives 0 at A=0, where the networks make 1" in capsys.readouterr().err
     assert not (fake_build / "charac").exists()
 
 

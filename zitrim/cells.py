@@ -1,3 +1,4 @@
+import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 from . import kit, units
 from .errors import StepError
 from .files import read_toml
-from .verilog import LIBERTY, parse_function
+from .verilog import LIBERTY, parse_function, value
 
 DIRECTIONS = ("input", "output", "inout")
 USES = ("power", "ground")
@@ -382,6 +383,7 @@ def load_cell(path):
         if pcell is not None and not isinstance(pcell, str):
             raise DescriptionError("the cell key 'pcell' has the wrong type")
         cell = Cell(name, function, neighbour, tuple(ports), pins, stages, devices, str(path), pcell, flipflop)
+        check_function(cell)
     except DescriptionError as error:
         raise StepError(f"{path}: {error}") from None
     return cell
@@ -516,6 +518,12 @@ def read_devices(stages, pins):
             if len(group) > 1:
                 raise DescriptionError(f"the {what} {' and '.join(group)} differ only in case, "
                                        "and SPICE reads them as one")
+
+    # INPUTS
+    gates = {device.gate for device in devices}
+    for pin in inputs:
+        if pin not in gates:
+            raise DescriptionError(f"input {pin} gates no device")
     return tuple(devices)
 
 
@@ -560,6 +568,28 @@ def read_function(text, where, pins):
         return parse_function(text, inputs, LIBERTY)
     except StepError as error:
         raise DescriptionError(f"{where}: {error}") from None
+
+
+def check_function(cell):
+    """Fails at the first input vector where the networks do not make an output's function.
+
+    A flip-flop is left out, since its stages feed back and its outputs hold a state.
+    """
+    if cell.flipflop:
+        return
+    trees = {output: read_function(cell.pins[output].function, f"pin {output} function", cell.pins)
+             for output in cell.outputs}
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        vector = dict(zip(cell.inputs, levels))
+        try:
+            made = cell.evaluate(vector)
+        except StepError as error:
+            raise DescriptionError(str(error)) from None
+        for output, tree in trees.items():
+            wanted = value(tree, vector)
+            if made[output] != wanted:
+                raise DescriptionError(f"pin {output} function '{cell.pins[output].function}' gives {wanted} "
+                                       f"at {describe(vector)}, where the networks make {made[output]}")
 
 
 def loop(stages):

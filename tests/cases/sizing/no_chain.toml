@@ -1,4 +1,5 @@
-# A ring that no input gates, so no chain of stages leads from an input to the output.
+# A ring that no input reaches. The inputs gate only a stage whose output drives nothing,
+# so no chain of stages leads from an input to the output.
 # The [flipflop] table only lets the description load.
 name = "no_chain"
 function = "Y oscillates"
@@ -50,3 +51,8 @@ pull_up = "MP2:r2"
 output = "Y"
 pull_down = "MN3:r3"
 pull_up = "MP3:r3"
+
+[[stage]]
+output = "spare"
+pull_down = "MN4:CLK & MN5:D & MN6:RESET_B"
+pull_up = "MP4:CLK | MP5:D | MP6:RESET_B"
