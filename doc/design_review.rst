@@ -54,12 +54,12 @@ Findings of the design review
      - The folding estimate followed the paper's variable cell height on our fixed 3.78 um row, picked a P height of 0.63 um, and grew zt_nor2_1, zt_aoi21_1 and zt_oai21_1 past their kit neighbours.
      - high
      - The estimate counts columns at the fixed row height, ties go to the larger height, and each folded width is checked against the kit neighbour right after folding.
-     - The balanced width set at the row maxima in tests/cases/folding/, which folds at the largest heights in the fold tests, and the fold step's check of each cell against its kit neighbour, where a cell as wide as its neighbour passes and one a site wider fails. Both run in every CI run. Not built yet: the area goals of every cell.
+     - The balanced width set at the row maxima in tests/cases/folding/, which folds at the largest heights in the fold tests, and the fold step's check of each cell against its kit neighbour, where a cell as wide as its neighbour passes and one a site wider fails. A test of the picker on unequal estimates in both orders, and a test that the reduced search on the width sets of up to ten pairs takes the least estimate of the whole 10 nm grid, worked out without the picker, catch a picker that takes the greatest estimate. The area comparison of the two searches does not, as both share the picker. All run in every CI run. Not built yet: the area goals of every cell.
    * - 9
      - The candidate heights dropped values below PMIN without adding PMIN, and 129 of 3000 random width sets then had a lower exhaustive estimate.
      - medium
      - PMIN, NMIN and the largest heights are candidates too.
-     - The width set with the pair p 0.25 um and n 1.11 um in tests/cases/folding/, on which the reduced and the exhaustive search give the same least estimate in every CI run. On the fixed row the least estimate always falls at the largest heights, so this set no longer fails when PMIN is left out. The planted fault drops the largest height instead, which the set drop_largest catches.
+     - The candidate check in tests/test_folding_cases.py, which compares the reduced P and N candidates of every width set in tests/cases/folding/ with every grid height at which some width's fold count changes, plus both bounds. It catches any dropped or wrong candidate, PMIN and NMIN among them. In every CI run the faults check of signoff/zitrim.toml drops the largest height from a copy and expects this check to fail. The area comparison of the reduced and the exhaustive search catches only a lost largest height, since on the fixed row the least estimate always falls at the largest heights, and so no longer fails on the set with the pair p 0.25 um and n 1.11 um when PMIN is left out.
    * - 10
      - One pull-down and pull-up network per cell can only build an inverting function, so zt_clkbuf_2, zt_mux2_1 and zt_xor2_1 could not be described.
      - medium

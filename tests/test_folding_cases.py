@@ -20,6 +20,7 @@ spec.loader.exec_module(generate)
 
 SETS = sorted(path.stem for path in CASES.glob("*.txt"))
 RANDOM_SETS = [name for name in SETS if name.startswith("random_")]
+SMALL_SETS = [name for name in SETS if not name.startswith(("random_100_", "random_1000_"))]
 
 
 @pytest.fixture(scope="module")
@@ -99,6 +100,144 @@ def test_equal_estimates_give_no_miss_and_unequal_ones_give_one_in_both_orders()
         assert message.startswith("reduced search misses on set: ")
         for figure in ("100 nm2 at P 124 and N 96", "101 nm2 at P 62 and N 48"):
             assert figure in message
+
+
+# LEAST OVER THE GRID
+
+def grid_estimates(pairs, limits, row):
+    return [fold.estimate(pairs, p_height, n_height, row)
+            for p_height in range(limits.p_least, limits.p_largest + 1)
+            for n_height in range(limits.n_least, limits.n_largest + 1)]
+
+
+def grid_least_miss(name, found, estimates):
+    """A failure message where the search did not take the least of the grid's estimates, else None."""
+    if found.estimate == min(estimates):
+        return None
+    return (f"reduced search on {name} takes {found.estimate} nm2 at P {found.p_height} and N {found.n_height}, "
+            f"but the least over the grid is {min(estimates)} nm2")
+
+
+@pytest.mark.parametrize("name", SMALL_SETS)
+def test_the_reduced_search_takes_the_least_estimate_of_the_grid(name, limits, row):
+    pairs, found, _, _, _ = searches(name, limits, row)
+    estimates = grid_estimates(pairs, limits, row)
+    assert max(estimates) > min(estimates)
+    assert grid_least_miss(name, found, estimates) is None, grid_least_miss(name, found, estimates)
+
+
+def test_a_picker_of_the_greatest_estimate_fails_the_grid_least(limits, row, monkeypatch):
+    monkeypatch.setattr(fold, "least", lambda choices: max(choices, key=lambda choice: choice.estimate))
+    for name in SMALL_SETS:
+        pairs = read(name, row)
+        found, _, _ = fold.reduced(pairs, limits, row)
+        message = grid_least_miss(name, found, grid_estimates(pairs, limits, row))
+        assert message is not None and message.startswith(f"reduced search on {name} takes ")
+        # Both searches share the picker, so the area comparison alone lets this through.
+        assert comparison(name, found, fold.exhaustive(pairs, limits, row)) is None
+
+
+# CANDIDATES AGAINST THE COUNT CHANGES
+
+def count_changes(found_widths, least, largest):
+    """Both bounds and every grid height between them where some width folds to another count than one step lower.
+
+    This is the set that Theorem 1 reduces to, written without it, so that the check shares no arithmetic with fold.py.
+    """
+    def count(width, height):
+        whole, rest = divmod(width, height)
+        return whole + (rest > 0)
+
+    heights = {least, largest}
+    for height in range(least + 1, largest + 1):
+        if any(count(width, height) != count(width, height - 1) for width in found_widths):
+            heights.add(height)
+    return heights
+
+
+def candidate_mismatch(name, kind, limits, row):
+    """A failure message where the reduced candidates of one kind differ from the count changes, else None."""
+    pairs = read(name, row)
+    if kind == "P":
+        found_widths, least, largest = widths(pairs, "p"), limits.p_least, limits.p_largest
+    else:
+        found_widths, least, largest = widths(pairs, "n"), limits.n_least, limits.n_largest
+    reduced_set = set(fold.candidate_heights(found_widths, least, largest))
+    expected = count_changes(found_widths, least, largest)
+    if reduced_set == expected:
+        return None
+    return (f"reduced candidates differ from the count changes on {name} {kind}: "
+            f"missing {sorted(expected - reduced_set, reverse=True)}, "
+            f"added {sorted(reduced_set - expected, reverse=True)}")
+
+
+@pytest.mark.parametrize("kind", ["P", "N"])
+@pytest.mark.parametrize("name", SETS)
+def test_candidates_match_the_count_changes(name, kind, limits, row):
+    message = candidate_mismatch(name, kind, limits, row)
+    assert message is None, message
+
+
+@pytest.mark.parametrize("found_widths, expected", [
+    # ceil(150 / k) for k = 2 to 10 gives 75, 50, 38, 30, 25, 22, 19, 17 and 15
+    ([150], {124, 75, 50, 38, 30, 25, 22, 19, 17, 15}),
+    # ceil(100 / k) gives 100, 50, 34, 25, 20, 17 and 15, and ceil(60 / k) gives 60, 30, 20 and 15
+    ([100, 60], {124, 100, 60, 50, 34, 30, 25, 20, 17, 15}),
+    # A width at the largest bound, and ceil(124 / k) for k = 2 to 8
+    ([124], {124, 62, 42, 31, 25, 21, 18, 16, 15}),
+    # A width at the least bound, and one below it, fold to one finger at every height between the bounds
+    ([15], {124, 15}),
+    ([10], {124, 15}),
+    # A transistor without a dual counts no fingers at any height
+    ([0, 60], {124, 60, 30, 20, 15}),
+])
+def test_count_changes_by_hand(found_widths, expected):
+    assert count_changes(found_widths, 15, 124) == expected
+
+
+COMPLETE_CANDIDATES = fold.candidate_heights
+
+
+def bounds_only(found_widths, least, largest):
+    return [largest, least]
+
+
+def floored(found_widths, least, largest):
+    heights = {least, largest}
+    for width in found_widths:
+        for parts in range(1, width + 1):
+            if least <= width // parts <= largest:
+                heights.add(width // parts)
+    return sorted(heights, reverse=True)
+
+
+def one_lower_dropped(found_widths, least, largest):
+    heights = COMPLETE_CANDIDATES(found_widths, least, largest)
+    return heights[:-2] + heights[-1:]
+
+
+# On near_least every width folds once within the bounds, where floor and ceiling agree, and 1000
+# random pairs put a candidate at every height of the grid either way.
+@pytest.mark.parametrize("planted, passes_on", [
+    (bounds_only, []),
+    (floored, ["near_least", "random_1000_seed_301", "random_1000_seed_302"]),
+    (one_lower_dropped, []),
+])
+@pytest.mark.parametrize("kind", ["P", "N"])
+def test_a_wrong_candidate_set_fails_the_candidate_check(planted, passes_on, kind, limits, row, monkeypatch):
+    monkeypatch.setattr(fold, "candidate_heights", planted)
+    messages = {name: candidate_mismatch(name, kind, limits, row) for name in SETS}
+    assert [name for name, message in messages.items() if message is None] == passes_on
+    for name, message in messages.items():
+        assert message is None or message.startswith(
+            f"reduced candidates differ from the count changes on {name} {kind}: missing ")
+
+
+def test_the_candidate_check_names_the_heights_it_misses_and_adds(limits, row, monkeypatch):
+    monkeypatch.setattr(fold, "candidate_heights", lambda found_widths, least, largest: [largest, 33, least])
+    message = candidate_mismatch("all_equal", "P", limits, row)
+    assert message == ("reduced candidates differ from the count changes on all_equal P: "
+                       "missing [100, 50, 34, 25, 20, 17], added [33]")
 
 
 # DROPPED CANDIDATES

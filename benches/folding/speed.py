@@ -115,9 +115,13 @@ def render(rows, library, label, limits, row):
         "",
         "Column counts never rise with the fold height, so on a fixed row the least estimate always falls at "
         "the largest heights of the template. The search therefore confirms the row rather than trading "
-        "height against width as the paper's variable-height estimate does. Dropping a candidate changes "
-        "the least estimate only where the largest height is itself a folded width of some transistor, and "
-        "the generated width sets hold such a case for the planted fault.",
+        "height against width as the paper's variable-height estimate does. For the same reason the "
+        "comparison of the reduced and the exhaustive search catches only a lost largest height, on the width "
+        "set drop_largest. A second test compares the candidates of every width set, P and N apart, with every "
+        "grid height at which some width's fold count changes from the height below, plus both bounds, worked "
+        "out without Theorem 1. It catches any dropped or wrong candidate, and the planted fault fails it. "
+        "A third test takes the least estimate of the grid without the search's picker, so a picker of the "
+        "greatest estimate fails it.",
         "",
         "## Library heights",
         "",
