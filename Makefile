@@ -39,6 +39,7 @@ views:
 	cp build/template.toml cells/template.toml
 	cp build/cdl/*.cdl cdl/
 	cp build/doc/sizing.md doc/sizing.md
+	cp build/doc/folding.md doc/folding.md
 	cp build/lef/*.lef lef/
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
@@ -77,7 +78,7 @@ fit-seeds:
 	$(ZITRIM) fit --seeds 1 2 3 --jobs $(JOBS)
 	cp build/doc/fit_seeds.md doc/fit_seeds.md
 
-# The reduced and the exhaustive folding search side by side, after make library has folded the cells
+# The reduced and the exhaustive folding search side by side on the generated width sets
 fold-speed:
 	$(PYTHON) benches/folding/speed.py
 

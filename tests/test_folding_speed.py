@@ -1,5 +1,4 @@
 import importlib.util
-import json
 from pathlib import Path
 
 import pytest
@@ -12,15 +11,6 @@ SPEC = importlib.util.spec_from_file_location("speed", ROOT / "benches" / "foldi
 speed = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(speed)
 
-PLAN = {
-    "generator": "zitrim fold",
-    "heights": {"p": 1.24, "n": 0.96},
-    "candidates": {"p": [1.24, 0.62, 0.15], "n": [0.96, 0.15]},
-    "estimate_um2": 4.1202,
-    "cells": {"zt_inv_1": {"width": 1.44, "neighbour": "sg13g2_inv_1", "neighbour_width": 1.44,
-                           "devices": {"MN0": {"fingers": 1}, "MP0": {"fingers": 1}}}},
-}
-
 
 def small_cases(tmp_path):
     folder = tmp_path / "cases"
@@ -31,24 +21,20 @@ def small_cases(tmp_path):
     return folder
 
 
-def run(tmp_path, plan=PLAN, cases=None, monkeypatch=None):
-    plan_path = tmp_path / "folding.json"
-    if plan is not None:
-        plan_path.write_text(plan if isinstance(plan, str) else json.dumps(plan))
-    output = tmp_path / "folding.md"
-    code = speed.main(["--cases", str(cases or small_cases(tmp_path)), "--plan", str(plan_path),
-                       "--output", str(output)])
+def run(tmp_path, cases=None):
+    output = tmp_path / "folding_speed.md"
+    code = speed.main(["--cases", str(cases or small_cases(tmp_path)), "--output", str(output)])
     return code, output
 
 
-def test_the_report_names_heights_ratio_and_run(tmp_path, monkeypatch):
+def test_the_report_names_bounds_ratio_and_run(tmp_path, monkeypatch):
     monkeypatch.setattr(speed, "REPEATS", {10: 2, 100: 1, 1000: 1})
     code, output = run(tmp_path)
     assert code == 0
     text = output.read_text()
     assert text.splitlines()[0] == speed.HEADER
-    assert "The library folds at P 1.24 um and N 0.96 um" in text
-    assert "| zt_inv_1 | 1.44 | sg13g2_inv_1 | 1.44 | MN0 1, MP0 1 |" in text
+    assert "with the bounds of the committed template (P 0.15 to 1.24 um, N 0.15 to 0.96 um)" in text
+    assert "The library folds" not in text
     assert "At 1000 pairs the exhaustive search took" in text
     assert "Run: `make fold-speed` at commit" in text
     rows = [line for line in text.splitlines() if line.startswith("| random_")]
@@ -68,17 +54,13 @@ def test_the_grid_counts_every_height_pair_of_the_bounds(tmp_path):
     assert measured["same"]
 
 
-def test_a_missing_plan_fails(tmp_path, capsys):
-    code, output = run(tmp_path, plan=None)
+def test_a_garbled_width_set_fails_and_writes_no_note(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(speed, "REPEATS", {10: 1, 100: 1, 1000: 1})
+    cases = small_cases(tmp_path)
+    (cases / "random_100_1.txt").write_text("25 111\n0.25 1.11\n")
+    code, output = run(tmp_path, cases)
     assert code == 1 and not output.exists()
-    assert "there is no folding result" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("plan", ['{"heights": {"p": 1.24}', json.dumps({"heights": {"p": 1.24, "n": 0.96}})])
-def test_a_garbled_plan_fails(tmp_path, capsys, plan):
-    code, output = run(tmp_path, plan=plan)
-    assert code == 1 and not output.exists()
-    assert "is not a whole folding result" in capsys.readouterr().err
+    assert "random_100_1.txt line 2 is not a pair of widths" in capsys.readouterr().err
 
 
 def test_a_missing_size_of_set_fails(tmp_path):
@@ -92,11 +74,9 @@ def thousand_pair_row(name, reduced_ms, exhaustive_ms):
 
 
 def test_the_ratio_range_at_1000_pairs_runs_from_least_to_greatest_in_both_orders():
-    library = {"p": 1.24, "n": 0.96, "p_candidates": 9, "n_candidates": 4, "estimate_um2": 4.1202, "cells": {}}
     label = {"commit": "abc1234", "date": "2026-12-22", "python": "3.11", "processor": "cpu"}
     limits = speed.fold.Bounds(15, 124, 15, 96)
-    row = Row(3780, 480, 380, 510)
     fast, slow = thousand_pair_row("a", 1.0, 9.0), thousand_pair_row("b", 1.0, 10.0)
     for rows in ([fast, slow], [slow, fast]):
-        text = speed.render(rows, library, label, limits, row)
+        text = speed.render(rows, label, limits)
         assert "the exhaustive search took 9.00 to 10.00 times as long" in text

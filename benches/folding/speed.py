@@ -1,5 +1,4 @@
 import argparse
-import json
 import platform
 import statistics
 import subprocess
@@ -77,68 +76,14 @@ def run_label():
             "processor": processor, "date": time.strftime("%Y-%m-%d", time.gmtime())}
 
 
-def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StepError(f"there is no folding result {path}; run make library (or zitrim fold) first")
-    try:
-        plan = json.loads(path.read_text())
-        heights, cells = plan["heights"], plan["cells"]
-        candidates = plan["candidates"]
-        return {
-            "p": float(heights["p"]), "n": float(heights["n"]),
-            "p_candidates": len(candidates["p"]), "n_candidates": len(candidates["n"]),
-            "estimate_um2": float(plan["estimate_um2"]),
-            "cells": {name: (entry["width"], entry["neighbour"], entry["neighbour_width"],
-                             {device: record["fingers"] for device, record in entry["devices"].items()})
-                      for name, entry in cells.items()},
-        }
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
-        raise StepError(f"{path} is not a whole folding result: {error!r}") from None
-
-
-def render(rows, library, label, limits, row):
+def render(rows, label, limits):
     lines = [
         HEADER, "",
-        "# Folding",
+        "# Folding search speed",
         "",
-        "We fold every cell of the library at one P height and one N height, so that the cells abut with "
-        "one diffusion pattern and the router sees the same cell interior everywhere. `zitrim fold` pairs "
-        "each P and N transistor that one input drives in one stage, builds the reduced candidate heights "
-        "of Theorem 1 of \"An Efficient Transistor Folding Algorithm for Row-Based CMOS Layout Design\" "
-        "(Section 3) and picks the pair of heights with the least area estimate over all pairs of the library.",
-        "",
-        "Our row is fixed at 3.78 um, so the estimate is the row height times the summed width of the gate "
-        "columns and the template's horizontal overhead of each cell. A gate column is its gate length plus "
-        f"the gate clearance of the template (Cnt_a and Cnt_f on both sides, {units.text(row.column(LENGTH))} um "
-        f"for a {units.text(LENGTH)} um gate), as the PCells draw it. Equal estimates go to the larger P height, then to the larger N height.",
-        "",
-        "Column counts never rise with the fold height, so on a fixed row the least estimate always falls at "
-        "the largest heights of the template. The search therefore confirms the row rather than trading "
-        "height against width as the paper's variable-height estimate does. For the same reason the "
-        "comparison of the reduced and the exhaustive search catches only a lost largest height, on the width "
-        "set drop_largest. A second test compares the candidates of every width set, P and N apart, with every "
-        "grid height at which some width's fold count changes from the height below, plus both bounds, worked "
-        "out without Theorem 1. It catches any dropped or wrong candidate, and the planted fault fails it. "
-        "A third test takes the least estimate of the grid without the search's picker, so a picker of the "
-        "greatest estimate fails it.",
-        "",
-        "## Library heights",
-        "",
-        f"The library folds at P {library['p']:g} um and N {library['n']:g} um, chosen from "
-        f"{library['p_candidates']} P and {library['n_candidates']} N candidates, for an estimate of "
-        f"{library['estimate_um2']:.4f} um2. Each cell's folded width is held to its kit neighbour's right "
-        "after folding.",
-        "",
-        "| Cell | Folded width (um) | Kit neighbour | Width (um) | Fingers |",
-        "|---|---|---|---|---|",
-    ]
-    for name, (width, neighbour, goal, fingers) in library["cells"].items():
-        plan = ", ".join(f"{device} {count}" for device, count in sorted(fingers.items()))
-        lines.append(f"| {name} | {width:.2f} | {neighbour} | {goal:.2f} | {plan} |")
-    lines += [
-        "",
-        "## Reduced against exhaustive search",
+        "`zitrim fold` searches the reduced candidate heights of Theorem 1 of \"An Efficient Transistor Folding "
+        "Algorithm for Row-Based CMOS Layout Design\" (Section 3). We time it against the exhaustive search over "
+        "every height of the 10 nm grid, whose least estimate the tests hold it to.",
         "",
         f"Both searches ran side by side on the random width sets of tests/cases/folding, with the bounds "
         f"of the committed template (P {units.text(limits.p_least * 10)} to {units.text(limits.p_largest * 10)} um, "
@@ -178,17 +123,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="time the reduced and the exhaustive folding search")
     parser.add_argument("--cases", default=str(ROOT / "tests" / "cases" / "folding"))
     parser.add_argument("--template", default=str(ROOT / "cells" / "template.toml"))
-    parser.add_argument("--plan", default=str(ROOT / "build" / "sizing" / "folding.json"))
-    parser.add_argument("--output", default=str(ROOT / "doc" / "folding.md"))
+    parser.add_argument("--output", default=str(ROOT / "doc" / "folding_speed.md"))
     args = parser.parse_args(argv)
     try:
         data = template.load(args.template)
         limits = fold.bounds(data, kit.read_rules())
         row = row_of(data)
-        library = read_library(args.plan)
         rows = [measure(path, limits, row, REPEATS[size]) for size in SIZES for path in sets_of(args.cases, size)]
         misses = [entry["set"] for entry in rows if not entry["same"]]
-        text = render(rows, library, run_label(), limits, row)
+        text = render(rows, run_label(), limits)
     except StepError as error:
         print(f"fold-speed: {error}", file=sys.stderr)
         return 1

@@ -16,9 +16,9 @@ Both commands run from the repository's root on a fresh machine of the project's
 | `make library` | builds the library under build/: the fitted current models and their report, template, the sizing of every described cell with doc/sizing.md, the folding of every cell on the row with its CDL, and for the cells whose description names a PCell the layout, LEF, the extracted netlists, and the Liberty files and Verilog models of both corners |
 | `make test` | installs the Python packages, runs the unit tests, fits the models, builds the rest of the library, runs the tests of what it built and runs `signoff run signoff/zitrim.toml` |
 
-`make views` copies the generated files that we commit (models/, doc/fit.md and its plots, cells/template.toml, cdl/, doc/sizing.md, lef/, lib/, verilog/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
+`make views` copies the generated files that we commit (models/, doc/fit.md and its plots, cells/template.toml, cdl/, doc/sizing.md, doc/folding.md, lef/, lib/, verilog/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
 
-Studies that CI does not rebuild have targets of their own. `make review-cases` runs the decks in benches/review/ on the kit's cells and prints the tables that doc/design_review.rst quotes. `make fit-seeds` replays the fit's acceptance splits with three seed bases against the committed models and writes doc/fit_seeds.md. `make fold-speed` runs the reduced and the exhaustive folding search side by side on the generated width sets of tests/cases/folding and writes doc/folding.md with the library's fold heights, so it runs after `make library`.
+Studies that CI does not rebuild have targets of their own. `make review-cases` runs the decks in benches/review/ on the kit's cells and prints the tables that doc/design_review.rst quotes. `make fit-seeds` replays the fit's acceptance splits with three seed bases against the committed models and writes doc/fit_seeds.md. `make fold-speed` times the reduced and the exhaustive folding search side by side on the generated width sets of tests/cases/folding, with the bounds of the committed template, and writes doc/folding_speed.md. It needs no build, and its times change from run to run, so the note names the commit, date, Python and processor of its run. The library's fold heights are in doc/folding.md, which `zitrim fold` writes in `make library`.
 
 ## Tools
 
