@@ -88,7 +88,8 @@ def render(rows, label, limits):
         f"Both searches ran side by side on the random width sets of tests/cases/folding, with the bounds "
         f"of the committed template (P {units.text(limits.p_least * 10)} to {units.text(limits.p_largest * 10)} um, "
         f"N {units.text(limits.n_least * 10)} to {units.text(limits.n_largest * 10)} um). Each time is the median "
-        "of a fixed number of repetitions. The height pairs evaluated are a second measure of the work, and "
+        "of a fixed number of repetitions. The times move from run to run with the load on the machine, "
+        "so the note names its run. The height pairs evaluated are a second measure of the work, and "
         "their ratio should lie near the time ratio.",
         "",
         "| Set | Pairs | Repetitions | Height pairs, reduced | Height pairs, grid | Reduced (ms) "
