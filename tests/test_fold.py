@@ -357,14 +357,21 @@ def test_step_fails_on_a_cell_wider_than_its_neighbour(tmp_path, capsys):
     assert not (tmp_path / "sizing" / "folding.json").exists()
 
 
-def test_a_failing_step_leaves_no_plan_or_report_of_an_earlier_run(tmp_path, capsys):
+@pytest.mark.parametrize("failure, message", [
+    ("wider", "wider than sg13g2_inv_1"),
+    ("unsized", "there is no sizing result"),
+])
+def test_a_failing_step_leaves_no_plan_or_report_of_an_earlier_run(tmp_path, capsys, failure, message):
     sizing_record(tmp_path)
     assert step(tmp_path) == 0
     outputs = [tmp_path / "sizing" / "folding.json", tmp_path / "doc" / "folding.md"]
     assert all(path.is_file() for path in outputs)
-    sizing_record(tmp_path, {"MN0": device("nmos", 0.31, 0.2), "MP0": device("pmos", 1.25)})
+    if failure == "wider":
+        sizing_record(tmp_path, {"MN0": device("nmos", 0.31, 0.2), "MP0": device("pmos", 1.25)})
+    else:
+        (tmp_path / "sizing" / "zt_inv_1.json").unlink()
     assert step(tmp_path) == 1
-    assert "wider than sg13g2_inv_1" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not any(path.exists() for path in outputs)
 
 

@@ -396,6 +396,13 @@ def arguments(parser):
 
 def run(args):
     build = Path(args.build)
+
+    # Nothing of an earlier run stays behind when this one fails
+    output = build / "sizing" / "folding.json"
+    report = build / "doc" / "folding.md"
+    for target in (output, report):
+        target.unlink(missing_ok=True)
+
     template_data = template.load(args.template or build / "template.toml")
     limits = bounds(template_data, kit.read_rules())
     row = row_of(template_data)
@@ -404,12 +411,6 @@ def run(args):
     records = {cell.name: read_sizing(build / "sizing" / f"{cell.name}.json", cell) for cell in cells}
     goals = {cell.name: units.database_units(kit.neighbour_width(lef_text, cell.neighbour), f"{cell.neighbour} width")
              for cell in cells}
-
-    # Nothing of an earlier run stays behind when this one fails
-    output = build / "sizing" / "folding.json"
-    report = build / "doc" / "folding.md"
-    for target in (output, report):
-        target.unlink(missing_ok=True)
 
     folded = fold_library(cells, records, limits, row, goals)
 
