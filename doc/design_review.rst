@@ -44,7 +44,7 @@ Findings of the design review
      - The build wrote the committed views in place, so a rebuilt row compared a file with itself and failed, and leaving the rows out would let a stale view pass.
      - high
      - Every step writes under build/, ``make views`` copies the committed files, and one rebuilt row pairs each committed view with its build/ copy.
-     - The rebuilt check of signoff/zitrim.toml, which pairs each committed view (cells/template.toml, cdl/, doc/sizing.md, lef/, lib/, verilog/, models/ and doc/fit.md) with its build/ copy, in every CI run.
+     - The rebuilt check of signoff/zitrim.toml, which pairs each committed view (cells/template.toml, cdl/, doc/sizing.md, doc/folding.md, lef/, lib/, verilog/, models/ and doc/fit.md) with its build/ copy, in every CI run.
    * - 7
      - DONT_USE on the kit equivalents did not make Yosys use all our cells (no inv_2 in a stand-in mapping), and the mapping used nine kit cells that had no 0.30 V Liberty.
      - high
