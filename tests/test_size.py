@@ -3,6 +3,8 @@ import json
 import math
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -788,6 +790,18 @@ def test_no_fitting_candidate_fails(count):
 
 
 # STEP
+
+# The row geometry and the sizing record sit below both steps, and neither step imports the other
+@pytest.mark.parametrize("module, other", [("zitrim.size", "zitrim.fold"), ("zitrim.fold", "zitrim.size"),
+                                           ("zitrim.row", "zitrim.size"), ("zitrim.row", "zitrim.fold"),
+                                           ("zitrim.record", "zitrim.size"), ("zitrim.record", "zitrim.fold")])
+def test_sizing_and_folding_import_one_way(module, other):
+    probe = f"import sys, {module}; print({other!r} in sys.modules)"
+    run = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "False", f"importing {module} loads {other}"
+
+
 
 def size_step(build, *options):
     return main(["--build", str(build), "size", "--template", str(TEMPLATE), *[str(item) for item in options]])
