@@ -1,10 +1,10 @@
 import itertools
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import corners, kit, models, template, units
+from . import bench, corners, kit, models, template, trim, units
 from .cells import Parallel, Series, Transistor, conduction, load_cells, transistors, write_cdl
 from .errors import StepError
 from .files import read_toml, record_text, write_whole
@@ -304,6 +304,7 @@ class StageSize:
     limited: str
     currents: dict
     centred: bool
+    bounds: dict = None
 
 
 def size_stage(fits, stage, lengths, limits, drive):
@@ -361,7 +362,7 @@ def size_stage(fits, stage, lengths, limits, drive):
         chosen = min((low, high), key=lambda size: (abs(signed(size)), size))
         centred = True
     _, widths, currents = results[chosen]
-    return StageSize(widths, {limited: largest[limited], free: chosen}, limited, currents, centred)
+    return StageSize(widths, {limited: largest[limited], free: chosen}, limited, currents, centred, bounds)
 
 
 # WHOLE ARCS
@@ -642,6 +643,24 @@ def choose(candidates, window):
                                                candidate.lengths["nmos"], candidate.lengths["pmos"]))
 
 
+def shortlist(candidates, window, count=trim.SHORTLIST):
+    """The fitting candidates to trim, at most count of them, in the order that choose() ranks them.
+
+    Those whose predicted ratios lie inside the window narrowed by the prediction's tolerance come
+    first, then those inside the whole window, then the rest, each group by least predicted ss delay.
+    """
+    fitting = [candidate for candidate in candidates if candidate.fits]
+    if not fitting:
+        raise StepError("no pair of gate lengths fits the kit neighbour's width")
+
+    def rank(candidate):
+        group = next((index for index, margin in enumerate((PREDICTION_TOLERANCE, 1.0))
+                      if candidate.inside(window, margin)), 2)
+        return (group, candidate.slow_delay, candidate.score, candidate.lengths["nmos"], candidate.lengths["pmos"])
+
+    return sorted(fitting, key=rank)[:count]
+
+
 def size_cell(cell, fits, limits, row, goal, window, external):
     candidates = []
     for n_length, p_length in itertools.product(limits.lengths, repeat=2):
@@ -661,6 +680,98 @@ def reference_load(cell):
         return FANOUT * gate_area(cell, widths, lengths, cell.inputs[0])
 
     return load
+
+
+# TRIM
+
+def trimmed_units(units, bounds, scale):
+    """Units of a stage whose P to N strength moves by scale.
+
+    The network that must gain grows first, up to its largest unit, and the other then shrinks by
+    what is left, down to its least. Both stay on the 10 nm grid.
+    """
+    (n_low, n_high), (p_low, p_high) = bounds["nmos"], bounds["pmos"]
+    n, p = units["nmos"], units["pmos"]
+    if scale >= 1:
+        p_new = min(p_high, max(p, round(p * scale)))
+        n_new = max(n_low, min(n_high, round(n * p_new / (p * scale))))
+    else:
+        n_new = min(n_high, max(n, round(n / scale)))
+        p_new = max(p_low, min(p_high, round(p * scale * n_new / n)))
+    return {"nmos": n_new, "pmos": p_new}
+
+
+def stage_signs(cell):
+    """1 for a stage whose rise is the output's rise on every chain, -1 where it is the fall, else 0.
+
+    A stage of a loop, such as a flip-flop's latches, lies at both parities and is left alone.
+    """
+    parities = {index: set() for index in range(len(cell.stages))}
+    for _, _, rising, lowering in edge_chains(cell):
+        for chain in (rising, lowering):
+            for position, index in enumerate(chain):
+                parities[index].add((len(chain) - 1 - position) % 2)
+    return {index: {frozenset({0}): 1, frozenset({1}): -1}.get(frozenset(found), 0)
+            for index, found in parities.items()}
+
+
+def used_devices(stage, levels, kind):
+    """Devices on every chain of the network that conducts at these levels."""
+    network = stage.pull_down if kind == "nmos" else stage.pull_up
+    gates = {device.name: device.gate for device in transistors(network)}
+    on = 1 if kind == "nmos" else 0
+    return {name for path in paths(network) if all(levels[gates[name]] == on for name in path) for name in path}
+
+
+def single_arc_devices(cell, arcs):
+    """For each input pin, the devices that only its arcs switch through, each with its sign.
+
+    The sign is the change of ln ratio when the device widens: -1 where it speeds the output's rise.
+    """
+    if cell.flipflop:
+        return {}
+    signs = stage_signs(cell)
+    stage_of = {device.name: device.stage for device in cell.devices}
+    users = {device.name: set() for device in cell.devices}
+    for arc in arcs:
+        side = dict(arc.side)
+        low, high = cell.evaluate({**side, arc.pin: 0}), cell.evaluate({**side, arc.pin: 1})
+        for before, after in ((low, high), (high, low)):
+            for stage in cell.stages:
+                if before[stage.output] != after[stage.output]:
+                    kind = "pmos" if after[stage.output] else "nmos"
+                    for name in used_devices(stage, after, kind):
+                        users[name].add(arc.pin)
+    found = {}
+    for device in cell.devices:
+        sign = signs[stage_of[device.name]]
+        if len(users[device.name]) == 1 and sign:
+            pin = next(iter(users[device.name]))
+            found.setdefault(pin, []).append((device.name, sign if device.type == "nmos" else -sign))
+    return found
+
+
+def realiser(cell, candidate, fits, limits):
+    """The widths of a candidate at a ln P to N scale and factors on single devices, on the 10 nm grid."""
+    shaping = fits[TYPICAL_CORNER]
+    signs = stage_signs(cell)
+    kinds = {device.name: device.type for device in cell.devices}
+    drives = {device.name: cell.stages[device.stage].drive for device in cell.devices}
+
+    def realise(scale, devices):
+        widths = {}
+        for index, (stage, sized) in enumerate(zip(cell.stages, candidate.stages)):
+            found = trimmed_units(sized.size.units, sized.size.bounds, math.exp(signs[index] * scale))
+            networks = {"nmos": stage.pull_down, "pmos": stage.pull_up}
+            for kind in KINDS:
+                widths.update(shape(shaping[kind], networks[kind], found[kind], candidate.lengths[kind]))
+        for name, factor in devices.items():
+            kind = kinds[name]
+            widths[name] = max(limits.least(kind), min(drives[name] * limits.height(kind),
+                                                       round(widths[name] * factor)))
+        return widths
+
+    return realise
 
 
 # RECORD
@@ -700,13 +811,43 @@ def cell_ratio(arcs, field):
             for corner in corners_found}
 
 
-def sizing_document(cell, chosen, candidates, goal, row, window):
+def extreme_record(extreme, labels):
+    return {"ratio": rounded(extreme.value), "arc": labels[extreme.arc]}
+
+
+def range_record(reading, labels):
+    """The measured least and greatest ratio at each corner, each with its arc and side state."""
+    found = {}
+    for corner in reading.delays:
+        extremes = [extreme for extreme in reading.ratios() if extreme.corner == corner]
+        found[corner] = {"least": extreme_record(trim.least(extremes), labels),
+                         "greatest": extreme_record(trim.greatest(extremes), labels)}
+    return found
+
+
+def shortlist_record(entry, kept, row):
+    record = entry.trim
+    return {"l_n": microns(entry.candidate.lengths["nmos"]), "l_p": microns(entry.candidate.lengths["pmos"]),
+            "before": [rounded(record.start.reading.least().value), rounded(record.start.reading.greatest().value)],
+            "after": [rounded(record.best.reading.least().value), rounded(record.best.reading.greatest().value)],
+            "runs": len(record.runs), "moved": list(record.moved),
+            "slowest_ss_ns": rounded(record.best.reading.slowest(SLOW_CORNER) * 1e9, 1),
+            "width": units.microns(entry.width), "fits": entry.fits,
+            "inside_band": record.best.reading.inside(), "kept": entry is kept}
+
+
+def sizing_document(cell, trimmed, goal, row, window):
+    kept = trimmed.kept
+    chosen = kept.candidate
+    labels = {arc.name: arc.label() for arc in bench.bench_arcs(cell)}
+    best = kept.trim.best
     return {
         "cell": cell.name,
         "method": METHOD,
         "neighbour": cell.neighbour,
         "lengths": {kind: microns(value) for kind, value in chosen.lengths.items()},
-        "devices": device_records(cell, chosen.widths, chosen.lengths),
+        "devices": device_records(cell, best.widths, chosen.lengths),
+        "algorithm1_um": {name: microns(value) for name, value in chosen.widths.items()},
         "stages": [stage_record(cell, index, sized) for index, sized in enumerate(chosen.stages)],
         "arcs": [arc_record(arc) for arc in chosen.arcs],
         "window": list(window),
@@ -714,15 +855,23 @@ def sizing_document(cell, chosen, candidates, goal, row, window):
         "inside_margin": chosen.inside(window, PREDICTION_TOLERANCE),
         "ratio": cell_ratio(chosen.arcs, "ratio"),
         "nominal_ratio": cell_ratio(chosen.arcs, "nominal_ratio"),
-        "width": units.microns(chosen.width),
-        "area_um2": rounded(units.microns(chosen.width) * units.microns(row.height), 4),
+        "band": list(trim.BAND),
+        "measured_before": range_record(kept.trim.start.reading, labels),
+        "measured": range_record(best.reading, labels),
+        "measured_in_window": best.reading.inside(window),
+        "inside_band": best.reading.inside(),
+        "trim": {"scale": rounded(best.scale), "devices": {name: rounded(value) for name, value in best.devices.items()},
+                 "runs": len(kept.trim.runs), "pin": kept.trim.pin, "moved": list(kept.trim.moved)},
+        "width": units.microns(kept.width),
+        "area_um2": rounded(units.microns(kept.width) * units.microns(row.height), 4),
         "neighbour_width": units.microns(goal),
         "neighbour_area_um2": rounded(units.microns(goal) * units.microns(row.height), 4),
+        "shortlist": [shortlist_record(entry, kept, row) for entry in trimmed.trimmed],
         "candidates": [
             {"l_n": microns(candidate.lengths["nmos"]), "l_p": microns(candidate.lengths["pmos"]),
              "score": rounded(candidate.score), "fits": candidate.fits, "in_window": candidate.inside(window),
              "width": units.microns(candidate.width)}
-            for candidate in candidates
+            for candidate in trimmed.candidates
         ],
     }
 
@@ -836,11 +985,15 @@ def arguments(parser):
     parser.add_argument("--template", help="template to read instead of <build>/template.toml")
     parser.add_argument("--models", default=str(models.FOLDER), help="folder of the fitted models")
     parser.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the ratio window")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs of the trim at a time")
 
 
 @dataclass(frozen=True)
 class Setting:
-    """What every cell is sized against: models, limits, row, kit neighbours and the sized reference."""
+    """What every cell is sized against: models, limits, row, kit neighbours and the sized reference.
+
+    The reference's widths drive and load every bench. They are Algorithm 1's until its trim replaces them.
+    """
     fits: dict
     limits: Limits
     row: object
@@ -849,6 +1002,7 @@ class Setting:
     reference: object
     reference_choice: Candidate
     external: float
+    reference_widths: dict = None
 
     def goal(self, cell):
         return units.database_units(kit.neighbour_width(self.lef_text, cell.neighbour), f"{cell.neighbour} width")
@@ -864,6 +1018,26 @@ class Setting:
             load = self.external
         return size_cell(cell, self.fits, self.limits, self.row, self.goal(cell), self.window(cell), load)
 
+    def bench_reference(self):
+        widths = self.reference_widths or self.reference_choice.widths
+        return bench.Reference(self.reference, widths, self.reference_choice.lengths)
+
+    def phase(self, corner_name):
+        """Length of each half of a bench's source period at a corner."""
+        currents = stage_currents(self.fits, self.reference.stages[0], self.reference_choice.widths,
+                                  self.reference_choice.lengths)
+        typical, here = currents[TYPICAL_CORNER], currents[corner_name]
+        slowdown = max(typical.n_nominal / here.n_nominal, typical.p_nominal / here.p_nominal)
+        return bench.TYPICAL_PHASE * max(1.0, slowdown)
+
+    def trimmed_reference(self, widths):
+        lengths = self.reference_choice.lengths
+        return replace(self, reference_widths=dict(widths), external=reference_load(self.reference)(widths, lengths))
+
+    def benches(self, cell, widths, lengths):
+        return [bench.ratio_bench(cell, widths, lengths, corner, self.bench_reference(), self.phase(corner))
+                for corner in corners.library()]
+
 
 def setting(template_path, models_folder, limits_path, reference):
     """The setting of a sizing run, with the reference cell sized first, since it loads every other arc."""
@@ -876,6 +1050,59 @@ def setting(template_path, models_folder, limits_path, reference):
     choice, _ = partial.size(reference)
     external = reference_load(reference)(choice.widths, choice.lengths)
     return Setting(fits, limits, row, lef_text, Path(limits_path), reference, choice, external)
+
+
+@dataclass(frozen=True)
+class CellTrim:
+    cell: object
+    candidates: list
+    trimmed: list
+    kept: object
+
+
+def trim_cells(cells, found, folder, jobs):
+    """Sizes each cell, trims its shortlist on the ratio bench at every corner and keeps the best."""
+    sized, trims = {}, {}
+    for cell in cells:
+        _, candidates = found.size(cell)
+        chosen = shortlist(candidates, found.window(cell))
+        arcs = bench.bench_arcs(cell)
+        singles = single_arc_devices(cell, arcs)
+        pins = {arc.name: arc.pin for arc in arcs}
+        sized[cell.name] = (cell, candidates, chosen)
+        for index, candidate in enumerate(chosen):
+            trims[(cell.name, index)] = trim.trim(f"{cell.name} at {candidate.label()}",
+                                                  realiser(cell, candidate, found.fits, found.limits),
+                                                  singles, pins)
+    rounds = iter(range(1, 1000))
+
+    def measure(requests):
+        where = Path(folder) / f"run{next(rounds)}"
+        benches, spans = [], []
+        for (name, index), widths in requests:
+            cell, _, chosen = sized[name]
+            made = found.benches(cell, widths, chosen[index].lengths)
+            spans.append((len(benches), len(made)))
+            benches += made
+        delays = bench.measured_delays(where, benches, workers=jobs)
+        return [trim.Reading({entry.corner: delays[first + offset]
+                              for offset, entry in enumerate(benches[first:first + count])})
+                for first, count in spans]
+
+    done = trim.run_all(trims, measure)
+    found_trims = {}
+    for name, (cell, candidates, chosen) in sized.items():
+        trimmed = []
+        for index, candidate in enumerate(chosen):
+            record = done[(name, index)]
+            width = folded_width(cell, record.best.widths, candidate.lengths, found.limits, found.row)
+            trimmed.append(trim.Trimmed(candidate, record, width <= found.goal(cell), width))
+        try:
+            kept = trim.choose(trimmed)
+        except StepError as error:
+            raise StepError(f"{name}: {error}") from None
+        found_trims[name] = CellTrim(cell, candidates, trimmed, kept)
+    return found_trims
 
 
 def run(args):
@@ -894,10 +1121,16 @@ def run(args):
     for target in targets + ([] if args.cells else [report]):
         target.unlink(missing_ok=True)
 
+    # The reference drives and loads every other bench, so it is trimmed first
+    folder = build / "trim"
+    trims = trim_cells([reference], found, folder / "reference", args.jobs)
+    found = found.trimmed_reference(trims[reference.name].kept.trim.best.widths)
+    others = [cell for cell in cells if cell.name != reference.name]
+    trims.update(trim_cells(others, found, folder / "cells", args.jobs))
+
     documents = {}
     for cell in cells:
-        chosen, candidates = found.size(cell)
-        documents[cell.name] = sizing_document(cell, chosen, candidates, found.goal(cell), found.row,
+        documents[cell.name] = sizing_document(cell, trims[cell.name], found.goal(cell), found.row,
                                                found.window(cell))
 
     for cell in cells:
