@@ -23,7 +23,7 @@ build/fit/done: $(FIT_SOURCES)
 
 library: build/fit/done
 	$(ZITRIM) template
-	$(ZITRIM) size
+	$(ZITRIM) size --jobs $(JOBS)
 	$(ZITRIM) fold
 	$(ZITRIM) layout --cells $(DRAWN)
 	$(ZITRIM) lef --cells $(DRAWN)

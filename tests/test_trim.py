@@ -99,25 +99,19 @@ def test_a_reading_without_arcs_fails(delays):
             getattr(Reading(delays), method)()
 
 
-@pytest.mark.parametrize("edges, error", [
-    ({"rise": 1e-9}, KeyError),
-    ({"fall": 1e-9}, KeyError),
-    ({"rise": 1e-9, "fall": 0.0}, ZeroDivisionError),
-])
-def test_a_reading_with_a_missing_or_zero_edge_fails(edges, error):
-    with pytest.raises(error):
+@pytest.mark.parametrize("edges", [{"rise": 1e-9}, {"fall": 1e-9}, {"rise": 1e-9, "fall": 0.0},
+                                   {"rise": -1e-9, "fall": 1e-9}, {"rise": "1e-9", "fall": 1e-9}, None])
+def test_a_reading_with_a_missing_or_garbled_edge_fails(edges):
+    with pytest.raises(StepError, match="b_y .* not a positive delay"):
         Reading({TT: {"a_y": {"rise": 1e-9, "fall": 1e-9}, "b_y": edges}}).inside()
 
 
-# NaN compares false both ways, so min() and max() pass over it unless it comes first.
-@pytest.mark.xfail(strict=True, reason="Reading does not check its delays, so a NaN rise on b_y between ratios "
-                                       "of 1.0 and 1.1 is passed over by least() and greatest() and the reading "
-                                       "counts as inside the band. bench.delays_from refuses such a delay "
-                                       "before trim_cells builds a Reading, so the ratio bench cannot reach it")
+# NaN compares false both ways, so min() and max() would pass over it unless it came first.
 def test_a_reading_with_a_nan_delay_is_never_inside_the_band():
     found = Reading({TT: {"a_y": {"rise": 1e-9, "fall": 1e-9}, "b_y": {"rise": math.nan, "fall": 1e-9},
                           "c_y": {"rise": 1.1e-9, "fall": 1e-9}}})
-    assert not found.inside()
+    with pytest.raises(StepError, match="not a positive delay"):
+        found.inside()
 
 
 def test_slowest_takes_the_slower_edge_of_any_arc_at_the_corner():
@@ -247,7 +241,7 @@ def test_the_trim_centres_a_power_law_within_the_centring_runs(k, low, high):
     centre = (math.log(low) + math.log(high) + 0.05) / 2 / k
     assert record.runs[-1].scale == pytest.approx(centre, abs=trim.CENTRED / k)
     assert record.runs[-1].reading.inside()
-    assert (record.pin, record.moved) == (None, ())
+    assert (record.pin, sorted(record.best.devices)) == (None, [])
     assert record.start is record.runs[0]
     assert all(run.devices == {} for run in record.runs)
 
@@ -303,7 +297,7 @@ def test_the_trim_moves_the_devices_of_one_pin_and_centres_again(k):
     pins = {arc: pin for arc, (pin, _) in arcs.items()}
     record, _ = drive(trim.trim("zt_oai21_1", realise, singles, pins), power_law(arcs, k, singles))
     assert record.start.reading.span() > BAND_SPAN
-    assert (record.pin, record.moved) == ("B", ("MP1",))
+    assert (record.pin, sorted(record.best.devices)) == ("B", ["MP1"])
     assert len(record.runs) <= trim.CENTRE_RUNS + trim.DEVICE_RUNS + trim.RECENTRE_RUNS
 
     best = record.best
@@ -321,7 +315,7 @@ def test_a_range_too_wide_without_devices_of_one_pin_is_left_centred():
     pins = {arc: pin for arc, (pin, _) in arcs.items()}
     record, _ = drive(trim.trim("zt_oai21_1", realise, {}, pins), power_law(arcs, 1.5))
     assert len(record.runs) == trim.CENTRE_RUNS
-    assert (record.pin, record.moved) == (None, ())
+    assert (record.pin, sorted(record.best.devices)) == (None, [])
     assert abs(record.best.reading.offset()) <= trim.CENTRED
     assert not record.best.reading.inside()
 
@@ -519,14 +513,12 @@ def test_run_all_of_real_trims_keeps_each_on_its_own_bench():
         assert abs(record.best.reading.offset()) <= trim.CENTRED
 
 
-@pytest.mark.xfail(strict=True, reason="run_all zips the requests with what measure returns, so with two trims "
-                                       "asking and one reading back the second trim is dropped without a Trim "
-                                       "and without an error")
-def test_run_all_fails_when_measure_returns_too_few_readings():
+@pytest.mark.parametrize("returned", [1, 3])
+def test_run_all_fails_when_measure_returns_the_wrong_count(returned):
     seen = {"a": [], "b": []}
     generators = {key: stepper(key, 2, seen[key]) for key in seen}
-    with pytest.raises(Exception):
-        trim.run_all(generators, lambda requests: ["reading"])
+    with pytest.raises(StepError, match=f"returned {returned} readings for 2 requests"):
+        trim.run_all(generators, lambda requests: ["reading"] * returned)
 
 
 # P TO N SCALE OF A STAGE

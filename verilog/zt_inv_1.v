@@ -7,9 +7,9 @@ module zt_inv_1 (Y, A);
 
   assign Y = ~A;
 
-  // Delays of the tt_0p30V_25C tables at an input slew of 47.1 ns and a load of 0.00731 pF
+  // Delays of the tt_0p30V_25C tables at an input slew of 46.9 ns and a load of 0.0073 pF
   specify
-    (A => Y) = (61.1367, 63.6145);
+    (A => Y) = (61.193, 63.4103);
   endspecify
 endmodule
 `endcelldefine

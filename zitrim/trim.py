@@ -35,6 +35,11 @@ class Reading:
     def ratios(self):
         for corner, arcs in self.delays.items():
             for arc, edges in arcs.items():
+                for edge in ("rise", "fall"):
+                    value = edges.get(edge) if isinstance(edges, dict) else None
+                    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+                    if not (number and math.isfinite(value) and value > 0):
+                        raise StepError(f"arc {arc} at {corner} has the {edge} delay {value!r}, not a positive delay")
                 yield Extreme(edges["rise"] / edges["fall"], arc, corner)
 
     def least(self):
@@ -123,7 +128,6 @@ class Trim:
     """What a candidate's trim tried and the run it keeps."""
     label: str
     runs: list = field(default_factory=list)
-    moved: tuple = ()
     pin: str = None
 
     @property
@@ -186,7 +190,7 @@ def trim(label, realise, singles, arc_pins):
     if choice is None:
         return record
     pin, devices, target = choice
-    record.pin, record.moved = pin, tuple(name for name, _ in devices)
+    record.pin = pin
     base = pin_centre(best.reading, pin, arc_pins)
     device_points = []
     step = target
@@ -252,7 +256,9 @@ def run_all(trims, measure):
     active = {key: item for key, item in active.items() if key not in done}
     while active:
         keys = list(active)
-        readings = measure([(key, active[key][1]) for key in keys])
+        readings = list(measure([(key, active[key][1]) for key in keys]))
+        if len(readings) != len(keys):
+            raise StepError(f"the bench returned {len(readings)} readings for {len(keys)} requests")
         following = {}
         for key, reading in zip(keys, readings):
             generator = active[key][0]

@@ -2,7 +2,7 @@
 
 # Cell sizes
 
-We size every cell of cells/ by Algorithm 1 of "Sub-Threshold Standard Cell Sizing Methodology and Library Comparison" (Section 2.5) on the networks of its description, from the fitted models in models/. No simulation runs in this step. The figures below come from `zitrim size` in `make library` on the committed models and template.
+We size every cell of cells/ by Algorithm 1 of "Sub-Threshold Standard Cell Sizing Methodology and Library Comparison" (Section 2.5) on the networks of its description, from the fitted models in models/, and then trim a shortlist of the sizes on a nominal ngspice ratio bench. The figures below come from `zitrim size` in `make library` on the committed models and template.
 
 ## Method
 
@@ -10,57 +10,158 @@ We size every cell of cells/ by Algorithm 1 of "Sub-Threshold Standard Cell Sizi
 - In a stack the devices away from the output take the unit width and the one next to it the fitted upper to lower ratio of it, which gives the most stack current.
 - Equation 3 balances the mean current of the worst N path against that of the best P path, the spread term included. A lone device's current is averaged over the output's swing from the rail to VDD/2 through its DIBL coefficient, while a stack keeps its current there. The network that cannot keep up stays at its largest, and the other is set on the 10 nm grid where ln r_tt + ln r_ss is nearest zero.
 - No device is wider than its stage's drive times the template's largest diffusion height, and the cell, folded at those heights, must be no wider than its kit neighbour.
-- Every pair of gate lengths from 0.13 to 0.5 um is sized. We keep the one of least predicted ss delay whose predicted ratios, of every stage and whole arc, lie inside the specification's window narrowed by 10%, the tolerance to which the tests hold the prediction to ngspice. Where none does, the whole window is used, and then the best centred pair.
+- Every pair of gate lengths from 0.13 to 0.5 um is sized. The shortlist holds up to 5 pairs that fit. Those whose predicted ratios, of every stage and whole arc, lie inside the specification's window narrowed by 10% come first, then those inside the whole window, then the rest, each group by least predicted ss delay.
 - A stage drives the gate area on its output, and the last stage four zt_inv_1 inputs as on the ratio bench. Drain and wire capacitance are left out of the loads.
 - The spread constraint of the architecture, which would hold the sigma of ln(delay) of each edge to the kit neighbour's, is not applied yet.
 
-The balanced ratio is the rise to fall delay ratio of the mean currents, which Equation 3 centres. The nominal ratio leaves the spread term out and is what a nominal ngspice run should read. For a cell of several stages both are those of the whole arc furthest from 1. A flip-flop's arcs run from its clock along the stages that switch, in unit steps, after the active edge, so an output may rise and fall through different numbers of stages.
+## Trim
 
-The unit tests hold the nominal ratio of zt_nand2_1 and zt_nor2_1, and the whole-arc ratio of zt_clkbuf_2, to 10% of a nominal ngspice run of every arc at both corners. The same run on the other combinational cells lists the side states that miss by more, where a parallel device beside the predicted path is on or the far end of a stack switches.
+The ratio bench drives each input of the CDL through two zt_inv_1 and loads each output with four. It runs every arc in every side state that lets the input move the output, with rise and fall in the same state, and a flip-flop's clock arcs with the data at 1 and then at 0. One ngspice process runs a cell at one corner. zt_inv_1 is trimmed first, since it drives and loads every other bench.
+
+- One ln scale moves the P to N strength of every stage. It makes a stage's P stronger where the stage rises with the output on every chain, and its N stronger where the stage falls with it. A stage that does both, such as a latch of the flip-flop, stays as Algorithm 1 left it. The network that must gain grows first, up to its largest unit, and the other then shrinks.
+- Secant steps on that scale centre the log of the least and greatest ratio, over every arc, state and corner, on 1. The first step takes ln ratio to fall one for one with the scale. A candidate runs at most 3 times, and stops early once the centre lies within 0.005 of ln 1 or the 10 nm grid gives no new widths.
+- Where the centred range is wider than the guard band of 0.82 to 1.22, the devices that only one input's arcs switch through move that input's ratios toward the others, in up to 2 runs, and the scale is centred again in up to 3. The band leaves room for the extraction, which moves a ratio by about 1%.
+- Each trimmed candidate is folded again, and one that no longer fits its kit neighbour's width is dropped. Of the rest we keep the one of least slowest ss edge inside the band, or, where none is inside, the one whose ratio furthest from 1 lies nearest it.
+
+The balanced ratio is the rise to fall delay ratio of the mean currents, which Equation 3 centres. The nominal ratio leaves the spread term out and is what a nominal ngspice run should read. For a cell of several stages both are those of the whole arc furthest from 1. A flip-flop's arcs run from its clock along the stages that switch, in unit steps, after the active edge, so an output may rise and fall through different numbers of stages.
 
 ## Results
 
-| Cell | L N / P (um) | Balanced tt_0p30V_25C | Balanced ss_0p30V_25C | Nominal tt_0p30V_25C | Nominal ss_0p30V_25C | Area (um2) | Neighbour | Neighbour area (um2) |
-|---|---|---|---|---|---|---|---|---|
-| zt_aoi21_1 | 0.13 / 0.13 | 1.026 | 0.955 | 0.908 | 0.823 | 9.07 | sg13g2_a21oi_1 | 9.07 |
-| zt_clkbuf_2 | 0.13 / 0.13 | 0.996 | 0.994 | 1.007 | 1.008 | 9.07 | sg13g2_buf_2 | 9.07 |
-| zt_dfrbp_1 | 0.2 / 0.13 | 1.455 | 1.377 | 1.404 | 1.312 | 41.73 | sg13g2_dfrbp_1 | 52.62 |
-| zt_inv_1 | 0.2 / 0.13 | 1.036 | 1.057 | 0.946 | 0.945 | 5.44 | sg13g2_inv_1 | 5.44 |
-| zt_inv_2 | 0.13 / 0.13 | 0.921 | 1.085 | 0.905 | 1.061 | 7.26 | sg13g2_inv_2 | 7.26 |
-| zt_mux2_1 | 0.13 / 0.13 | 0.984 | 1.017 | 0.971 | 0.998 | 14.52 | sg13g2_mux2_1 | 18.14 |
-| zt_nand2_1 | 0.13 / 0.13 | 0.888 | 1.080 | 0.893 | 1.088 | 7.26 | sg13g2_nand2_1 | 7.26 |
-| zt_nand3_1 | 0.2 / 0.2 | 1.155 | 0.865 | 1.154 | 0.863 | 9.07 | sg13g2_nand3_1 | 9.07 |
-| zt_nor2_1 | 0.13 / 0.13 | 0.962 | 1.024 | 0.911 | 0.957 | 7.26 | sg13g2_nor2_1 | 7.26 |
-| zt_oai21_1 | 0.2 / 0.13 | 1.066 | 1.120 | 1.020 | 1.064 | 9.07 | sg13g2_o21ai_1 | 9.07 |
-| zt_xor2_1 | 0.13 / 0.13 | 1.027 | 0.955 | 0.908 | 0.823 | 12.70 | sg13g2_xor2_1 | 14.52 |
+The predicted ratios are Algorithm 1's for the kept pair of lengths before its trim. The measured ones are the ratio bench's least and greatest over every arc and state, before and after the trim.
 
-These cells have a predicted ratio outside the specification's window: zt_dfrbp_1.
-These cells have a predicted ratio inside the window but within the prediction's tolerance of its edge: zt_aoi21_1, zt_nand3_1, zt_xor2_1.
-In these cells a stage stays at the least width of its stronger network, whose balance therefore leans away from zero: zt_dfrbp_1 (Q, Q_N), zt_inv_1 (Y), zt_oai21_1 (Y).
+| Cell | L N / P (um) | Predicted tt_0p30V_25C | Predicted ss_0p30V_25C | Before tt_0p30V_25C | Before ss_0p30V_25C | After tt_0p30V_25C | After ss_0p30V_25C | Runs | Area (um2) | Neighbour area (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| zt_aoi21_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.702 to 1.135 | 0.640 to 1.300 | 0.832 to 1.200 | 0.820 to 1.184 | 7 | 9.07 | 9.07 |
+| zt_clkbuf_2 | 0.2 / 0.2 | 0.951 | 1.127 | 0.975 to 0.975 | 1.149 to 1.149 | 0.928 to 0.928 | 1.071 to 1.071 | 3 | 9.07 | 9.07 |
+| zt_dfrbp_1 | 0.2 / 0.2 | 1.470 | 1.374 | 1.316 to 1.411 | 1.224 to 1.386 | 1.262 to 1.354 | 1.135 to 1.284 | 2 | 41.73 | 52.62 |
+| zt_inv_1 | 0.2 / 0.13 | 0.946 | 0.945 | 0.990 to 0.990 | 0.990 to 0.990 | 0.993 to 0.993 | 0.993 to 0.993 | 3 | 5.44 | 5.44 |
+| zt_inv_2 | 0.2 / 0.3 | 1.228 | 0.743 | 1.172 to 1.172 | 0.982 to 0.982 | 1.092 to 1.092 | 0.912 to 0.912 | 3 | 7.26 | 7.26 |
+| zt_mux2_1 | 0.13 / 0.13 | 0.971 | 0.998 | 1.052 to 1.346 | 1.012 to 1.272 | 0.911 to 1.173 | 0.861 to 1.090 | 3 | 14.52 | 18.14 |
+| zt_nand2_1 | 0.2 / 0.2 | 1.160 | 0.841 | 1.111 to 1.190 | 0.929 to 1.021 | 1.066 to 1.139 | 0.890 to 0.975 | 2 | 7.26 | 7.26 |
+| zt_nand3_1 | 0.2 / 0.2 | 1.154 | 0.863 | 1.132 to 1.221 | 0.916 to 1.038 | 1.064 to 1.152 | 0.868 to 0.988 | 3 | 9.07 | 9.07 |
+| zt_nor2_1 | 0.13 / 0.13 | 0.911 | 0.957 | 0.941 to 0.951 | 0.983 to 0.996 | 0.968 to 0.979 | 1.015 to 1.030 | 3 | 7.26 | 7.26 |
+| zt_oai21_1 | 0.13 / 0.13 | 0.944 | 1.044 | 0.922 to 1.327 | 1.028 to 1.676 | 0.752 to 1.086 | 0.836 to 1.306 | 3 | 9.07 | 9.07 |
+| zt_xor2_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.991 to 1.149 | 0.912 to 1.308 | 0.918 to 1.062 | 0.836 to 1.197 | 3 | 12.70 | 14.52 |
+
+After the trim 8 of 11 cells lie inside the guard band and 9 inside the specification's window, on the CDL at both corners.
+These cells have no shortlisted candidate inside the band: zt_aoi21_1, zt_dfrbp_1, zt_oai21_1.
+These cells miss the window on the CDL: zt_dfrbp_1, zt_oai21_1.
+
+In zt_dfrbp_1 Q rises through 4 stages and falls through 3 and Q_N rises through 4 stages and falls through 3. The latches of zt_dfrbp_1 feed back, so the trim moves only its output stages. They end at MN16 0.3 um, MP16 1.24 um, MN17 0.3 um, MP17 1.24 um, and the range over both corners reaches 1.135 to 1.354.
+
+Before the trim these cells have a predicted ratio outside the specification's window: zt_clkbuf_2, zt_dfrbp_1, zt_inv_2.
+These cells have a predicted ratio inside the window but within the prediction's tolerance of its edge: zt_aoi21_1, zt_nand2_1, zt_nand3_1, zt_xor2_1.
+In these cells Algorithm 1 leaves a stage at the least width of its stronger network, whose balance therefore leans away from zero: zt_inv_1 (Y).
+
+## Ends of the range
+
+The arc and side state of the least and greatest ratio after the trim, at each corner.
+
+| Cell | Corner | Least | Arc | Greatest | Arc |
+|---|---|---|---|---|---|
+| zt_aoi21_1 | tt_0p30V_25C | 0.832 | B1 to Y (A1=0, A2=0) | 1.200 | B1 to Y (A1=1, A2=0) |
+| zt_aoi21_1 | ss_0p30V_25C | 0.820 | B1 to Y (A1=0, A2=0) | 1.184 | B1 to Y (A1=1, A2=0) |
+| zt_clkbuf_2 | tt_0p30V_25C | 0.928 | A to X | 0.928 | A to X |
+| zt_clkbuf_2 | ss_0p30V_25C | 1.071 | A to X | 1.071 | A to X |
+| zt_dfrbp_1 | tt_0p30V_25C | 1.262 | CLK to Q_N (RESET_B=1) | 1.354 | CLK to Q (RESET_B=1) |
+| zt_dfrbp_1 | ss_0p30V_25C | 1.135 | CLK to Q_N (RESET_B=1) | 1.284 | CLK to Q (RESET_B=1) |
+| zt_inv_1 | tt_0p30V_25C | 0.993 | A to Y | 0.993 | A to Y |
+| zt_inv_1 | ss_0p30V_25C | 0.993 | A to Y | 0.993 | A to Y |
+| zt_inv_2 | tt_0p30V_25C | 1.092 | A to Y | 1.092 | A to Y |
+| zt_inv_2 | ss_0p30V_25C | 0.912 | A to Y | 0.912 | A to Y |
+| zt_mux2_1 | tt_0p30V_25C | 0.911 | S to X (A0=1, A1=0) | 1.173 | A0 to X (A1=0, S=0) |
+| zt_mux2_1 | ss_0p30V_25C | 0.861 | S to X (A0=1, A1=0) | 1.090 | A0 to X (A1=0, S=0) |
+| zt_nand2_1 | tt_0p30V_25C | 1.066 | B to Y (A=1) | 1.139 | A to Y (B=1) |
+| zt_nand2_1 | ss_0p30V_25C | 0.890 | B to Y (A=1) | 0.975 | A to Y (B=1) |
+| zt_nand3_1 | tt_0p30V_25C | 1.064 | C to Y (A=1, B=1) | 1.152 | A to Y (B=1, C=1) |
+| zt_nand3_1 | ss_0p30V_25C | 0.868 | C to Y (A=1, B=1) | 0.988 | A to Y (B=1, C=1) |
+| zt_nor2_1 | tt_0p30V_25C | 0.968 | B to Y (A=0) | 0.979 | A to Y (B=0) |
+| zt_nor2_1 | ss_0p30V_25C | 1.015 | B to Y (A=0) | 1.030 | A to Y (B=0) |
+| zt_oai21_1 | tt_0p30V_25C | 0.752 | B1 to Y (A1=1, A2=0) | 1.086 | B1 to Y (A1=1, A2=1) |
+| zt_oai21_1 | ss_0p30V_25C | 0.836 | A1 to Y (A2=0, B1=1) | 1.306 | B1 to Y (A1=1, A2=1) |
+| zt_xor2_1 | tt_0p30V_25C | 0.918 | A to X (B=0) | 1.062 | A to X (B=1) |
+| zt_xor2_1 | ss_0p30V_25C | 0.836 | A to X (B=0) | 1.197 | A to X (B=1) |
+
+## Shortlist
+
+Every trimmed candidate with its range over both corners before and after its trim, the devices moved for one input, its slowest ss edge on the bench and its folded width.
+
+| Cell | L N / P (um) | Before | After | Runs | Moved | Slowest ss edge (ns) | Width (um) | Fits | In band | Kept |
+|---|---|---|---|---|---|---|---|---|---|---|
+| zt_aoi21_1 | 0.13 / 0.13 | 0.640 to 1.300 | 0.820 to 1.200 | 7 | MN2 | 2280.6 | 2.4 | yes | no | yes |
+| zt_aoi21_1 | 0.2 / 0.2 | 0.831 to 2.069 | 0.831 to 2.069 | 3 | none | 698.9 | 2.4 | yes | no | no |
+| zt_aoi21_1 | 0.2 / 0.13 | 1.423 to 2.838 | 1.423 to 2.838 | 3 | none | 1233.9 | 2.4 | yes | no | no |
+| zt_aoi21_1 | 0.13 / 0.2 | 0.481 to 1.514 | 0.618 to 1.594 | 6 | MN2 | 1970.6 | 2.4 | yes | no | no |
+| zt_clkbuf_2 | 0.13 / 0.13 | 1.040 to 1.080 | 0.977 to 1.020 | 3 | none | 1470.2 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.2 / 0.13 | 0.981 to 1.042 | 0.971 to 1.031 | 2 | none | 831.0 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.2 / 0.2 | 0.975 to 1.149 | 0.928 to 1.071 | 3 | none | 635.5 | 2.4 | yes | yes | yes |
+| zt_clkbuf_2 | 0.13 / 0.2 | 1.006 to 1.215 | 0.902 to 1.104 | 3 | none | 1241.9 | 2.4 | yes | yes | no |
+| zt_dfrbp_1 | 0.3 / 0.2 | 1.359 to 1.558 | 1.359 to 1.558 | 1 | none | 1450.0 | 12.96 | yes | no | no |
+| zt_dfrbp_1 | 0.3 / 0.3 | 1.353 to 1.548 | 1.353 to 1.548 | 1 | none | 1420.7 | 12.96 | yes | no | no |
+| zt_dfrbp_1 | 0.3 / 0.13 | 1.362 to 1.613 | 1.362 to 1.613 | 1 | none | 2084.7 | 12.96 | yes | no | no |
+| zt_dfrbp_1 | 0.2 / 0.2 | 1.224 to 1.411 | 1.135 to 1.354 | 2 | none | 2013.9 | 11.04 | yes | no | yes |
+| zt_dfrbp_1 | 0.2 / 0.13 | 1.258 to 1.425 | 1.258 to 1.425 | 1 | none | 2514.1 | 11.04 | yes | no | no |
+| zt_inv_1 | 0.2 / 0.13 | 0.990 to 0.990 | 0.993 to 0.993 | 3 | none | 483.8 | 1.44 | yes | yes | yes |
+| zt_inv_1 | 0.13 / 0.13 | 1.021 to 1.060 | 0.980 to 1.017 | 3 | none | 932.7 | 1.44 | yes | yes | no |
+| zt_inv_1 | 0.3 / 0.2 | 1.342 to 1.635 | 1.342 to 1.635 | 1 | none | 228.2 | 1.44 | yes | no | no |
+| zt_inv_1 | 0.4 / 0.2 | 1.686 to 1.923 | 1.686 to 1.923 | 1 | none | 212.4 | 1.44 | yes | no | no |
+| zt_inv_1 | 0.3 / 0.3 | 1.280 to 1.706 | 1.280 to 1.706 | 1 | none | 221.7 | 1.44 | yes | no | no |
+| zt_inv_2 | 0.13 / 0.13 | 0.999 to 1.079 | 0.965 to 1.042 | 3 | none | 608.8 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.2 / 0.13 | 0.955 to 1.066 | 0.946 to 1.055 | 2 | none | 454.3 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.3 / 0.3 | 0.998 to 1.271 | 0.998 to 1.271 | 1 | none | 359.7 | 1.92 | yes | no | no |
+| zt_inv_2 | 0.3 / 0.2 | 1.031 to 1.250 | 1.031 to 1.250 | 1 | none | 352.3 | 1.92 | yes | no | no |
+| zt_inv_2 | 0.2 / 0.3 | 0.982 to 1.172 | 0.912 to 1.092 | 3 | none | 427.0 | 1.92 | yes | yes | yes |
+| zt_mux2_1 | 0.13 / 0.13 | 1.012 to 1.346 | 0.861 to 1.173 | 3 | none | 4029.9 | 3.84 | yes | yes | yes |
+| zt_mux2_1 | 0.3 / 0.2 | 0.498 to 0.726 | 0.806 to 1.288 | 8 | MN0 MP0 | 1075.6 | 4.8 | yes | no | no |
+| zt_mux2_1 | 0.3 / 0.3 | 0.504 to 0.755 | 0.735 to 1.202 | 8 | MN0 MP0 | 952.4 | 4.8 | yes | no | no |
+| zt_mux2_1 | 0.2 / 0.2 | 0.712 to 0.883 | 0.820 to 1.128 | 3 | none | 1249.5 | 4.32 | yes | no | no |
+| zt_mux2_1 | 0.2 / 0.3 | 0.734 to 0.956 | 0.815 to 1.163 | 3 | none | 1219.2 | 4.8 | yes | no | no |
+| zt_nand2_1 | 0.13 / 0.13 | 0.850 to 1.074 | 0.882 to 1.127 | 3 | none | 1988.9 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.2 / 0.2 | 0.929 to 1.190 | 0.890 to 1.139 | 2 | none | 479.5 | 1.92 | yes | yes | yes |
+| zt_nand2_1 | 0.2 / 0.13 | 0.892 to 1.147 | 0.881 to 1.130 | 2 | none | 586.3 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.3 / 0.2 | 1.020 to 1.385 | 1.020 to 1.385 | 1 | none | 368.9 | 1.92 | yes | no | no |
+| zt_nand2_1 | 0.3 / 0.3 | 0.960 to 1.399 | 0.960 to 1.399 | 1 | none | 370.5 | 1.92 | yes | no | no |
+| zt_nand3_1 | 0.2 / 0.2 | 0.916 to 1.221 | 0.868 to 1.152 | 3 | none | 595.2 | 2.4 | yes | yes | yes |
+| zt_nand3_1 | 0.2 / 0.13 | 0.873 to 1.249 | 0.837 to 1.198 | 3 | none | 699.1 | 2.4 | yes | yes | no |
+| zt_nand3_1 | 0.13 / 0.13 | 0.661 to 0.872 | 0.661 to 0.872 | 1 | none | 2914.9 | 2.4 | yes | no | no |
+| zt_nand3_1 | 0.13 / 0.2 | 0.393 to 0.579 | 0.393 to 0.579 | 1 | none | 2917.6 | 2.4 | yes | no | no |
+| zt_nor2_1 | 0.13 / 0.13 | 0.941 to 0.996 | 0.968 to 1.030 | 3 | none | 1124.8 | 1.92 | yes | yes | yes |
+| zt_nor2_1 | 0.3 / 0.3 | 1.652 to 3.262 | 1.652 to 3.262 | 3 | none | 517.3 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.2 / 0.3 | 0.867 to 1.698 | 0.867 to 1.698 | 3 | none | 550.5 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.2 / 0.2 | 0.974 to 1.738 | 0.974 to 1.738 | 1 | none | 565.9 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.3 / 0.2 | 1.885 to 3.385 | 1.885 to 3.385 | 3 | none | 566.2 | 1.92 | yes | no | no |
+| zt_oai21_1 | 0.2 / 0.13 | 1.020 to 1.574 | 1.020 to 1.574 | 1 | none | 1059.8 | 2.4 | yes | no | no |
+| zt_oai21_1 | 0.13 / 0.13 | 0.922 to 1.676 | 0.752 to 1.306 | 3 | none | 2118.7 | 2.4 | yes | no | yes |
+| zt_oai21_1 | 0.2 / 0.2 | 0.780 to 1.620 | 0.719 to 1.381 | 5 | MP2 | 748.2 | 2.4 | yes | no | no |
+| zt_oai21_1 | 0.13 / 0.2 | 0.493 to 1.149 | 0.493 to 1.149 | 3 | none | 2071.2 | 2.4 | yes | no | no |
+| zt_xor2_1 | 0.13 / 0.13 | 0.912 to 1.308 | 0.836 to 1.197 | 3 | none | 3384.2 | 3.36 | yes | yes | yes |
+| zt_xor2_1 | 0.2 / 0.2 | 1.003 to 2.025 | 0.569 to 1.984 | 8 | none | 1292.1 | 3.84 | yes | no | no |
+| zt_xor2_1 | 0.2 / 0.13 | 1.015 to 2.707 | 0.790 to 2.623 | 8 | MN0 | 1505.8 | 3.84 | yes | no | no |
+| zt_xor2_1 | 0.13 / 0.2 | 0.775 to 1.506 | 0.719 to 1.390 | 4 | MN1 | 2963.9 | 3.84 | yes | no | no |
 
 ## Devices
 
-| Cell | Stage | Drive | N widths (um) | P widths (um) |
-|---|---|---|---|---|
-| zt_aoi21_1 | Y | 1 | MN0 0.72 MN1 0.94 MN2 0.33 | MP2 0.46 MP0 0.51 MP1 0.51 |
-| zt_clkbuf_2 | an | 1 | MN0 0.96 | MP0 0.77 |
-| zt_clkbuf_2 | X | 2 | MN1 1.92 | MP1 1.95 |
-| zt_dfrbp_1 | a | 1 | MN0 0.56 MN1 0.7 | MP0 1.24 MP1 1.24 |
-| zt_dfrbp_1 | b | 1 | MN2 0.75 MN3 0.96 MN4 0.96 | MP2 1.16 MP3 1.16 MP4 1.16 |
-| zt_dfrbp_1 | c | 1 | MN5 0.75 MN6 0.96 MN7 0.96 | MP5 1.16 MP6 1.16 MP7 1.16 |
-| zt_dfrbp_1 | dn | 1 | MN8 0.75 MN9 0.96 MN10 0.96 | MP8 1.16 MP9 1.16 MP10 1.16 |
-| zt_dfrbp_1 | iq | 1 | MN11 0.56 MN12 0.7 | MP11 1.24 MP12 1.24 |
-| zt_dfrbp_1 | iqn | 1 | MN13 0.75 MN14 0.96 MN15 0.96 | MP13 1.16 MP14 1.16 MP15 1.16 |
-| zt_dfrbp_1 | Q | 1 | MN16 0.3 | MP16 1.24 |
-| zt_dfrbp_1 | Q_N | 1 | MN17 0.3 | MP17 1.24 |
-| zt_inv_1 | Y | 1 | MN0 0.3 | MP0 1.24 |
-| zt_inv_2 | Y | 2 | MN0 1.92 | MP0 1.95 |
-| zt_mux2_1 | sn | 1 | MN0 0.96 | MP0 0.77 |
-| zt_mux2_1 | xn | 1 | MN1 0.72 MN2 0.94 MN3 0.72 MN4 0.94 | MP1 0.55 MP2 0.55 MP3 0.62 MP4 0.62 |
-| zt_mux2_1 | X | 1 | MN5 0.96 | MP5 0.77 |
-| zt_nand2_1 | Y | 1 | MN0 0.73 MN1 0.96 | MP0 0.34 MP1 0.34 |
-| zt_nand3_1 | Y | 1 | MN0 0.75 MN1 0.96 MN2 0.96 | MP0 0.82 MP1 0.82 MP2 0.82 |
-| zt_nor2_1 | Y | 1 | MN0 0.75 MN1 0.75 | MP1 1.1 MP0 1.24 |
-| zt_oai21_1 | Y | 1 | MN2 0.3 MN0 0.37 MN1 0.37 | MP1 1.09 MP0 1.22 MP2 0.53 |
-| zt_xor2_1 | nor_ab | 1 | MN0 0.75 MN1 0.75 | MP1 1.1 MP0 1.24 |
-| zt_xor2_1 | X | 1 | MN3 0.72 MN2 0.94 MN4 0.33 | MP4 0.46 MP2 0.51 MP3 0.51 |
+| Cell | Stage | Drive | Algorithm 1 N (um) | Trimmed N (um) | Algorithm 1 P (um) | Trimmed P (um) |
+|---|---|---|---|---|---|---|
+| zt_aoi21_1 | Y | 1 | MN0 0.72 MN1 0.94 MN2 0.33 | MN0 0.72 MN1 0.94 MN2 0.44 | MP2 0.46 MP0 0.51 MP1 0.51 | MP2 0.52 MP0 0.58 MP1 0.58 |
+| zt_clkbuf_2 | an | 1 | MN0 0.4 | MN0 0.43 | MP0 1.24 | MP0 1.24 |
+| zt_clkbuf_2 | X | 2 | MN1 0.72 | MN1 0.67 | MP1 2.48 | MP1 2.48 |
+| zt_dfrbp_1 | a | 1 | MN0 0.73 MN1 0.93 | MN0 0.73 MN1 0.93 | MP0 1.24 MP1 1.24 | MP0 1.24 MP1 1.24 |
+| zt_dfrbp_1 | b | 1 | MN2 0.75 MN3 0.96 MN4 0.96 | MN2 0.75 MN3 0.96 MN4 0.96 | MP2 0.82 MP3 0.82 MP4 0.82 | MP2 0.82 MP3 0.82 MP4 0.82 |
+| zt_dfrbp_1 | c | 1 | MN5 0.75 MN6 0.96 MN7 0.96 | MN5 0.75 MN6 0.96 MN7 0.96 | MP5 0.82 MP6 0.82 MP7 0.82 | MP5 0.82 MP6 0.82 MP7 0.82 |
+| zt_dfrbp_1 | dn | 1 | MN8 0.75 MN9 0.96 MN10 0.96 | MN8 0.75 MN9 0.96 MN10 0.96 | MP8 0.82 MP9 0.82 MP10 0.82 | MP8 0.82 MP9 0.82 MP10 0.82 |
+| zt_dfrbp_1 | iq | 1 | MN11 0.73 MN12 0.93 | MN11 0.73 MN12 0.93 | MP11 1.24 MP12 1.24 | MP11 1.24 MP12 1.24 |
+| zt_dfrbp_1 | iqn | 1 | MN13 0.75 MN14 0.96 MN15 0.96 | MN13 0.75 MN14 0.96 MN15 0.96 | MP13 0.82 MP14 0.82 MP15 0.82 | MP13 0.82 MP14 0.82 MP15 0.82 |
+| zt_dfrbp_1 | Q | 1 | MN16 0.4 | MN16 0.3 | MP16 1.24 | MP16 1.24 |
+| zt_dfrbp_1 | Q_N | 1 | MN17 0.4 | MN17 0.3 | MP17 1.24 | MP17 1.24 |
+| zt_inv_1 | Y | 1 | MN0 0.3 | MN0 0.3 | MP0 1.24 | MP0 1.23 |
+| zt_inv_2 | Y | 2 | MN0 0.76 | MN0 0.65 | MP0 2.48 | MP0 2.48 |
+| zt_mux2_1 | sn | 1 | MN0 0.96 | MN0 0.96 | MP0 0.77 | MP0 0.88 |
+| zt_mux2_1 | xn | 1 | MN1 0.72 MN2 0.94 MN3 0.72 MN4 0.94 | MN1 0.72 MN2 0.94 MN3 0.72 MN4 0.94 | MP1 0.55 MP2 0.55 MP3 0.62 MP4 0.62 | MP1 0.48 MP2 0.48 MP3 0.54 MP4 0.54 |
+| zt_mux2_1 | X | 1 | MN5 0.96 | MN5 0.96 | MP5 0.77 | MP5 0.88 |
+| zt_nand2_1 | Y | 1 | MN0 0.73 MN1 0.93 | MN0 0.69 MN1 0.88 | MP0 1.24 MP1 1.24 | MP0 1.24 MP1 1.24 |
+| zt_nand3_1 | Y | 1 | MN0 0.75 MN1 0.96 MN2 0.96 | MN0 0.75 MN1 0.95 MN2 0.95 | MP0 0.82 MP1 0.82 MP2 0.82 | MP0 0.88 MP1 0.88 MP2 0.88 |
+| zt_nor2_1 | Y | 1 | MN0 0.75 MN1 0.75 | MN0 0.77 MN1 0.77 | MP1 1.1 MP0 1.24 | MP1 1.1 MP0 1.24 |
+| zt_oai21_1 | Y | 1 | MN2 0.73 MN0 0.96 MN1 0.96 | MN2 0.73 MN0 0.96 MN1 0.96 | MP1 0.56 MP0 0.63 MP2 0.3 | MP1 0.67 MP0 0.75 MP2 0.35 |
+| zt_xor2_1 | nor_ab | 1 | MN0 0.75 MN1 0.75 | MN0 0.8 MN1 0.8 | MP1 1.1 MP0 1.24 | MP1 1.09 MP0 1.23 |
+| zt_xor2_1 | X | 1 | MN3 0.72 MN2 0.94 MN4 0.33 | MN3 0.72 MN2 0.94 MN4 0.33 | MP4 0.46 MP2 0.51 MP3 0.51 | MP4 0.49 MP2 0.55 MP3 0.55 |
