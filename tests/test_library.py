@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from zitrim import corners, liberty, spice
+from zitrim import bench, characterise, corners, liberty, size, spice, units
+from zitrim.cells import load_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -101,3 +102,23 @@ def test_every_device_and_corner_meets_the_pass_share():
         passed, total, good = fit.tally(points)
         assert total == 8, name
         assert good, f"{name}: {passed} of {total} points pass"
+
+
+# RATIO BENCH ON THE EXTRACTED REFERENCE
+
+@pytest.mark.parametrize("corner", list(corners.library()))
+def test_the_trimmed_ratio_of_the_reference_holds_on_its_extracted_netlist(tmp_path, corner):
+    cell = load_cell(ROOT / "cells" / f"{size.REFERENCE_CELL}.toml")
+    record = json.loads((BUILD / "sizing" / f"{cell.name}.json").read_text())
+    widths = {name: units.steps_above(entry["w"]) for name, entry in record["devices"].items()}
+    lengths = {entry["type"]: units.steps_above(entry["l"]) for entry in record["devices"].values()}
+    setup = size.setting(ROOT / "cells" / "template.toml", ROOT / "models", ROOT / corners.LIMITS, cell)
+    extracted = characterise.read_netlist(BUILD / "extracted" / f"{cell.name}.spice", cell)
+
+    made = bench.ratio_bench(cell, widths, lengths, corner, setup.bench_reference(), setup.phase(corner),
+                             cell_netlist=extracted)
+    ratio = bench.ratios_of(bench.measured_delays(tmp_path, [made])[0])["a_y"]
+
+    # The extraction moves a ratio by about 1%, the room that the trim's guard band leaves
+    assert ratio == pytest.approx(record["measured"][corner]["least"]["ratio"], rel=0.02)
+    assert record["measured"][corner]["least"] == record["measured"][corner]["greatest"]

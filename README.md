@@ -13,7 +13,7 @@ Both commands run from the repository's root on a fresh machine of the project's
 
 | Command | What it does |
 |---|---|
-| `make library` | builds the library under build/: the fitted current models and their report, template, the sizing of every described cell with doc/sizing.md, the folding of every cell on the row with its CDL and doc/folding.md, and for the cells whose description names a PCell the layout, LEF, the extracted netlists, and the Liberty files and Verilog models of both corners |
+| `make library` | builds the library under build/: the fitted current models and their report, template, the sizing of every described cell, trimmed on a nominal ngspice ratio bench of its CDL, with doc/sizing.md, the folding of every cell on the row with its CDL and doc/folding.md, and for the cells whose description names a PCell the layout, LEF, the extracted netlists, and the Liberty files and Verilog models of both corners |
 | `make test` | installs the Python packages, runs the unit tests, fits the models, builds the rest of the library, runs the tests of what it built and runs `signoff run signoff/zitrim.toml` |
 
 `make views` copies the generated files that we commit (models/, doc/fit.md and its plots, cells/template.toml, cdl/, doc/sizing.md, doc/folding.md, lef/, lib/, verilog/) from build/. CI never runs it, because sign-off pairs each committed view with the copy that CI has just built and fails on a stale one.
@@ -27,7 +27,7 @@ The project needs these tools on the PATH. The versions are the ones found on th
 | Tool | Version | Used for |
 |---|---|---|
 | signoff | 1.6c | DRC, abutment, LVS, extraction, LEF, originality and the project checks |
-| ngspice | 45 | the fit's sweeps, characterisation and the sizing tests, with the kit's PSP models through its .spiceinit |
+| ngspice | 45 | the fit's sweeps, the sizing trim, characterisation and the sizing tests, with the kit's PSP models through its .spiceinit |
 | KLayout | 0.30.8, Python module 0.30.12 | template, PCells, GDS and LEF |
 | Magic | 8.3.629 | extraction inside signoff |
 | netgen | 1.5.321 | LVS inside signoff |
