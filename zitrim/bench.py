@@ -1,12 +1,11 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, corners, units
 from .cells import instance, spice_text
 from .errors import StepError
-from .spice import deck_text, point_lines, read_points, run_deck
+from .spice import Job, deck_text, point_lines, read_points, run_deck, run_jobs
 
 COMMAND = "zitrim size"
 LOADS = 4
@@ -271,17 +270,10 @@ def run_bench(folder, bench):
 def measured_delays(folder, benches, workers=1):
     """Rise and fall delay of every arc of every bench, each bench one ngspice run in its own folder."""
     benches = list(benches)
-    folders = [Path(folder) / f"{bench.cell.name}_{bench.corner}_{index}" for index, bench in enumerate(benches)]
-    if not benches:
-        return []
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(benches)))) as pool:
-        futures = [pool.submit(run_bench, where, bench) for where, bench in zip(folders, benches)]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    jobs = [Job(Path(folder) / f"{bench.cell.name}_{bench.corner}_{index}", bench.deck, 1, bench.measures, TIMEOUT)
+            for index, bench in enumerate(benches)]
+    return [delays_from(points[0], bench.arcs, corners.library()[bench.corner].vdd)
+            for bench, points in zip(benches, run_jobs(jobs, workers=workers))]
 
 
 def ratios_of(delays):
