@@ -3,12 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from zitrim import corners, size
+from zitrim import bench, corners, size
 from zitrim.cells import load_cell, transistors
 from zitrim.errors import StepError
 
 import ratio_bench
-from ratio_bench import BenchArc
 
 pytestmark = pytest.mark.ngspice
 
@@ -48,8 +47,8 @@ def chosen(setup):
 
 
 def measure(tmp_path, setup, subject, widths, lengths, corner):
-    bench = ratio_bench.ratio_bench(setup, subject, widths, lengths, corner)
-    return ratio_bench.measured_ratios(tmp_path, [bench])[0]
+    made = bench.ratio_bench(subject, widths, lengths, corner, setup.bench_reference(), setup.phase(corner))
+    return bench.ratios_of(bench.measured_delays(tmp_path, [made])[0])
 
 
 def misses(predicted, measured):
@@ -85,6 +84,12 @@ def test_sized_stack_carries_more_than_the_swapped_one(tmp_path, kind):
     assert sized[upper] != sized[lower]
     assert currents[0] > currents[1], \
         f"the sized {kind} stack carries {currents[0]:.4g} A, less than the swapped one at {currents[1]:.4g} A"
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-9, math.nan, math.inf])
+def test_a_stack_that_carries_no_current_fails(current):
+    with pytest.raises(StepError, match="no conducting current"):
+        ratio_bench.conducting("sized", current)
 
 
 # PREDICTED AGAINST NGSPICE
@@ -172,97 +177,9 @@ def test_every_side_state_of_the_other_cells_reads_the_predicted_ratio(tmp_path,
     arcs = size.arcs_of(subject, choice.stages, choice.widths, choice.lengths, setup.external)
     by_pin = pin_predictions(arcs, corner)
     measured = measure(tmp_path, setup, subject, choice.widths, choice.lengths, corner)
-    names = {bench.name: bench.pin for bench in ratio_bench.bench_arcs(subject)}
+    names = {arc.name: arc.pin for arc in bench.bench_arcs(subject)}
     assert set(measured) == set(names)
     assert not misses({arc: by_pin[names[arc]] for arc in measured}, measured)
-
-
-# THE BENCH ITSELF
-
-def test_the_bench_drives_each_arc_with_its_side_inputs():
-    arcs = ratio_bench.bench_arcs(cell("zt_nand2_1"))
-    assert arcs == [BenchArc("a_y", "A", "Y", (("B", 1),), "negative"),
-                    BenchArc("b_y", "B", "Y", (("A", 1),), "negative")]
-    assert ratio_bench.bench_arcs(cell("zt_nor2_1"))[0].side == (("B", 0),)
-    assert ratio_bench.bench_arcs(cell("zt_clkbuf_2")) == [BenchArc("a_x", "A", "X", (), "positive")]
-
-
-def test_a_failed_measure_fails_the_bench(tmp_path, setup, chosen):
-    subject = cell("zt_nand2_1")
-    choice = chosen(subject.name)
-
-    # B held at its controlling level keeps Y high, so no delay can be measured
-    stuck = [BenchArc("a_y", "A", "Y", (("B", 0),), "negative")]
-    bench = ratio_bench.ratio_bench(setup, subject, choice.widths, choice.lengths, TYPICAL, arcs=stuck)
-    with pytest.raises(StepError, match="out of interval"):
-        ratio_bench.measured_ratios(tmp_path, [bench])
-
-
-def test_an_ngspice_error_fails_the_bench(tmp_path, setup, chosen):
-    subject = cell("zt_nand2_1")
-    choice = chosen(subject.name)
-    broken = (CASES / "unknown_model.sp").read_text().splitlines()
-    bench = ratio_bench.ratio_bench(setup, subject, choice.widths, choice.lengths, TYPICAL, cell_netlist=broken)
-    with pytest.raises(StepError, match="unknown subckt"):
-        ratio_bench.measured_ratios(tmp_path, [bench])
-
-
-def test_an_edge_that_has_not_settled_fails_the_bench(tmp_path, setup, chosen, monkeypatch):
-    subject = cell("zt_nand2_1")
-    choice = chosen(subject.name)
-    monkeypatch.setattr(ratio_bench, "TYPICAL_PHASE", 2e-7)
-    bench = ratio_bench.ratio_bench(setup, subject, choice.widths, choice.lengths, TYPICAL)
-    with pytest.raises(StepError, match="at the end of the first phase"):
-        ratio_bench.measured_ratios(tmp_path, [bench])
-
-
-# READING THE FIGURES
-
-ARC = BenchArc("a_y", "A", "Y", (("B", 1),), "negative")
-GOOD = {"delay_rise_a_y": 1.5e-7, "delay_fall_a_y": 1.7e-7, "settled_first_a_y": 1e-4, "settled_second_a_y": 0.2999}
-
-
-def test_good_figures_give_rise_and_fall():
-    assert ratio_bench.delays_from(GOOD, [ARC], 0.3) == {"a_y": {"rise": 1.5e-7, "fall": 1.7e-7}}
-
-
-@pytest.mark.parametrize("name", ["delay_rise_a_y", "delay_fall_a_y"])
-@pytest.mark.parametrize("value", [0.0, -1e-7, math.nan, math.inf])
-def test_a_delay_that_is_no_delay_fails(name, value):
-    with pytest.raises(StepError, match="not a positive delay"):
-        ratio_bench.delays_from({**GOOD, name: value}, [ARC], 0.3)
-
-
-@pytest.mark.parametrize("name", list(GOOD))
-def test_a_missing_figure_fails(name):
-    figures = {key: value for key, value in GOOD.items() if key != name}
-    with pytest.raises(StepError, match="figures lack"):
-        ratio_bench.delays_from(figures, [ARC], 0.3)
-
-
-@pytest.mark.parametrize("name, value", [
-    ("settled_first_a_y", 0.3 * 0.02 + 1e-6),
-    ("settled_second_a_y", 0.3 * 0.98 - 1e-6),
-    ("settled_first_a_y", 0.3),
-])
-def test_an_output_just_short_of_its_rail_fails(name, value):
-    with pytest.raises(StepError, match="not within 2%"):
-        ratio_bench.delays_from({**GOOD, name: value}, [ARC], 0.3)
-
-
-def test_a_positive_arc_settles_high_after_the_input_rises():
-    arc = BenchArc("a_x", "A", "X", (), "positive")
-    figures = {"delay_rise_a_x": 1e-7, "delay_fall_a_x": 1e-7, "settled_first_a_x": 0.2999,
-               "settled_second_a_x": 1e-4}
-    assert ratio_bench.delays_from(figures, [arc], 0.3) == {"a_x": {"rise": 1e-7, "fall": 1e-7}}
-    with pytest.raises(StepError, match="first phase"):
-        ratio_bench.delays_from({**figures, "settled_first_a_x": 1e-4}, [arc], 0.3)
-
-
-@pytest.mark.parametrize("current", [0.0, -1e-9, math.nan, math.inf])
-def test_a_stack_that_carries_no_current_fails(current):
-    with pytest.raises(StepError, match="no conducting current"):
-        ratio_bench.conducting("sized", current)
 
 
 # TOLERANCE
