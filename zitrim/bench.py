@@ -83,11 +83,23 @@ def flipflop_pins(cell):
 
 
 def check_arcs(cell, arcs):
-    """Refuses an arc whose side state does not let its input move its output."""
+    """Refuses an arc that its bench cannot hold: an unknown pin, a side state that does not let its
+    input move its output, or a sense other than the one the cell gives it."""
     for arc in arcs:
-        if arc.clocked:
-            continue
+        if arc.output not in cell.outputs:
+            raise StepError(f"{cell.name} has no output {arc.output}")
         side = dict(arc.side)
+        strangers = sorted(set(side) - set(cell.inputs)) + ([arc.pin] if arc.pin in side else [])
+        if arc.pin not in cell.inputs or strangers:
+            raise StepError(f"{cell.name}: {arc.label()} names {', '.join(strangers) or arc.pin}, "
+                            f"which is no side input of {arc.pin}")
+        if arc.clocked or cell.flipflop:
+            expected = next((found for found in clock_arcs(cell) if found.output == arc.output), None)                 if cell.flipflop else None
+            if expected is None or (arc.pin, arc.side, arc.sense, arc.clocked) != \
+                    (expected.pin, expected.side, expected.sense, expected.clocked):
+                raise StepError(f"{cell.name}: the bench times {arc.label()} ({arc.sense}) only as the clock arc "
+                                f"of a flip-flop with its clear released")
+            continue
         low = cell.evaluate({**side, arc.pin: 0})[arc.output]
         high = cell.evaluate({**side, arc.pin: 1})[arc.output]
         if low == high:
@@ -251,7 +263,10 @@ def ratio_bench(cell, widths, lengths, corner_name, reference, phase, arcs=None,
 
     A bench of the reference cell itself drives and loads it with copies at the widths under test.
     """
-    corner = corners.library()[corner_name]
+    library = corners.library()
+    if corner_name not in library:
+        raise StepError(f"the library has no corner {corner_name}")
+    corner = library[corner_name]
     arcs = tuple(bench_arcs(cell) if arcs is None else arcs)
     check_arcs(cell, arcs)
     if cell_netlist is None:
