@@ -22,10 +22,26 @@ def sizing(template_path=TEMPLATE, models=MODELS, limits_path=LIMITS):
 
 
 def size_cell(setup, cell):
-    """The candidate that zitrim size chooses for the cell."""
+    """The candidate that Algorithm 1 and Equation 3 choose for the cell, before any trim."""
     if cell.name == setup.reference.name:
         return setup.reference_choice
     return setup.size(cell)[0]
+
+
+def cell(name):
+    return load_cell(CELLS / f"{name}.toml")
+
+
+def chooser(setup):
+    """size_cell by cell name, each cell sized once."""
+    found = {}
+
+    def choice(name):
+        if name not in found:
+            found[name] = size_cell(setup, cell(name))
+        return found[name]
+
+    return choice
 
 
 # STACK CURRENT

@@ -6,7 +6,6 @@ import pytest
 
 from zitrim import bench, corners, size
 from zitrim.bench import BenchArc
-from zitrim.cells import load_cell
 from zitrim.errors import StepError
 from zitrim.spice import POINT_MARK, run_deck
 
@@ -21,8 +20,7 @@ MEASURE = re.compile(r"meas tran (\S+) trig v\((\S+)\) val=\S+ (rise|fall)=(\d+)
                      r"targ v\((\S+)\) val=\S+ (rise|fall)=(\d+)$")
 
 
-def cell(name):
-    return load_cell(ratio_bench.CELLS / f"{name}.toml")
+cell = ratio_bench.cell
 
 
 @pytest.fixture(scope="module")
@@ -32,14 +30,7 @@ def setup():
 
 @pytest.fixture(scope="module")
 def chosen(setup):
-    found = {}
-
-    def choice(name):
-        if name not in found:
-            found[name] = ratio_bench.size_cell(setup, cell(name))
-        return found[name]
-
-    return choice
+    return ratio_bench.chooser(setup)
 
 
 def typical_bench(setup, chosen, name, arcs=None, phase=None, cell_netlist=None):

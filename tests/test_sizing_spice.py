@@ -25,8 +25,7 @@ def within(predicted, measured, tolerance=TOLERANCE):
     return abs(predicted - measured) <= tolerance * measured
 
 
-def cell(name):
-    return load_cell(ratio_bench.CELLS / f"{name}.toml")
+cell = ratio_bench.cell
 
 
 @pytest.fixture(scope="module")
@@ -36,14 +35,7 @@ def setup():
 
 @pytest.fixture(scope="module")
 def chosen(setup):
-    found = {}
-
-    def choice(name):
-        if name not in found:
-            found[name] = ratio_bench.size_cell(setup, cell(name))
-        return found[name]
-
-    return choice
+    return ratio_bench.chooser(setup)
 
 
 def measure(tmp_path, setup, subject, widths, lengths, corner):
