@@ -825,7 +825,7 @@ def range_record(reading, labels):
     return found
 
 
-def shortlist_record(entry, kept, row):
+def shortlist_record(entry, kept):
     record = entry.trim
     return {"l_n": microns(entry.candidate.lengths["nmos"]), "l_p": microns(entry.candidate.lengths["pmos"]),
             "before": [rounded(record.start.reading.least().value), rounded(record.start.reading.greatest().value)],
@@ -867,7 +867,7 @@ def sizing_document(cell, trimmed, goal, row, window):
         "area_um2": rounded(units.microns(kept.width) * units.microns(row.height), 4),
         "neighbour_width": units.microns(goal),
         "neighbour_area_um2": rounded(units.microns(goal) * units.microns(row.height), 4),
-        "shortlist": [shortlist_record(entry, kept, row) for entry in trimmed.trimmed],
+        "shortlist": [shortlist_record(entry, kept) for entry in trimmed.trimmed],
         "candidates": [
             {"l_n": microns(candidate.lengths["nmos"]), "l_p": microns(candidate.lengths["pmos"]),
              "score": rounded(candidate.score), "fits": candidate.fits, "in_window": candidate.inside(window),
