@@ -4,6 +4,8 @@ import pytest
 
 from zitrim.cli import main
 
+import ratio_bench
+
 
 @pytest.fixture(scope="session")
 def template(tmp_path_factory):
@@ -23,3 +25,17 @@ def fake_ngspice_script(tmp_path, monkeypatch):
         binary.chmod(0o755)
         monkeypatch.setenv("PATH", f"{binary.parent}:/usr/bin:/bin")
     return install
+
+
+# SIZING OF THE COMMITTED CELLS
+
+@pytest.fixture(scope="module")
+def setup():
+    """The setting of zitrim size on the committed template and models."""
+    return ratio_bench.sizing()
+
+
+@pytest.fixture(scope="module")
+def chosen(setup):
+    """Algorithm 1's candidate of a cell by name, each cell sized once."""
+    return ratio_bench.chooser(setup)

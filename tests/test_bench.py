@@ -23,16 +23,6 @@ MEASURE = re.compile(r"meas tran (\S+) trig v\((\S+)\) val=\S+ (rise|fall)=(\d+)
 cell = ratio_bench.cell
 
 
-@pytest.fixture(scope="module")
-def setup():
-    return ratio_bench.sizing()
-
-
-@pytest.fixture(scope="module")
-def chosen(setup):
-    return ratio_bench.chooser(setup)
-
-
 def typical_bench(setup, chosen, name, arcs=None, phase=None, cell_netlist=None):
     """The bench of a cell at its own sizes at tt."""
     choice = chosen(name)

@@ -28,16 +28,6 @@ def within(predicted, measured, tolerance=TOLERANCE):
 cell = ratio_bench.cell
 
 
-@pytest.fixture(scope="module")
-def setup():
-    return ratio_bench.sizing()
-
-
-@pytest.fixture(scope="module")
-def chosen(setup):
-    return ratio_bench.chooser(setup)
-
-
 def measure(tmp_path, setup, subject, widths, lengths, corner):
     made = bench.ratio_bench(subject, widths, lengths, corner, setup.bench_reference(), setup.phase(corner))
     return bench.ratios_of(bench.measured_delays(tmp_path, [made])[0])
