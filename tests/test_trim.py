@@ -740,3 +740,14 @@ def test_trim_cells_drops_a_candidate_whose_trimmed_widths_fold_one_column_wider
         assert abs(entry.trim.best.reading.offset()) <= trim.CENTRED
     assert dropped.trim.best.reading.slowest(SS) < kept.trim.best.reading.slowest(SS)
     assert trim.choose([dataclasses.replace(dropped, fits=True), kept]).candidate is first
+
+
+def test_outside_the_window_the_better_centred_comes_first_on_the_shortlist():
+    centred_slow, skewed_fast = candidate(13, 1.26, 900.0), candidate(20, 1.4, 100.0)
+    assert shortlisted_both_ways([centred_slow, skewed_fast]) == [centred_slow, skewed_fast]
+
+
+@pytest.mark.parametrize("ratios", [(1.0, 1.2, 1.3), (1.3, 1.2, 1.0), (1.26, 0.7, 1.4)])
+def test_the_choice_is_the_first_on_the_shortlist(ratios):
+    everyone = [candidate(13 + 10 * index, ratio, 900.0 - 100 * index) for index, ratio in enumerate(ratios)]
+    assert size.choose(everyone, WINDOW) is shortlisted_both_ways(everyone)[0]

@@ -7,9 +7,9 @@ module zt_inv_1 (Y, A);
 
   assign Y = ~A;
 
-  // Delays of the tt_0p30V_25C tables at an input slew of 46.9 ns and a load of 0.0073 pF
+  // Delays of the tt_0p30V_25C tables at an input slew of 42.5 ns and a load of 0.00838 pF
   specify
-    (A => Y) = (61.193, 63.4103);
+    (A => Y) = (62.4104, 57.9734);
   endspecify
 endmodule
 `endcelldefine

@@ -625,40 +625,31 @@ def size_at(cell, fits, lengths, limits, row, goal, external):
     return Candidate(lengths, tuple(sized), widths, tuple(arcs), width, width <= goal)
 
 
-def choose(candidates, window):
-    """The fitting candidate of least ss delay whose predicted ratios lie inside the window.
-
-    The window is first narrowed by the tolerance to which the tests hold the prediction to ngspice.
-    Where no candidate lies inside even the whole window, the best centred one is taken.
-    """
-    fitting = [candidate for candidate in candidates if candidate.fits]
-    if not fitting:
-        raise StepError("no pair of gate lengths fits the kit neighbour's width")
-    for margin in (PREDICTION_TOLERANCE, 1.0):
-        inside = [candidate for candidate in fitting if candidate.inside(window, margin)]
-        if inside:
-            return min(inside, key=lambda candidate: (candidate.slow_delay, candidate.score,
-                                                      candidate.lengths["nmos"], candidate.lengths["pmos"]))
-    return min(fitting, key=lambda candidate: (candidate.score, candidate.slow_delay,
-                                               candidate.lengths["nmos"], candidate.lengths["pmos"]))
+def rank(candidate, window):
+    """Sort key of a fitting candidate: inside the narrowed window first, then inside the whole window,
+    each by least predicted ss delay, then the rest by how well they are centred."""
+    group = next((index for index, margin in enumerate((PREDICTION_TOLERANCE, 1.0))
+                  if candidate.inside(window, margin)), 2)
+    lengths = (candidate.lengths["nmos"], candidate.lengths["pmos"])
+    if group < 2:
+        return (group, candidate.slow_delay, candidate.score, *lengths)
+    return (group, candidate.score, candidate.slow_delay, *lengths)
 
 
 def shortlist(candidates, window, count=trim.SHORTLIST):
-    """The fitting candidates to trim, at most count of them, in the order that choose() ranks them.
+    """The fitting candidates to trim, at most count of them, best ranked first.
 
-    Those whose predicted ratios lie inside the window narrowed by the prediction's tolerance come
-    first, then those inside the whole window, then the rest, each group by least predicted ss delay.
+    The window is narrowed by the tolerance to which the tests hold the prediction to ngspice.
     """
     fitting = [candidate for candidate in candidates if candidate.fits]
     if not fitting:
         raise StepError("no pair of gate lengths fits the kit neighbour's width")
+    return sorted(fitting, key=lambda candidate: rank(candidate, window))[:count]
 
-    def rank(candidate):
-        group = next((index for index, margin in enumerate((PREDICTION_TOLERANCE, 1.0))
-                      if candidate.inside(window, margin)), 2)
-        return (group, candidate.slow_delay, candidate.score, candidate.lengths["nmos"], candidate.lengths["pmos"])
 
-    return sorted(fitting, key=rank)[:count]
+def choose(candidates, window):
+    """Algorithm 1's choice before any trim, the first candidate of the shortlist."""
+    return shortlist(candidates, window, 1)[0]
 
 
 def size_cell(cell, fits, limits, row, goal, window, external):

@@ -31,27 +31,27 @@ The predicted ratios are Algorithm 1's for the kept pair of lengths before its t
 
 | Cell | L N / P (um) | Predicted tt_0p30V_25C | Predicted ss_0p30V_25C | Before tt_0p30V_25C | Before ss_0p30V_25C | After tt_0p30V_25C | After ss_0p30V_25C | Runs | Area (um2) | Neighbour area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_aoi21_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.702 to 1.135 | 0.640 to 1.300 | 0.832 to 1.200 | 0.820 to 1.184 | 7 | 9.07 | 9.07 |
-| zt_clkbuf_2 | 0.2 / 0.2 | 0.951 | 1.127 | 0.975 to 0.975 | 1.149 to 1.149 | 0.928 to 0.928 | 1.071 to 1.071 | 3 | 9.07 | 9.07 |
-| zt_dfrbp_1 | 0.2 / 0.2 | 1.470 | 1.374 | 1.316 to 1.411 | 1.224 to 1.386 | 1.262 to 1.354 | 1.135 to 1.284 | 2 | 41.73 | 52.62 |
-| zt_inv_1 | 0.2 / 0.13 | 0.946 | 0.945 | 0.990 to 0.990 | 0.990 to 0.990 | 0.993 to 0.993 | 0.993 to 0.993 | 3 | 5.44 | 5.44 |
-| zt_inv_2 | 0.2 / 0.3 | 1.228 | 0.743 | 1.172 to 1.172 | 0.982 to 0.982 | 1.092 to 1.092 | 0.912 to 0.912 | 3 | 7.26 | 7.26 |
-| zt_mux2_1 | 0.13 / 0.13 | 0.971 | 0.998 | 1.052 to 1.346 | 1.012 to 1.272 | 0.911 to 1.173 | 0.861 to 1.090 | 3 | 14.52 | 18.14 |
-| zt_nand2_1 | 0.2 / 0.2 | 1.160 | 0.841 | 1.111 to 1.190 | 0.929 to 1.021 | 1.066 to 1.139 | 0.890 to 0.975 | 2 | 7.26 | 7.26 |
-| zt_nand3_1 | 0.2 / 0.2 | 1.154 | 0.863 | 1.132 to 1.221 | 0.916 to 1.038 | 1.064 to 1.152 | 0.868 to 0.988 | 3 | 9.07 | 9.07 |
-| zt_nor2_1 | 0.13 / 0.13 | 0.911 | 0.957 | 0.941 to 0.951 | 0.983 to 0.996 | 0.968 to 0.979 | 1.015 to 1.030 | 3 | 7.26 | 7.26 |
-| zt_oai21_1 | 0.13 / 0.13 | 0.944 | 1.044 | 0.922 to 1.327 | 1.028 to 1.676 | 0.752 to 1.086 | 0.836 to 1.306 | 3 | 9.07 | 9.07 |
-| zt_xor2_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.991 to 1.149 | 0.912 to 1.308 | 0.918 to 1.062 | 0.836 to 1.197 | 3 | 12.70 | 14.52 |
+| zt_aoi21_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.698 to 1.130 | 0.633 to 1.290 | 0.842 to 1.218 | 0.827 to 1.201 | 7 | 9.07 | 9.07 |
+| zt_clkbuf_2 | 0.2 / 0.2 | 0.956 | 1.116 | 1.004 to 1.004 | 1.230 to 1.230 | 0.913 to 0.913 | 1.074 to 1.074 | 3 | 9.07 | 9.07 |
+| zt_dfrbp_1 | 0.13 / 0.13 | 1.601 | 1.553 | 1.288 to 1.656 | 1.319 to 1.574 | 0.929 to 1.183 | 0.881 to 1.053 | 3 | 38.10 | 52.62 |
+| zt_inv_1 | 0.2 / 0.2 | 1.195 | 0.707 | 1.148 to 1.148 | 0.917 to 0.917 | 1.124 to 1.124 | 0.891 to 0.891 | 3 | 5.44 | 5.44 |
+| zt_inv_2 | 0.2 / 0.2 | 1.135 | 0.797 | 1.043 to 1.043 | 0.850 to 0.850 | 1.107 to 1.107 | 0.903 to 0.903 | 3 | 7.26 | 7.26 |
+| zt_mux2_1 | 0.13 / 0.13 | 0.969 | 1.002 | 1.041 to 1.352 | 0.996 to 1.286 | 0.901 to 1.177 | 0.846 to 1.100 | 3 | 14.52 | 18.14 |
+| zt_nand2_1 | 0.2 / 0.3 | 1.246 | 0.775 | 1.123 to 1.200 | 0.805 to 0.888 | 1.182 to 1.189 | 0.841 to 0.878 | 7 | 7.26 | 7.26 |
+| zt_nand3_1 | 0.2 / 0.2 | 1.154 | 0.863 | 1.103 to 1.181 | 0.852 to 0.954 | 1.103 to 1.181 | 0.852 to 0.954 | 1 | 9.07 | 9.07 |
+| zt_nor2_1 | 0.13 / 0.13 | 0.911 | 0.957 | 0.925 to 0.929 | 0.956 to 0.960 | 0.979 to 0.985 | 1.019 to 1.025 | 3 | 7.26 | 7.26 |
+| zt_oai21_1 | 0.13 / 0.13 | 0.944 | 1.044 | 0.915 to 1.317 | 1.015 to 1.662 | 0.746 to 1.075 | 0.821 to 1.287 | 3 | 9.07 | 9.07 |
+| zt_xor2_1 | 0.13 / 0.13 | 0.908 | 0.823 | 1.002 to 1.137 | 0.926 to 1.287 | 0.930 to 1.050 | 0.851 to 1.175 | 3 | 12.70 | 14.52 |
 
-After the trim 8 of 11 cells lie inside the guard band and 9 inside the specification's window, on the CDL at both corners.
-These cells have no shortlisted candidate inside the band: zt_aoi21_1, zt_dfrbp_1, zt_oai21_1.
-These cells miss the window on the CDL: zt_dfrbp_1, zt_oai21_1.
+After the trim 10 of 11 cells lie inside the guard band and 10 inside the specification's window, on the CDL at both corners.
+These cells have no shortlisted candidate inside the band: zt_oai21_1.
+These cells miss the window on the CDL: zt_oai21_1.
 
-In zt_dfrbp_1 Q rises through 4 stages and falls through 3 and Q_N rises through 4 stages and falls through 3. The latches of zt_dfrbp_1 feed back, so the trim moves only its output stages. They end at MN16 0.3 um, MP16 1.24 um, MN17 0.3 um, MP17 1.24 um, and the range over both corners reaches 1.135 to 1.354.
+In zt_dfrbp_1 Q rises through 4 stages and falls through 3 and Q_N rises through 4 stages and falls through 3. The latches of zt_dfrbp_1 feed back, so the trim moves only its output stages. They end at MN16 0.3 um, MP16 1.24 um, MN17 0.3 um, MP17 1.24 um, and the range over both corners reaches 0.881 to 1.183.
 
-Before the trim these cells have a predicted ratio outside the specification's window: zt_clkbuf_2, zt_dfrbp_1, zt_inv_2.
-These cells have a predicted ratio inside the window but within the prediction's tolerance of its edge: zt_aoi21_1, zt_nand2_1, zt_nand3_1, zt_xor2_1.
-In these cells Algorithm 1 leaves a stage at the least width of its stronger network, whose balance therefore leans away from zero: zt_inv_1 (Y).
+Before the trim these cells have a predicted ratio outside the specification's window: zt_clkbuf_2, zt_dfrbp_1, zt_inv_1, zt_inv_2, zt_nand2_1.
+These cells have a predicted ratio inside the window but within the prediction's tolerance of its edge: zt_aoi21_1, zt_nand3_1, zt_xor2_1.
+In these cells Algorithm 1 leaves a stage at the least width of its stronger network, whose balance therefore leans away from zero: zt_dfrbp_1 (b, c, dn, iqn).
 
 ## Ends of the range
 
@@ -59,28 +59,28 @@ The arc and side state of the least and greatest ratio after the trim, at each c
 
 | Cell | Corner | Least | Arc | Greatest | Arc |
 |---|---|---|---|---|---|
-| zt_aoi21_1 | tt_0p30V_25C | 0.832 | B1 to Y (A1=0, A2=0) | 1.200 | B1 to Y (A1=1, A2=0) |
-| zt_aoi21_1 | ss_0p30V_25C | 0.820 | B1 to Y (A1=0, A2=0) | 1.184 | B1 to Y (A1=1, A2=0) |
-| zt_clkbuf_2 | tt_0p30V_25C | 0.928 | A to X | 0.928 | A to X |
-| zt_clkbuf_2 | ss_0p30V_25C | 1.071 | A to X | 1.071 | A to X |
-| zt_dfrbp_1 | tt_0p30V_25C | 1.262 | CLK to Q_N (RESET_B=1) | 1.354 | CLK to Q (RESET_B=1) |
-| zt_dfrbp_1 | ss_0p30V_25C | 1.135 | CLK to Q_N (RESET_B=1) | 1.284 | CLK to Q (RESET_B=1) |
-| zt_inv_1 | tt_0p30V_25C | 0.993 | A to Y | 0.993 | A to Y |
-| zt_inv_1 | ss_0p30V_25C | 0.993 | A to Y | 0.993 | A to Y |
-| zt_inv_2 | tt_0p30V_25C | 1.092 | A to Y | 1.092 | A to Y |
-| zt_inv_2 | ss_0p30V_25C | 0.912 | A to Y | 0.912 | A to Y |
-| zt_mux2_1 | tt_0p30V_25C | 0.911 | S to X (A0=1, A1=0) | 1.173 | A0 to X (A1=0, S=0) |
-| zt_mux2_1 | ss_0p30V_25C | 0.861 | S to X (A0=1, A1=0) | 1.090 | A0 to X (A1=0, S=0) |
-| zt_nand2_1 | tt_0p30V_25C | 1.066 | B to Y (A=1) | 1.139 | A to Y (B=1) |
-| zt_nand2_1 | ss_0p30V_25C | 0.890 | B to Y (A=1) | 0.975 | A to Y (B=1) |
-| zt_nand3_1 | tt_0p30V_25C | 1.064 | C to Y (A=1, B=1) | 1.152 | A to Y (B=1, C=1) |
-| zt_nand3_1 | ss_0p30V_25C | 0.868 | C to Y (A=1, B=1) | 0.988 | A to Y (B=1, C=1) |
-| zt_nor2_1 | tt_0p30V_25C | 0.968 | B to Y (A=0) | 0.979 | A to Y (B=0) |
-| zt_nor2_1 | ss_0p30V_25C | 1.015 | B to Y (A=0) | 1.030 | A to Y (B=0) |
-| zt_oai21_1 | tt_0p30V_25C | 0.752 | B1 to Y (A1=1, A2=0) | 1.086 | B1 to Y (A1=1, A2=1) |
-| zt_oai21_1 | ss_0p30V_25C | 0.836 | A1 to Y (A2=0, B1=1) | 1.306 | B1 to Y (A1=1, A2=1) |
-| zt_xor2_1 | tt_0p30V_25C | 0.918 | A to X (B=0) | 1.062 | A to X (B=1) |
-| zt_xor2_1 | ss_0p30V_25C | 0.836 | A to X (B=0) | 1.197 | A to X (B=1) |
+| zt_aoi21_1 | tt_0p30V_25C | 0.842 | B1 to Y (A1=0, A2=0) | 1.218 | B1 to Y (A1=1, A2=0) |
+| zt_aoi21_1 | ss_0p30V_25C | 0.827 | B1 to Y (A1=0, A2=0) | 1.201 | B1 to Y (A1=1, A2=0) |
+| zt_clkbuf_2 | tt_0p30V_25C | 0.913 | A to X | 0.913 | A to X |
+| zt_clkbuf_2 | ss_0p30V_25C | 1.074 | A to X | 1.074 | A to X |
+| zt_dfrbp_1 | tt_0p30V_25C | 0.929 | CLK to Q_N (RESET_B=1) | 1.183 | CLK to Q (RESET_B=1) |
+| zt_dfrbp_1 | ss_0p30V_25C | 0.881 | CLK to Q_N (RESET_B=1) | 1.053 | CLK to Q (RESET_B=1) |
+| zt_inv_1 | tt_0p30V_25C | 1.124 | A to Y | 1.124 | A to Y |
+| zt_inv_1 | ss_0p30V_25C | 0.891 | A to Y | 0.891 | A to Y |
+| zt_inv_2 | tt_0p30V_25C | 1.107 | A to Y | 1.107 | A to Y |
+| zt_inv_2 | ss_0p30V_25C | 0.903 | A to Y | 0.903 | A to Y |
+| zt_mux2_1 | tt_0p30V_25C | 0.901 | S to X (A0=1, A1=0) | 1.177 | A0 to X (A1=0, S=0) |
+| zt_mux2_1 | ss_0p30V_25C | 0.846 | S to X (A0=1, A1=0) | 1.100 | A0 to X (A1=0, S=0) |
+| zt_nand2_1 | tt_0p30V_25C | 1.182 | A to Y (B=1) | 1.189 | B to Y (A=1) |
+| zt_nand2_1 | ss_0p30V_25C | 0.841 | B to Y (A=1) | 0.878 | A to Y (B=1) |
+| zt_nand3_1 | tt_0p30V_25C | 1.103 | C to Y (A=1, B=1) | 1.181 | A to Y (B=1, C=1) |
+| zt_nand3_1 | ss_0p30V_25C | 0.852 | C to Y (A=1, B=1) | 0.954 | A to Y (B=1, C=1) |
+| zt_nor2_1 | tt_0p30V_25C | 0.979 | B to Y (A=0) | 0.985 | A to Y (B=0) |
+| zt_nor2_1 | ss_0p30V_25C | 1.019 | B to Y (A=0) | 1.025 | A to Y (B=0) |
+| zt_oai21_1 | tt_0p30V_25C | 0.746 | B1 to Y (A1=1, A2=0) | 1.075 | B1 to Y (A1=1, A2=1) |
+| zt_oai21_1 | ss_0p30V_25C | 0.821 | A1 to Y (A2=0, B1=1) | 1.287 | B1 to Y (A1=1, A2=1) |
+| zt_xor2_1 | tt_0p30V_25C | 0.930 | A to X (B=0) | 1.050 | A to X (B=1) |
+| zt_xor2_1 | ss_0p30V_25C | 0.851 | A to X (B=0) | 1.175 | A to X (B=1) |
 
 ## Shortlist
 
@@ -88,80 +88,80 @@ Every trimmed candidate with its range over both corners before and after its tr
 
 | Cell | L N / P (um) | Before | After | Runs | Moved | Slowest ss edge (ns) | Width (um) | Fits | In band | Kept |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_aoi21_1 | 0.13 / 0.13 | 0.640 to 1.300 | 0.820 to 1.200 | 7 | MN2 | 2280.6 | 2.4 | yes | no | yes |
-| zt_aoi21_1 | 0.2 / 0.2 | 0.831 to 2.069 | 0.831 to 2.069 | 3 | none | 698.9 | 2.4 | yes | no | no |
-| zt_aoi21_1 | 0.2 / 0.13 | 1.423 to 2.838 | 1.423 to 2.838 | 3 | none | 1233.9 | 2.4 | yes | no | no |
-| zt_aoi21_1 | 0.13 / 0.2 | 0.481 to 1.514 | 0.618 to 1.594 | 6 | MN2 | 1970.6 | 2.4 | yes | no | no |
-| zt_clkbuf_2 | 0.13 / 0.13 | 1.040 to 1.080 | 0.977 to 1.020 | 3 | none | 1470.2 | 2.4 | yes | yes | no |
-| zt_clkbuf_2 | 0.2 / 0.13 | 0.981 to 1.042 | 0.971 to 1.031 | 2 | none | 831.0 | 2.4 | yes | yes | no |
-| zt_clkbuf_2 | 0.2 / 0.2 | 0.975 to 1.149 | 0.928 to 1.071 | 3 | none | 635.5 | 2.4 | yes | yes | yes |
-| zt_clkbuf_2 | 0.13 / 0.2 | 1.006 to 1.215 | 0.902 to 1.104 | 3 | none | 1241.9 | 2.4 | yes | yes | no |
-| zt_dfrbp_1 | 0.3 / 0.2 | 1.359 to 1.558 | 1.359 to 1.558 | 1 | none | 1450.0 | 12.96 | yes | no | no |
-| zt_dfrbp_1 | 0.3 / 0.3 | 1.353 to 1.548 | 1.353 to 1.548 | 1 | none | 1420.7 | 12.96 | yes | no | no |
-| zt_dfrbp_1 | 0.3 / 0.13 | 1.362 to 1.613 | 1.362 to 1.613 | 1 | none | 2084.7 | 12.96 | yes | no | no |
-| zt_dfrbp_1 | 0.2 / 0.2 | 1.224 to 1.411 | 1.135 to 1.354 | 2 | none | 2013.9 | 11.04 | yes | no | yes |
-| zt_dfrbp_1 | 0.2 / 0.13 | 1.258 to 1.425 | 1.258 to 1.425 | 1 | none | 2514.1 | 11.04 | yes | no | no |
-| zt_inv_1 | 0.2 / 0.13 | 0.990 to 0.990 | 0.993 to 0.993 | 3 | none | 483.8 | 1.44 | yes | yes | yes |
+| zt_aoi21_1 | 0.13 / 0.13 | 0.633 to 1.290 | 0.827 to 1.218 | 7 | MN2 | 2397.6 | 2.4 | yes | yes | yes |
+| zt_aoi21_1 | 0.13 / 0.2 | 0.473 to 1.511 | 0.624 to 1.627 | 7 | MN2 | 2057.0 | 2.4 | yes | no | no |
+| zt_aoi21_1 | 0.2 / 0.2 | 0.772 to 2.026 | 0.772 to 2.026 | 3 | none | 670.3 | 2.4 | yes | no | no |
+| zt_aoi21_1 | 0.2 / 0.13 | 1.385 to 2.772 | 1.385 to 2.772 | 3 | none | 1229.8 | 2.4 | yes | no | no |
+| zt_clkbuf_2 | 0.13 / 0.13 | 1.070 to 1.098 | 0.988 to 1.021 | 3 | none | 1460.8 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.2 / 0.13 | 1.002 to 1.087 | 0.962 to 1.024 | 3 | none | 804.0 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.13 / 0.2 | 1.023 to 1.258 | 0.900 to 1.120 | 2 | none | 1245.7 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.2 / 0.2 | 1.004 to 1.230 | 0.913 to 1.074 | 3 | none | 610.3 | 2.4 | yes | yes | yes |
+| zt_dfrbp_1 | 0.2 / 0.13 | 1.252 to 1.419 | 1.252 to 1.419 | 1 | none | 2526.3 | 11.04 | yes | no | no |
+| zt_dfrbp_1 | 0.2 / 0.2 | 1.218 to 1.407 | 1.126 to 1.348 | 3 | none | 2019.4 | 11.04 | yes | no | no |
+| zt_dfrbp_1 | 0.2 / 0.3 | 1.208 to 1.426 | 1.099 to 1.343 | 3 | none | 2018.5 | 12.96 | yes | no | no |
+| zt_dfrbp_1 | 0.13 / 0.13 | 1.288 to 1.656 | 0.881 to 1.183 | 3 | none | 8830.1 | 10.08 | yes | yes | yes |
+| zt_dfrbp_1 | 0.13 / 0.2 | 1.229 to 1.827 | 0.795 to 1.258 | 3 | none | 7756.6 | 11.04 | yes | no | no |
+| zt_inv_1 | 0.2 / 0.13 | 0.990 to 0.990 | 0.993 to 0.993 | 3 | none | 483.8 | 1.44 | yes | yes | no |
 | zt_inv_1 | 0.13 / 0.13 | 1.021 to 1.060 | 0.980 to 1.017 | 3 | none | 932.7 | 1.44 | yes | yes | no |
-| zt_inv_1 | 0.3 / 0.2 | 1.342 to 1.635 | 1.342 to 1.635 | 1 | none | 228.2 | 1.44 | yes | no | no |
-| zt_inv_1 | 0.4 / 0.2 | 1.686 to 1.923 | 1.686 to 1.923 | 1 | none | 212.4 | 1.44 | yes | no | no |
-| zt_inv_1 | 0.3 / 0.3 | 1.280 to 1.706 | 1.280 to 1.706 | 1 | none | 221.7 | 1.44 | yes | no | no |
-| zt_inv_2 | 0.13 / 0.13 | 0.999 to 1.079 | 0.965 to 1.042 | 3 | none | 608.8 | 1.92 | yes | yes | no |
-| zt_inv_2 | 0.2 / 0.13 | 0.955 to 1.066 | 0.946 to 1.055 | 2 | none | 454.3 | 1.92 | yes | yes | no |
-| zt_inv_2 | 0.3 / 0.3 | 0.998 to 1.271 | 0.998 to 1.271 | 1 | none | 359.7 | 1.92 | yes | no | no |
-| zt_inv_2 | 0.3 / 0.2 | 1.031 to 1.250 | 1.031 to 1.250 | 1 | none | 352.3 | 1.92 | yes | no | no |
-| zt_inv_2 | 0.2 / 0.3 | 0.982 to 1.172 | 0.912 to 1.092 | 3 | none | 427.0 | 1.92 | yes | yes | yes |
-| zt_mux2_1 | 0.13 / 0.13 | 1.012 to 1.346 | 0.861 to 1.173 | 3 | none | 4029.9 | 3.84 | yes | yes | yes |
-| zt_mux2_1 | 0.3 / 0.2 | 0.498 to 0.726 | 0.806 to 1.288 | 8 | MN0 MP0 | 1075.6 | 4.8 | yes | no | no |
-| zt_mux2_1 | 0.3 / 0.3 | 0.504 to 0.755 | 0.735 to 1.202 | 8 | MN0 MP0 | 952.4 | 4.8 | yes | no | no |
-| zt_mux2_1 | 0.2 / 0.2 | 0.712 to 0.883 | 0.820 to 1.128 | 3 | none | 1249.5 | 4.32 | yes | no | no |
-| zt_mux2_1 | 0.2 / 0.3 | 0.734 to 0.956 | 0.815 to 1.163 | 3 | none | 1219.2 | 4.8 | yes | no | no |
-| zt_nand2_1 | 0.13 / 0.13 | 0.850 to 1.074 | 0.882 to 1.127 | 3 | none | 1988.9 | 1.92 | yes | yes | no |
-| zt_nand2_1 | 0.2 / 0.2 | 0.929 to 1.190 | 0.890 to 1.139 | 2 | none | 479.5 | 1.92 | yes | yes | yes |
-| zt_nand2_1 | 0.2 / 0.13 | 0.892 to 1.147 | 0.881 to 1.130 | 2 | none | 586.3 | 1.92 | yes | yes | no |
-| zt_nand2_1 | 0.3 / 0.2 | 1.020 to 1.385 | 1.020 to 1.385 | 1 | none | 368.9 | 1.92 | yes | no | no |
-| zt_nand2_1 | 0.3 / 0.3 | 0.960 to 1.399 | 0.960 to 1.399 | 1 | none | 370.5 | 1.92 | yes | no | no |
-| zt_nand3_1 | 0.2 / 0.2 | 0.916 to 1.221 | 0.868 to 1.152 | 3 | none | 595.2 | 2.4 | yes | yes | yes |
-| zt_nand3_1 | 0.2 / 0.13 | 0.873 to 1.249 | 0.837 to 1.198 | 3 | none | 699.1 | 2.4 | yes | yes | no |
-| zt_nand3_1 | 0.13 / 0.13 | 0.661 to 0.872 | 0.661 to 0.872 | 1 | none | 2914.9 | 2.4 | yes | no | no |
-| zt_nand3_1 | 0.13 / 0.2 | 0.393 to 0.579 | 0.393 to 0.579 | 1 | none | 2917.6 | 2.4 | yes | no | no |
-| zt_nor2_1 | 0.13 / 0.13 | 0.941 to 0.996 | 0.968 to 1.030 | 3 | none | 1124.8 | 1.92 | yes | yes | yes |
-| zt_nor2_1 | 0.3 / 0.3 | 1.652 to 3.262 | 1.652 to 3.262 | 3 | none | 517.3 | 1.92 | yes | no | no |
-| zt_nor2_1 | 0.2 / 0.3 | 0.867 to 1.698 | 0.867 to 1.698 | 3 | none | 550.5 | 1.92 | yes | no | no |
-| zt_nor2_1 | 0.2 / 0.2 | 0.974 to 1.738 | 0.974 to 1.738 | 1 | none | 565.9 | 1.92 | yes | no | no |
-| zt_nor2_1 | 0.3 / 0.2 | 1.885 to 3.385 | 1.885 to 3.385 | 3 | none | 566.2 | 1.92 | yes | no | no |
-| zt_oai21_1 | 0.2 / 0.13 | 1.020 to 1.574 | 1.020 to 1.574 | 1 | none | 1059.8 | 2.4 | yes | no | no |
-| zt_oai21_1 | 0.13 / 0.13 | 0.922 to 1.676 | 0.752 to 1.306 | 3 | none | 2118.7 | 2.4 | yes | no | yes |
-| zt_oai21_1 | 0.2 / 0.2 | 0.780 to 1.620 | 0.719 to 1.381 | 5 | MP2 | 748.2 | 2.4 | yes | no | no |
-| zt_oai21_1 | 0.13 / 0.2 | 0.493 to 1.149 | 0.493 to 1.149 | 3 | none | 2071.2 | 2.4 | yes | no | no |
-| zt_xor2_1 | 0.13 / 0.13 | 0.912 to 1.308 | 0.836 to 1.197 | 3 | none | 3384.2 | 3.36 | yes | yes | yes |
-| zt_xor2_1 | 0.2 / 0.2 | 1.003 to 2.025 | 0.569 to 1.984 | 8 | none | 1292.1 | 3.84 | yes | no | no |
-| zt_xor2_1 | 0.2 / 0.13 | 1.015 to 2.707 | 0.790 to 2.623 | 8 | MN0 | 1505.8 | 3.84 | yes | no | no |
-| zt_xor2_1 | 0.13 / 0.2 | 0.775 to 1.506 | 0.719 to 1.390 | 4 | MN1 | 2963.9 | 3.84 | yes | no | no |
+| zt_inv_1 | 0.13 / 0.2 | 0.972 to 1.201 | 0.903 to 1.120 | 3 | none | 761.8 | 1.44 | yes | yes | no |
+| zt_inv_1 | 0.2 / 0.2 | 0.917 to 1.148 | 0.891 to 1.124 | 3 | none | 363.0 | 1.44 | yes | yes | yes |
+| zt_inv_1 | 0.2 / 0.3 | 0.902 to 1.215 | 0.864 to 1.176 | 3 | none | 368.8 | 1.44 | yes | yes | no |
+| zt_inv_2 | 0.13 / 0.13 | 0.932 to 0.962 | 0.986 to 1.021 | 3 | none | 573.2 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.2 / 0.13 | 0.889 to 0.948 | 0.963 to 1.034 | 3 | none | 416.2 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.2 / 0.2 | 0.850 to 1.043 | 0.903 to 1.107 | 3 | none | 380.2 | 1.92 | yes | yes | yes |
+| zt_inv_2 | 0.13 / 0.2 | 0.835 to 1.142 | 0.855 to 1.177 | 3 | none | 528.3 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.2 / 0.3 | 0.837 to 1.087 | 0.875 to 1.135 | 3 | none | 395.3 | 1.92 | yes | yes | no |
+| zt_mux2_1 | 0.13 / 0.13 | 0.996 to 1.352 | 0.846 to 1.177 | 3 | none | 4060.5 | 3.84 | yes | yes | yes |
+| zt_mux2_1 | 0.13 / 0.2 | 0.982 to 1.511 | 0.803 to 1.243 | 6 | MN0 MP0 | 3097.0 | 4.32 | yes | no | no |
+| zt_mux2_1 | 0.13 / 0.3 | 0.985 to 1.584 | 0.777 to 1.276 | 5 | MN0 MP0 | 2978.2 | 4.8 | yes | no | no |
+| zt_mux2_1 | 0.2 / 0.13 | 0.541 to 0.764 | 0.999 to 1.410 | 3 | none | 2220.0 | 4.32 | yes | no | no |
+| zt_mux2_1 | 0.3 / 0.3 | 0.521 to 0.783 | 0.540 to 0.842 | 3 | none | 913.0 | 4.8 | yes | no | no |
+| zt_nand2_1 | 0.13 / 0.13 | 0.840 to 1.060 | 0.873 to 1.113 | 3 | none | 2056.2 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.2 / 0.2 | 0.835 to 1.137 | 0.853 to 1.165 | 2 | none | 466.9 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.2 / 0.13 | 0.856 to 1.071 | 0.893 to 1.127 | 3 | none | 570.5 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.2 / 0.3 | 0.805 to 1.200 | 0.841 to 1.189 | 7 | MP1 | 462.8 | 1.92 | yes | yes | yes |
+| zt_nand2_1 | 0.3 / 0.2 | 0.925 to 1.332 | 0.925 to 1.332 | 1 | none | 368.2 | 1.92 | yes | no | no |
+| zt_nand3_1 | 0.2 / 0.2 | 0.852 to 1.181 | 0.852 to 1.181 | 1 | none | 595.8 | 2.4 | yes | yes | yes |
+| zt_nand3_1 | 0.2 / 0.13 | 0.843 to 1.171 | 0.848 to 1.179 | 2 | none | 697.2 | 2.4 | yes | yes | no |
+| zt_nand3_1 | 0.13 / 0.13 | 0.655 to 0.868 | 0.655 to 0.868 | 1 | none | 3037.0 | 2.4 | yes | no | no |
+| zt_nand3_1 | 0.13 / 0.2 | 0.384 to 0.575 | 0.384 to 0.575 | 1 | none | 3040.4 | 2.4 | yes | no | no |
+| zt_nor2_1 | 0.13 / 0.13 | 0.925 to 0.960 | 0.979 to 1.025 | 3 | none | 1126.8 | 1.92 | yes | yes | yes |
+| zt_nor2_1 | 0.13 / 0.2 | 0.730 to 1.216 | 0.775 to 1.280 | 5 | MN0 | 898.8 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.13 / 0.3 | 0.686 to 1.287 | 0.727 to 1.373 | 4 | none | 880.0 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.2 / 0.3 | 0.809 to 1.661 | 0.809 to 1.661 | 1 | none | 566.3 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.2 / 0.2 | 0.923 to 1.704 | 0.923 to 1.704 | 1 | none | 552.9 | 1.92 | yes | no | no |
+| zt_oai21_1 | 0.2 / 0.13 | 1.009 to 1.544 | 1.009 to 1.544 | 1 | none | 1063.4 | 2.4 | yes | no | no |
+| zt_oai21_1 | 0.13 / 0.13 | 0.915 to 1.662 | 0.746 to 1.287 | 3 | none | 2201.6 | 2.4 | yes | no | yes |
+| zt_oai21_1 | 0.2 / 0.2 | 0.737 to 1.596 | 0.714 to 1.403 | 7 | MP2 | 734.4 | 2.4 | yes | no | no |
+| zt_oai21_1 | 0.13 / 0.2 | 0.478 to 1.137 | 0.478 to 1.137 | 3 | none | 2153.9 | 2.4 | yes | no | no |
+| zt_xor2_1 | 0.13 / 0.13 | 0.926 to 1.287 | 0.851 to 1.175 | 3 | none | 3448.2 | 3.36 | yes | yes | yes |
+| zt_xor2_1 | 0.13 / 0.2 | 0.782 to 1.496 | 0.719 to 1.378 | 2 | none | 3037.0 | 3.84 | yes | no | no |
+| zt_xor2_1 | 0.2 / 0.2 | 1.051 to 1.971 | 0.542 to 1.934 | 3 | none | 1358.2 | 3.84 | yes | no | no |
+| zt_xor2_1 | 0.2 / 0.13 | 1.066 to 2.621 | 0.831 to 2.525 | 8 | MN0 | 1467.8 | 3.84 | yes | no | no |
 
 ## Devices
 
 | Cell | Stage | Drive | Algorithm 1 N (um) | Trimmed N (um) | Algorithm 1 P (um) | Trimmed P (um) |
 |---|---|---|---|---|---|---|
-| zt_aoi21_1 | Y | 1 | MN0 0.72 MN1 0.94 MN2 0.33 | MN0 0.72 MN1 0.94 MN2 0.44 | MP2 0.46 MP0 0.51 MP1 0.51 | MP2 0.52 MP0 0.58 MP1 0.58 |
-| zt_clkbuf_2 | an | 1 | MN0 0.4 | MN0 0.43 | MP0 1.24 | MP0 1.24 |
-| zt_clkbuf_2 | X | 2 | MN1 0.72 | MN1 0.67 | MP1 2.48 | MP1 2.48 |
-| zt_dfrbp_1 | a | 1 | MN0 0.73 MN1 0.93 | MN0 0.73 MN1 0.93 | MP0 1.24 MP1 1.24 | MP0 1.24 MP1 1.24 |
-| zt_dfrbp_1 | b | 1 | MN2 0.75 MN3 0.96 MN4 0.96 | MN2 0.75 MN3 0.96 MN4 0.96 | MP2 0.82 MP3 0.82 MP4 0.82 | MP2 0.82 MP3 0.82 MP4 0.82 |
-| zt_dfrbp_1 | c | 1 | MN5 0.75 MN6 0.96 MN7 0.96 | MN5 0.75 MN6 0.96 MN7 0.96 | MP5 0.82 MP6 0.82 MP7 0.82 | MP5 0.82 MP6 0.82 MP7 0.82 |
-| zt_dfrbp_1 | dn | 1 | MN8 0.75 MN9 0.96 MN10 0.96 | MN8 0.75 MN9 0.96 MN10 0.96 | MP8 0.82 MP9 0.82 MP10 0.82 | MP8 0.82 MP9 0.82 MP10 0.82 |
-| zt_dfrbp_1 | iq | 1 | MN11 0.73 MN12 0.93 | MN11 0.73 MN12 0.93 | MP11 1.24 MP12 1.24 | MP11 1.24 MP12 1.24 |
-| zt_dfrbp_1 | iqn | 1 | MN13 0.75 MN14 0.96 MN15 0.96 | MN13 0.75 MN14 0.96 MN15 0.96 | MP13 0.82 MP14 0.82 MP15 0.82 | MP13 0.82 MP14 0.82 MP15 0.82 |
-| zt_dfrbp_1 | Q | 1 | MN16 0.4 | MN16 0.3 | MP16 1.24 | MP16 1.24 |
-| zt_dfrbp_1 | Q_N | 1 | MN17 0.4 | MN17 0.3 | MP17 1.24 | MP17 1.24 |
-| zt_inv_1 | Y | 1 | MN0 0.3 | MN0 0.3 | MP0 1.24 | MP0 1.23 |
-| zt_inv_2 | Y | 2 | MN0 0.76 | MN0 0.65 | MP0 2.48 | MP0 2.48 |
+| zt_aoi21_1 | Y | 1 | MN0 0.72 MN1 0.94 MN2 0.33 | MN0 0.72 MN1 0.94 MN2 0.44 | MP2 0.46 MP0 0.51 MP1 0.51 | MP2 0.51 MP0 0.57 MP1 0.57 |
+| zt_clkbuf_2 | an | 1 | MN0 0.4 | MN0 0.46 | MP0 1.24 | MP0 1.24 |
+| zt_clkbuf_2 | X | 2 | MN1 0.72 | MN1 0.63 | MP1 2.48 | MP1 2.48 |
+| zt_dfrbp_1 | a | 1 | MN0 0.73 MN1 0.96 | MN0 0.73 MN1 0.96 | MP0 0.34 MP1 0.34 | MP0 0.34 MP1 0.34 |
+| zt_dfrbp_1 | b | 1 | MN2 0.73 MN3 0.96 MN4 0.96 | MN2 0.73 MN3 0.96 MN4 0.96 | MP2 0.3 MP3 0.3 MP4 0.3 | MP2 0.3 MP3 0.3 MP4 0.3 |
+| zt_dfrbp_1 | c | 1 | MN5 0.73 MN6 0.96 MN7 0.96 | MN5 0.73 MN6 0.96 MN7 0.96 | MP5 0.3 MP6 0.3 MP7 0.3 | MP5 0.3 MP6 0.3 MP7 0.3 |
+| zt_dfrbp_1 | dn | 1 | MN8 0.73 MN9 0.96 MN10 0.96 | MN8 0.73 MN9 0.96 MN10 0.96 | MP8 0.3 MP9 0.3 MP10 0.3 | MP8 0.3 MP9 0.3 MP10 0.3 |
+| zt_dfrbp_1 | iq | 1 | MN11 0.73 MN12 0.96 | MN11 0.73 MN12 0.96 | MP11 0.34 MP12 0.34 | MP11 0.34 MP12 0.34 |
+| zt_dfrbp_1 | iqn | 1 | MN13 0.73 MN14 0.96 MN15 0.96 | MN13 0.73 MN14 0.96 MN15 0.96 | MP13 0.3 MP14 0.3 MP15 0.3 | MP13 0.3 MP14 0.3 MP15 0.3 |
+| zt_dfrbp_1 | Q | 1 | MN16 0.96 | MN16 0.3 | MP16 0.77 | MP16 1.24 |
+| zt_dfrbp_1 | Q_N | 1 | MN17 0.96 | MN17 0.3 | MP17 0.77 | MP17 1.24 |
+| zt_inv_1 | Y | 1 | MN0 0.4 | MN0 0.38 | MP0 1.24 | MP0 1.24 |
+| zt_inv_2 | Y | 2 | MN0 0.72 | MN0 0.82 | MP0 2.48 | MP0 2.48 |
 | zt_mux2_1 | sn | 1 | MN0 0.96 | MN0 0.96 | MP0 0.77 | MP0 0.88 |
 | zt_mux2_1 | xn | 1 | MN1 0.72 MN2 0.94 MN3 0.72 MN4 0.94 | MN1 0.72 MN2 0.94 MN3 0.72 MN4 0.94 | MP1 0.55 MP2 0.55 MP3 0.62 MP4 0.62 | MP1 0.48 MP2 0.48 MP3 0.54 MP4 0.54 |
 | zt_mux2_1 | X | 1 | MN5 0.96 | MN5 0.96 | MP5 0.77 | MP5 0.88 |
-| zt_nand2_1 | Y | 1 | MN0 0.73 MN1 0.93 | MN0 0.69 MN1 0.88 | MP0 1.24 MP1 1.24 | MP0 1.24 MP1 1.24 |
-| zt_nand3_1 | Y | 1 | MN0 0.75 MN1 0.96 MN2 0.96 | MN0 0.75 MN1 0.95 MN2 0.95 | MP0 0.82 MP1 0.82 MP2 0.82 | MP0 0.88 MP1 0.88 MP2 0.88 |
-| zt_nor2_1 | Y | 1 | MN0 0.75 MN1 0.75 | MN0 0.77 MN1 0.77 | MP1 1.1 MP0 1.24 | MP1 1.1 MP0 1.24 |
+| zt_nand2_1 | Y | 1 | MN0 0.75 MN1 0.96 | MN0 0.75 MN1 0.96 | MP0 1.2 MP1 1.2 | MP0 1.23 MP1 1.1 |
+| zt_nand3_1 | Y | 1 | MN0 0.75 MN1 0.96 MN2 0.96 | MN0 0.75 MN1 0.96 MN2 0.96 | MP0 0.82 MP1 0.82 MP2 0.82 | MP0 0.82 MP1 0.82 MP2 0.82 |
+| zt_nor2_1 | Y | 1 | MN0 0.75 MN1 0.75 | MN0 0.79 MN1 0.79 | MP1 1.1 MP0 1.24 | MP1 1.1 MP0 1.24 |
 | zt_oai21_1 | Y | 1 | MN2 0.73 MN0 0.96 MN1 0.96 | MN2 0.73 MN0 0.96 MN1 0.96 | MP1 0.56 MP0 0.63 MP2 0.3 | MP1 0.67 MP0 0.75 MP2 0.35 |
-| zt_xor2_1 | nor_ab | 1 | MN0 0.75 MN1 0.75 | MN0 0.8 MN1 0.8 | MP1 1.1 MP0 1.24 | MP1 1.09 MP0 1.23 |
+| zt_xor2_1 | nor_ab | 1 | MN0 0.75 MN1 0.75 | MN0 0.8 MN1 0.8 | MP1 1.1 MP0 1.24 | MP1 1.1 MP0 1.24 |
 | zt_xor2_1 | X | 1 | MN3 0.72 MN2 0.94 MN4 0.33 | MN3 0.72 MN2 0.94 MN4 0.33 | MP4 0.46 MP2 0.51 MP3 0.51 | MP4 0.49 MP2 0.55 MP3 0.55 |
