@@ -5,7 +5,7 @@ from pathlib import Path
 from . import characterise, corners, units
 from .cells import instance, spice_text
 from .errors import StepError
-from .spice import Job, deck_text, point_lines, read_points, run_deck, run_jobs
+from .spice import Job, deck_text, point_lines, read_points, run_jobs
 
 COMMAND = "zitrim size"
 LOADS = 4
@@ -244,10 +244,13 @@ class Bench:
     measures: tuple
     arcs: tuple
 
+    def delays(self, figures):
+        """Delays of every arc from the figures of the bench's one point."""
+        return delays_from(figures, self.arcs, corners.library()[self.corner].vdd)
+
     def read(self, text, where="the bench log"):
         """Delays of every arc from what ngspice printed for this bench."""
-        figures = read_points(text, 1, self.measures, where)[0]
-        return delays_from(figures, self.arcs, corners.library()[self.corner].vdd)
+        return self.delays(read_points(text, 1, self.measures, where)[0])
 
 
 @dataclass(frozen=True)
@@ -277,18 +280,12 @@ def ratio_bench(cell, widths, lengths, corner_name, reference, phase, arcs=None,
     return Bench(cell, corner_name, deck, measures, arcs)
 
 
-def run_bench(folder, bench):
-    text = run_deck(folder, bench.deck, TIMEOUT)
-    return bench.read(text, Path(folder) / "ngspice.log")
-
-
 def measured_delays(folder, benches, workers=1):
     """Rise and fall delay of every arc of every bench, each bench one ngspice run in its own folder."""
     benches = list(benches)
     jobs = [Job(Path(folder) / f"{bench.cell.name}_{bench.corner}_{index}", bench.deck, 1, bench.measures, TIMEOUT)
             for index, bench in enumerate(benches)]
-    return [delays_from(points[0], bench.arcs, corners.library()[bench.corner].vdd)
-            for bench, points in zip(benches, run_jobs(jobs, workers=workers))]
+    return [bench.delays(points[0]) for bench, points in zip(benches, run_jobs(jobs, workers=workers))]
 
 
 def ratios_of(delays):
