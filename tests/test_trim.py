@@ -751,3 +751,22 @@ def test_outside_the_window_the_better_centred_comes_first_on_the_shortlist():
 def test_the_choice_is_the_first_on_the_shortlist(ratios):
     everyone = [candidate(13 + 10 * index, ratio, 900.0 - 100 * index) for index, ratio in enumerate(ratios)]
     assert size.choose(everyone, WINDOW) is shortlisted_both_ways(everyone)[0]
+
+
+# TRIMMED REFERENCE
+
+def test_the_trimmed_reference_drives_and_loads_the_benches_at_its_own_lengths():
+    inverter = described(size.REFERENCE_CELL)
+    found = size.setting(TEMPLATE, MODELS, ROOT / "signoff" / "zitrim.limits.toml", inverter)
+    widths = {"MN0": 38, "MP0": 124}
+    lengths = {"nmos": 40, "pmos": 50}
+    assert lengths != found.reference_choice.lengths
+    trimmed = found.trimmed_reference(widths, lengths)
+
+    reference = trimmed.bench_reference()
+    assert (reference.widths, reference.lengths) == (widths, lengths)
+    # Four inputs of 0.38 by 0.4 um and 1.24 by 0.5 um of gate
+    assert trimmed.external == pytest.approx(4 * (0.38 * 0.4 + 1.24 * 0.5))
+    deck = trimmed.benches(described("zt_nand2_1"), {"MN0": 73, "MN1": 93, "MP0": 124, "MP1": 124},
+                           {"nmos": 20, "pmos": 20})[0].deck
+    assert "XMP0 Y A VDD VDD sg13_lv_pmos w=1.24u l=0.5u" in deck.replace("  ", " ")

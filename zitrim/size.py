@@ -1079,7 +1079,8 @@ def arguments(parser):
 class Setting:
     """What every cell is sized against: models, limits, row, kit neighbours and the sized reference.
 
-    The reference's widths drive and load every bench. They are Algorithm 1's until its trim replaces them.
+    The reference's sizes drive and load every bench. They are Algorithm 1's until its trim replaces them,
+    and the trim may keep other gate lengths than Algorithm 1 chose.
     """
     fits: dict
     limits: Limits
@@ -1089,7 +1090,7 @@ class Setting:
     reference: object
     reference_choice: Candidate
     external: float
-    reference_widths: dict = None
+    reference_sizes: tuple = None
 
     def goal(self, cell):
         return units.database_units(kit.neighbour_width(self.lef_text, cell.neighbour), f"{cell.neighbour} width")
@@ -1106,20 +1107,20 @@ class Setting:
         return size_cell(cell, self.fits, self.limits, self.row, self.goal(cell), self.window(cell), load)
 
     def bench_reference(self):
-        widths = self.reference_widths or self.reference_choice.widths
-        return bench.Reference(self.reference, widths, self.reference_choice.lengths)
+        widths, lengths = self.reference_sizes or (self.reference_choice.widths, self.reference_choice.lengths)
+        return bench.Reference(self.reference, widths, lengths)
 
     def phase(self, corner_name):
         """Length of each half of a bench's source period at a corner."""
-        currents = stage_currents(self.fits, self.reference.stages[0], self.reference_choice.widths,
-                                  self.reference_choice.lengths)
+        found = self.bench_reference()
+        currents = stage_currents(self.fits, self.reference.stages[0], found.widths, found.lengths)
         typical, here = currents[TYPICAL_CORNER], currents[corner_name]
         slowdown = max(typical.n_nominal / here.n_nominal, typical.p_nominal / here.p_nominal)
         return bench.TYPICAL_PHASE * max(1.0, slowdown)
 
-    def trimmed_reference(self, widths):
-        lengths = self.reference_choice.lengths
-        return replace(self, reference_widths=dict(widths), external=reference_load(self.reference)(widths, lengths))
+    def trimmed_reference(self, widths, lengths):
+        return replace(self, reference_sizes=(dict(widths), dict(lengths)),
+                       external=reference_load(self.reference)(widths, lengths))
 
     def benches(self, cell, widths, lengths):
         return [bench.ratio_bench(cell, widths, lengths, corner, self.bench_reference(), self.phase(corner))
@@ -1211,7 +1212,8 @@ def run(args):
     # The reference drives and loads every other bench, so it is trimmed first
     folder = build / "trim"
     trims = trim_cells([reference], found, folder / "reference", args.jobs)
-    found = found.trimmed_reference(trims[reference.name].kept.trim.best.widths)
+    kept = trims[reference.name].kept
+    found = found.trimmed_reference(kept.trim.best.widths, kept.candidate.lengths)
     others = [cell for cell in cells if cell.name != reference.name]
     trims.update(trim_cells(others, found, folder / "cells", args.jobs))
 

@@ -31,27 +31,27 @@ The predicted ratios are Algorithm 1's for the kept pair of lengths before its t
 
 | Cell | L N / P (um) | Predicted tt_0p30V_25C | Predicted ss_0p30V_25C | Before tt_0p30V_25C | Before ss_0p30V_25C | After tt_0p30V_25C | After ss_0p30V_25C | Runs | Area (um2) | Neighbour area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_aoi21_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.698 to 1.130 | 0.633 to 1.290 | 0.842 to 1.218 | 0.827 to 1.201 | 7 | 9.07 | 9.07 |
-| zt_clkbuf_2 | 0.2 / 0.2 | 0.956 | 1.116 | 1.004 to 1.004 | 1.230 to 1.230 | 0.913 to 0.913 | 1.074 to 1.074 | 3 | 9.07 | 9.07 |
-| zt_dfrbp_1 | 0.13 / 0.13 | 1.601 | 1.553 | 1.288 to 1.656 | 1.319 to 1.574 | 0.929 to 1.183 | 0.881 to 1.053 | 3 | 38.10 | 52.62 |
+| zt_aoi21_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.710 to 1.149 | 0.629 to 1.317 | 0.826 to 1.188 | 0.809 to 1.168 | 8 | 9.07 | 9.07 |
+| zt_clkbuf_2 | 0.2 / 0.2 | 0.979 | 1.068 | 0.988 to 0.988 | 1.079 to 1.079 | 0.966 to 0.966 | 1.044 to 1.044 | 2 | 9.07 | 9.07 |
+| zt_dfrbp_1 | 0.13 / 0.13 | 1.537 | 1.508 | 1.284 to 1.651 | 1.313 to 1.573 | 0.913 to 1.163 | 0.849 to 1.018 | 3 | 38.10 | 52.62 |
 | zt_inv_1 | 0.2 / 0.2 | 1.195 | 0.707 | 1.148 to 1.148 | 0.917 to 0.917 | 1.124 to 1.124 | 0.891 to 0.891 | 3 | 5.44 | 5.44 |
-| zt_inv_2 | 0.2 / 0.2 | 1.135 | 0.797 | 1.043 to 1.043 | 0.850 to 0.850 | 1.107 to 1.107 | 0.903 to 0.903 | 3 | 7.26 | 7.26 |
-| zt_mux2_1 | 0.13 / 0.13 | 0.969 | 1.002 | 1.041 to 1.352 | 0.996 to 1.286 | 0.901 to 1.177 | 0.846 to 1.100 | 3 | 14.52 | 18.14 |
-| zt_nand2_1 | 0.2 / 0.3 | 1.246 | 0.775 | 1.123 to 1.200 | 0.805 to 0.888 | 1.182 to 1.189 | 0.841 to 0.878 | 7 | 7.26 | 7.26 |
-| zt_nand3_1 | 0.2 / 0.2 | 1.154 | 0.863 | 1.103 to 1.181 | 0.852 to 0.954 | 1.103 to 1.181 | 0.852 to 0.954 | 1 | 9.07 | 9.07 |
-| zt_nor2_1 | 0.13 / 0.13 | 0.911 | 0.957 | 0.925 to 0.929 | 0.956 to 0.960 | 0.979 to 0.985 | 1.019 to 1.025 | 3 | 7.26 | 7.26 |
-| zt_oai21_1 | 0.13 / 0.13 | 0.944 | 1.044 | 0.915 to 1.317 | 1.015 to 1.662 | 0.746 to 1.075 | 0.821 to 1.287 | 3 | 9.07 | 9.07 |
-| zt_xor2_1 | 0.13 / 0.13 | 0.908 | 0.823 | 1.002 to 1.137 | 0.926 to 1.287 | 0.930 to 1.050 | 0.851 to 1.175 | 3 | 12.70 | 14.52 |
+| zt_inv_2 | 0.2 / 0.2 | 1.135 | 0.797 | 1.104 to 1.104 | 1.204 to 1.204 | 0.984 to 0.984 | 1.021 to 1.021 | 3 | 7.26 | 7.26 |
+| zt_mux2_1 | 0.2 / 0.13 | 0.815 | 0.782 | 0.638 to 0.760 | 0.515 to 0.627 | 0.932 to 1.213 | 0.823 to 1.169 | 8 | 16.33 | 18.14 |
+| zt_nand2_1 | 0.2 / 0.3 | 1.246 | 0.775 | 1.163 to 1.232 | 0.991 to 1.052 | 1.059 to 1.119 | 0.887 to 0.939 | 3 | 7.26 | 7.26 |
+| zt_nand3_1 | 0.2 / 0.2 | 1.154 | 0.863 | 1.128 to 1.195 | 0.970 to 1.041 | 1.036 to 1.102 | 0.896 to 0.967 | 3 | 9.07 | 9.07 |
+| zt_nor2_1 | 0.13 / 0.13 | 0.911 | 0.957 | 0.945 to 0.946 | 1.020 to 1.030 | 0.959 to 0.960 | 1.040 to 1.049 | 2 | 7.26 | 7.26 |
+| zt_oai21_1 | 0.13 / 0.13 | 0.944 | 1.044 | 0.931 to 1.337 | 1.039 to 1.701 | 0.759 to 1.089 | 0.841 to 1.318 | 3 | 9.07 | 9.07 |
+| zt_xor2_1 | 0.13 / 0.13 | 0.908 | 0.823 | 1.004 to 1.160 | 0.876 to 1.338 | 0.928 to 1.070 | 0.800 to 1.223 | 3 | 12.70 | 14.52 |
 
-After the trim 10 of 11 cells lie inside the guard band and 10 inside the specification's window, on the CDL at both corners.
-These cells have no shortlisted candidate inside the band: zt_oai21_1.
-These cells miss the window on the CDL: zt_oai21_1.
+After the trim 8 of 11 cells lie inside the guard band and 9 inside the specification's window, on the CDL at both corners.
+These cells have no shortlisted candidate inside the band: zt_aoi21_1, zt_oai21_1, zt_xor2_1.
+These cells miss the window on the CDL: zt_oai21_1, zt_xor2_1.
 
-In zt_dfrbp_1 Q rises through 4 stages and falls through 3 and Q_N rises through 4 stages and falls through 3. The latches of zt_dfrbp_1 feed back, so the trim moves only its output stages. They end at MN16 0.3 um, MP16 1.24 um, MN17 0.3 um, MP17 1.24 um, and the range over both corners reaches 0.881 to 1.183.
+In zt_dfrbp_1 Q rises through 4 stages and falls through 3 and Q_N rises through 4 stages and falls through 3. The latches of zt_dfrbp_1 feed back, so the trim moves only its output stages. They end at MN16 0.3 um, MP16 1.24 um, MN17 0.3 um, MP17 1.24 um, and the range over both corners reaches 0.849 to 1.163.
 
-Before the trim these cells have a predicted ratio outside the specification's window: zt_clkbuf_2, zt_dfrbp_1, zt_inv_1, zt_inv_2, zt_nand2_1.
+Before the trim these cells have a predicted ratio outside the specification's window: zt_clkbuf_2, zt_dfrbp_1, zt_inv_1, zt_inv_2, zt_mux2_1, zt_nand2_1.
 These cells have a predicted ratio inside the window but within the prediction's tolerance of its edge: zt_aoi21_1, zt_nand3_1, zt_xor2_1.
-In these cells Algorithm 1 leaves a stage at the least width of its stronger network, whose balance therefore leans away from zero: zt_dfrbp_1 (b, c, dn, iqn).
+In these cells Algorithm 1 leaves a stage at the least width of its stronger network, whose balance therefore leans away from zero: zt_dfrbp_1 (b, c, dn, iqn), zt_mux2_1 (sn, xn, X).
 
 ## Ends of the range
 
@@ -59,28 +59,28 @@ The arc and side state of the least and greatest ratio after the trim, at each c
 
 | Cell | Corner | Least | Arc | Greatest | Arc |
 |---|---|---|---|---|---|
-| zt_aoi21_1 | tt_0p30V_25C | 0.842 | B1 to Y (A1=0, A2=0) | 1.218 | B1 to Y (A1=1, A2=0) |
-| zt_aoi21_1 | ss_0p30V_25C | 0.827 | B1 to Y (A1=0, A2=0) | 1.201 | B1 to Y (A1=1, A2=0) |
-| zt_clkbuf_2 | tt_0p30V_25C | 0.913 | A to X | 0.913 | A to X |
-| zt_clkbuf_2 | ss_0p30V_25C | 1.074 | A to X | 1.074 | A to X |
-| zt_dfrbp_1 | tt_0p30V_25C | 0.929 | CLK to Q_N (RESET_B=1) | 1.183 | CLK to Q (RESET_B=1) |
-| zt_dfrbp_1 | ss_0p30V_25C | 0.881 | CLK to Q_N (RESET_B=1) | 1.053 | CLK to Q (RESET_B=1) |
+| zt_aoi21_1 | tt_0p30V_25C | 0.826 | B1 to Y (A1=0, A2=0) | 1.188 | B1 to Y (A1=1, A2=0) |
+| zt_aoi21_1 | ss_0p30V_25C | 0.809 | B1 to Y (A1=0, A2=0) | 1.168 | B1 to Y (A1=1, A2=0) |
+| zt_clkbuf_2 | tt_0p30V_25C | 0.966 | A to X | 0.966 | A to X |
+| zt_clkbuf_2 | ss_0p30V_25C | 1.044 | A to X | 1.044 | A to X |
+| zt_dfrbp_1 | tt_0p30V_25C | 0.913 | CLK to Q_N (RESET_B=1) | 1.163 | CLK to Q (RESET_B=1) |
+| zt_dfrbp_1 | ss_0p30V_25C | 0.849 | CLK to Q_N (RESET_B=1) | 1.018 | CLK to Q (RESET_B=1) |
 | zt_inv_1 | tt_0p30V_25C | 1.124 | A to Y | 1.124 | A to Y |
 | zt_inv_1 | ss_0p30V_25C | 0.891 | A to Y | 0.891 | A to Y |
-| zt_inv_2 | tt_0p30V_25C | 1.107 | A to Y | 1.107 | A to Y |
-| zt_inv_2 | ss_0p30V_25C | 0.903 | A to Y | 0.903 | A to Y |
-| zt_mux2_1 | tt_0p30V_25C | 0.901 | S to X (A0=1, A1=0) | 1.177 | A0 to X (A1=0, S=0) |
-| zt_mux2_1 | ss_0p30V_25C | 0.846 | S to X (A0=1, A1=0) | 1.100 | A0 to X (A1=0, S=0) |
-| zt_nand2_1 | tt_0p30V_25C | 1.182 | A to Y (B=1) | 1.189 | B to Y (A=1) |
-| zt_nand2_1 | ss_0p30V_25C | 0.841 | B to Y (A=1) | 0.878 | A to Y (B=1) |
-| zt_nand3_1 | tt_0p30V_25C | 1.103 | C to Y (A=1, B=1) | 1.181 | A to Y (B=1, C=1) |
-| zt_nand3_1 | ss_0p30V_25C | 0.852 | C to Y (A=1, B=1) | 0.954 | A to Y (B=1, C=1) |
-| zt_nor2_1 | tt_0p30V_25C | 0.979 | B to Y (A=0) | 0.985 | A to Y (B=0) |
-| zt_nor2_1 | ss_0p30V_25C | 1.019 | B to Y (A=0) | 1.025 | A to Y (B=0) |
-| zt_oai21_1 | tt_0p30V_25C | 0.746 | B1 to Y (A1=1, A2=0) | 1.075 | B1 to Y (A1=1, A2=1) |
-| zt_oai21_1 | ss_0p30V_25C | 0.821 | A1 to Y (A2=0, B1=1) | 1.287 | B1 to Y (A1=1, A2=1) |
-| zt_xor2_1 | tt_0p30V_25C | 0.930 | A to X (B=0) | 1.050 | A to X (B=1) |
-| zt_xor2_1 | ss_0p30V_25C | 0.851 | A to X (B=0) | 1.175 | A to X (B=1) |
+| zt_inv_2 | tt_0p30V_25C | 0.984 | A to Y | 0.984 | A to Y |
+| zt_inv_2 | ss_0p30V_25C | 1.021 | A to Y | 1.021 | A to Y |
+| zt_mux2_1 | tt_0p30V_25C | 0.932 | A0 to X (A1=1, S=0) | 1.213 | A1 to X (A0=0, S=1) |
+| zt_mux2_1 | ss_0p30V_25C | 0.823 | A0 to X (A1=1, S=0) | 1.169 | S to X (A0=1, A1=0) |
+| zt_nand2_1 | tt_0p30V_25C | 1.059 | B to Y (A=1) | 1.119 | A to Y (B=1) |
+| zt_nand2_1 | ss_0p30V_25C | 0.887 | B to Y (A=1) | 0.939 | A to Y (B=1) |
+| zt_nand3_1 | tt_0p30V_25C | 1.036 | C to Y (A=1, B=1) | 1.102 | A to Y (B=1, C=1) |
+| zt_nand3_1 | ss_0p30V_25C | 0.896 | C to Y (A=1, B=1) | 0.967 | A to Y (B=1, C=1) |
+| zt_nor2_1 | tt_0p30V_25C | 0.959 | B to Y (A=0) | 0.960 | A to Y (B=0) |
+| zt_nor2_1 | ss_0p30V_25C | 1.040 | A to Y (B=0) | 1.049 | B to Y (A=0) |
+| zt_oai21_1 | tt_0p30V_25C | 0.759 | B1 to Y (A1=1, A2=0) | 1.089 | B1 to Y (A1=1, A2=1) |
+| zt_oai21_1 | ss_0p30V_25C | 0.841 | A1 to Y (A2=0, B1=1) | 1.318 | B1 to Y (A1=1, A2=1) |
+| zt_xor2_1 | tt_0p30V_25C | 0.928 | A to X (B=0) | 1.070 | A to X (B=1) |
+| zt_xor2_1 | ss_0p30V_25C | 0.800 | A to X (B=0) | 1.223 | A to X (B=1) |
 
 ## Shortlist
 
@@ -88,64 +88,64 @@ Every trimmed candidate with its range over both corners before and after its tr
 
 | Cell | L N / P (um) | Before | After | Runs | Moved | Slowest ss edge (ns) | Width (um) | Fits | In band | Kept |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_aoi21_1 | 0.13 / 0.13 | 0.633 to 1.290 | 0.827 to 1.218 | 7 | MN2 | 2397.6 | 2.4 | yes | yes | yes |
-| zt_aoi21_1 | 0.13 / 0.2 | 0.473 to 1.511 | 0.624 to 1.627 | 7 | MN2 | 2057.0 | 2.4 | yes | no | no |
-| zt_aoi21_1 | 0.2 / 0.2 | 0.772 to 2.026 | 0.772 to 2.026 | 3 | none | 670.3 | 2.4 | yes | no | no |
-| zt_aoi21_1 | 0.2 / 0.13 | 1.385 to 2.772 | 1.385 to 2.772 | 3 | none | 1229.8 | 2.4 | yes | no | no |
-| zt_clkbuf_2 | 0.13 / 0.13 | 1.070 to 1.098 | 0.988 to 1.021 | 3 | none | 1460.8 | 2.4 | yes | yes | no |
-| zt_clkbuf_2 | 0.2 / 0.13 | 1.002 to 1.087 | 0.962 to 1.024 | 3 | none | 804.0 | 2.4 | yes | yes | no |
-| zt_clkbuf_2 | 0.13 / 0.2 | 1.023 to 1.258 | 0.900 to 1.120 | 2 | none | 1245.7 | 2.4 | yes | yes | no |
-| zt_clkbuf_2 | 0.2 / 0.2 | 1.004 to 1.230 | 0.913 to 1.074 | 3 | none | 610.3 | 2.4 | yes | yes | yes |
-| zt_dfrbp_1 | 0.2 / 0.13 | 1.252 to 1.419 | 1.252 to 1.419 | 1 | none | 2526.3 | 11.04 | yes | no | no |
-| zt_dfrbp_1 | 0.2 / 0.2 | 1.218 to 1.407 | 1.126 to 1.348 | 3 | none | 2019.4 | 11.04 | yes | no | no |
-| zt_dfrbp_1 | 0.2 / 0.3 | 1.208 to 1.426 | 1.099 to 1.343 | 3 | none | 2018.5 | 12.96 | yes | no | no |
-| zt_dfrbp_1 | 0.13 / 0.13 | 1.288 to 1.656 | 0.881 to 1.183 | 3 | none | 8830.1 | 10.08 | yes | yes | yes |
-| zt_dfrbp_1 | 0.13 / 0.2 | 1.229 to 1.827 | 0.795 to 1.258 | 3 | none | 7756.6 | 11.04 | yes | no | no |
+| zt_aoi21_1 | 0.13 / 0.13 | 0.629 to 1.317 | 0.809 to 1.188 | 8 | MN2 | 2414.6 | 2.4 | yes | no | yes |
+| zt_aoi21_1 | 0.13 / 0.2 | 0.469 to 1.537 | 0.609 to 1.599 | 6 | MN2 | 2165.1 | 2.4 | yes | no | no |
+| zt_aoi21_1 | 0.2 / 0.2 | 0.877 to 2.089 | 0.877 to 2.089 | 3 | none | 693.5 | 2.4 | yes | no | no |
+| zt_aoi21_1 | 0.2 / 0.13 | 1.457 to 3.336 | 1.457 to 3.336 | 3 | none | 1294.8 | 2.4 | yes | no | no |
+| zt_clkbuf_2 | 0.13 / 0.13 | 1.008 to 1.084 | 0.958 to 1.035 | 3 | none | 1430.6 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.2 / 0.13 | 0.983 to 0.995 | 0.989 to 1.002 | 2 | none | 769.8 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.13 / 0.2 | 1.018 to 1.177 | 0.929 to 1.086 | 3 | none | 1174.8 | 2.4 | yes | yes | no |
+| zt_clkbuf_2 | 0.2 / 0.2 | 0.988 to 1.079 | 0.966 to 1.044 | 2 | none | 567.3 | 2.4 | yes | yes | yes |
+| zt_dfrbp_1 | 0.2 / 0.13 | 1.255 to 1.414 | 1.255 to 1.414 | 1 | none | 2466.6 | 11.04 | yes | no | no |
+| zt_dfrbp_1 | 0.2 / 0.2 | 1.222 to 1.405 | 1.117 to 1.343 | 3 | none | 1951.6 | 11.04 | yes | no | no |
+| zt_dfrbp_1 | 0.2 / 0.3 | 1.212 to 1.444 | 1.089 to 1.338 | 3 | none | 1946.5 | 12.96 | yes | no | no |
+| zt_dfrbp_1 | 0.13 / 0.13 | 1.284 to 1.651 | 0.849 to 1.163 | 3 | none | 8960.8 | 10.08 | yes | yes | yes |
+| zt_dfrbp_1 | 0.13 / 0.2 | 1.224 to 1.827 | 0.761 to 1.235 | 3 | none | 7901.7 | 11.04 | yes | no | no |
 | zt_inv_1 | 0.2 / 0.13 | 0.990 to 0.990 | 0.993 to 0.993 | 3 | none | 483.8 | 1.44 | yes | yes | no |
 | zt_inv_1 | 0.13 / 0.13 | 1.021 to 1.060 | 0.980 to 1.017 | 3 | none | 932.7 | 1.44 | yes | yes | no |
 | zt_inv_1 | 0.13 / 0.2 | 0.972 to 1.201 | 0.903 to 1.120 | 3 | none | 761.8 | 1.44 | yes | yes | no |
 | zt_inv_1 | 0.2 / 0.2 | 0.917 to 1.148 | 0.891 to 1.124 | 3 | none | 363.0 | 1.44 | yes | yes | yes |
 | zt_inv_1 | 0.2 / 0.3 | 0.902 to 1.215 | 0.864 to 1.176 | 3 | none | 368.8 | 1.44 | yes | yes | no |
-| zt_inv_2 | 0.13 / 0.13 | 0.932 to 0.962 | 0.986 to 1.021 | 3 | none | 573.2 | 1.92 | yes | yes | no |
-| zt_inv_2 | 0.2 / 0.13 | 0.889 to 0.948 | 0.963 to 1.034 | 3 | none | 416.2 | 1.92 | yes | yes | no |
-| zt_inv_2 | 0.2 / 0.2 | 0.850 to 1.043 | 0.903 to 1.107 | 3 | none | 380.2 | 1.92 | yes | yes | yes |
-| zt_inv_2 | 0.13 / 0.2 | 0.835 to 1.142 | 0.855 to 1.177 | 3 | none | 528.3 | 1.92 | yes | yes | no |
-| zt_inv_2 | 0.2 / 0.3 | 0.837 to 1.087 | 0.875 to 1.135 | 3 | none | 395.3 | 1.92 | yes | yes | no |
-| zt_mux2_1 | 0.13 / 0.13 | 0.996 to 1.352 | 0.846 to 1.177 | 3 | none | 4060.5 | 3.84 | yes | yes | yes |
-| zt_mux2_1 | 0.13 / 0.2 | 0.982 to 1.511 | 0.803 to 1.243 | 6 | MN0 MP0 | 3097.0 | 4.32 | yes | no | no |
-| zt_mux2_1 | 0.13 / 0.3 | 0.985 to 1.584 | 0.777 to 1.276 | 5 | MN0 MP0 | 2978.2 | 4.8 | yes | no | no |
-| zt_mux2_1 | 0.2 / 0.13 | 0.541 to 0.764 | 0.999 to 1.410 | 3 | none | 2220.0 | 4.32 | yes | no | no |
-| zt_mux2_1 | 0.3 / 0.3 | 0.521 to 0.783 | 0.540 to 0.842 | 3 | none | 913.0 | 4.8 | yes | no | no |
-| zt_nand2_1 | 0.13 / 0.13 | 0.840 to 1.060 | 0.873 to 1.113 | 3 | none | 2056.2 | 1.92 | yes | yes | no |
-| zt_nand2_1 | 0.2 / 0.2 | 0.835 to 1.137 | 0.853 to 1.165 | 2 | none | 466.9 | 1.92 | yes | yes | no |
-| zt_nand2_1 | 0.2 / 0.13 | 0.856 to 1.071 | 0.893 to 1.127 | 3 | none | 570.5 | 1.92 | yes | yes | no |
-| zt_nand2_1 | 0.2 / 0.3 | 0.805 to 1.200 | 0.841 to 1.189 | 7 | MP1 | 462.8 | 1.92 | yes | yes | yes |
-| zt_nand2_1 | 0.3 / 0.2 | 0.925 to 1.332 | 0.925 to 1.332 | 1 | none | 368.2 | 1.92 | yes | no | no |
-| zt_nand3_1 | 0.2 / 0.2 | 0.852 to 1.181 | 0.852 to 1.181 | 1 | none | 595.8 | 2.4 | yes | yes | yes |
-| zt_nand3_1 | 0.2 / 0.13 | 0.843 to 1.171 | 0.848 to 1.179 | 2 | none | 697.2 | 2.4 | yes | yes | no |
-| zt_nand3_1 | 0.13 / 0.13 | 0.655 to 0.868 | 0.655 to 0.868 | 1 | none | 3037.0 | 2.4 | yes | no | no |
-| zt_nand3_1 | 0.13 / 0.2 | 0.384 to 0.575 | 0.384 to 0.575 | 1 | none | 3040.4 | 2.4 | yes | no | no |
-| zt_nor2_1 | 0.13 / 0.13 | 0.925 to 0.960 | 0.979 to 1.025 | 3 | none | 1126.8 | 1.92 | yes | yes | yes |
-| zt_nor2_1 | 0.13 / 0.2 | 0.730 to 1.216 | 0.775 to 1.280 | 5 | MN0 | 898.8 | 1.92 | yes | no | no |
-| zt_nor2_1 | 0.13 / 0.3 | 0.686 to 1.287 | 0.727 to 1.373 | 4 | none | 880.0 | 1.92 | yes | no | no |
-| zt_nor2_1 | 0.2 / 0.3 | 0.809 to 1.661 | 0.809 to 1.661 | 1 | none | 566.3 | 1.92 | yes | no | no |
-| zt_nor2_1 | 0.2 / 0.2 | 0.923 to 1.704 | 0.923 to 1.704 | 1 | none | 552.9 | 1.92 | yes | no | no |
-| zt_oai21_1 | 0.2 / 0.13 | 1.009 to 1.544 | 1.009 to 1.544 | 1 | none | 1063.4 | 2.4 | yes | no | no |
-| zt_oai21_1 | 0.13 / 0.13 | 0.915 to 1.662 | 0.746 to 1.287 | 3 | none | 2201.6 | 2.4 | yes | no | yes |
-| zt_oai21_1 | 0.2 / 0.2 | 0.737 to 1.596 | 0.714 to 1.403 | 7 | MP2 | 734.4 | 2.4 | yes | no | no |
-| zt_oai21_1 | 0.13 / 0.2 | 0.478 to 1.137 | 0.478 to 1.137 | 3 | none | 2153.9 | 2.4 | yes | no | no |
-| zt_xor2_1 | 0.13 / 0.13 | 0.926 to 1.287 | 0.851 to 1.175 | 3 | none | 3448.2 | 3.36 | yes | yes | yes |
-| zt_xor2_1 | 0.13 / 0.2 | 0.782 to 1.496 | 0.719 to 1.378 | 2 | none | 3037.0 | 3.84 | yes | no | no |
-| zt_xor2_1 | 0.2 / 0.2 | 1.051 to 1.971 | 0.542 to 1.934 | 3 | none | 1358.2 | 3.84 | yes | no | no |
-| zt_xor2_1 | 0.2 / 0.13 | 1.066 to 2.621 | 0.831 to 2.525 | 8 | MN0 | 1467.8 | 3.84 | yes | no | no |
+| zt_inv_2 | 0.13 / 0.13 | 0.976 to 1.277 | 0.880 to 1.148 | 3 | none | 537.8 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.2 / 0.13 | 0.928 to 1.271 | 0.867 to 1.148 | 3 | none | 408.7 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.2 / 0.2 | 1.104 to 1.204 | 0.984 to 1.021 | 3 | none | 323.8 | 1.92 | yes | yes | yes |
+| zt_inv_2 | 0.13 / 0.2 | 1.090 to 1.201 | 0.977 to 1.034 | 3 | none | 436.9 | 1.92 | yes | yes | no |
+| zt_inv_2 | 0.2 / 0.3 | 1.155 to 1.215 | 0.998 to 1.006 | 3 | none | 325.9 | 1.92 | yes | yes | no |
+| zt_mux2_1 | 0.13 / 0.13 | 0.990 to 1.345 | 0.836 to 1.172 | 3 | none | 3980.3 | 3.84 | yes | yes | no |
+| zt_mux2_1 | 0.13 / 0.2 | 0.986 to 1.481 | 0.822 to 1.249 | 8 | MN0 MP0 | 2959.7 | 4.32 | yes | no | no |
+| zt_mux2_1 | 0.13 / 0.3 | 0.985 to 1.548 | 0.779 to 1.249 | 7 | MN0 MP0 | 2893.7 | 4.8 | yes | no | no |
+| zt_mux2_1 | 0.2 / 0.13 | 0.515 to 0.760 | 0.823 to 1.213 | 8 | MN0 MP0 | 1810.6 | 4.32 | yes | yes | yes |
+| zt_mux2_1 | 0.3 / 0.3 | 0.509 to 0.800 | 0.783 to 1.288 | 7 | MN0 MP0 | 887.6 | 4.8 | yes | no | no |
+| zt_nand2_1 | 0.13 / 0.13 | 0.850 to 1.087 | 0.884 to 1.141 | 2 | none | 2214.0 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.2 / 0.2 | 1.015 to 1.163 | 0.939 to 1.092 | 3 | none | 418.4 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.2 / 0.13 | 0.873 to 1.205 | 0.850 to 1.159 | 3 | none | 583.3 | 1.92 | yes | yes | no |
+| zt_nand2_1 | 0.2 / 0.3 | 0.991 to 1.232 | 0.887 to 1.119 | 3 | none | 418.0 | 1.92 | yes | yes | yes |
+| zt_nand2_1 | 0.3 / 0.2 | 1.103 to 1.371 | 1.103 to 1.371 | 1 | none | 344.4 | 1.92 | yes | no | no |
+| zt_nand3_1 | 0.2 / 0.2 | 0.970 to 1.195 | 0.896 to 1.102 | 3 | none | 550.5 | 2.4 | yes | yes | yes |
+| zt_nand3_1 | 0.2 / 0.13 | 0.858 to 1.295 | 0.815 to 1.228 | 3 | none | 692.1 | 2.4 | yes | no | no |
+| zt_nand3_1 | 0.13 / 0.13 | 0.665 to 0.873 | 0.665 to 0.873 | 1 | none | 3233.7 | 2.4 | yes | no | no |
+| zt_nand3_1 | 0.13 / 0.2 | 0.382 to 0.585 | 0.382 to 0.585 | 1 | none | 3237.4 | 2.4 | yes | no | no |
+| zt_nor2_1 | 0.13 / 0.13 | 0.945 to 1.030 | 0.959 to 1.049 | 2 | none | 1179.6 | 1.92 | yes | yes | yes |
+| zt_nor2_1 | 0.13 / 0.2 | 0.807 to 1.245 | 0.807 to 1.230 | 2 | MN0 | 874.0 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.13 / 0.3 | 0.758 to 1.320 | 0.758 to 1.320 | 1 | none | 852.1 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.2 / 0.3 | 0.938 to 1.722 | 0.938 to 1.722 | 3 | none | 517.3 | 1.92 | yes | no | no |
+| zt_nor2_1 | 0.2 / 0.2 | 1.069 to 1.764 | 1.069 to 1.764 | 1 | none | 566.9 | 1.92 | yes | no | no |
+| zt_oai21_1 | 0.2 / 0.13 | 1.025 to 1.657 | 1.025 to 1.657 | 1 | none | 1127.4 | 2.4 | yes | no | no |
+| zt_oai21_1 | 0.13 / 0.13 | 0.931 to 1.701 | 0.759 to 1.318 | 3 | none | 2293.8 | 2.4 | yes | no | yes |
+| zt_oai21_1 | 0.2 / 0.2 | 0.811 to 1.634 | 0.681 to 1.470 | 2 | none | 875.8 | 2.4 | yes | no | no |
+| zt_oai21_1 | 0.13 / 0.2 | 0.487 to 1.151 | 0.487 to 1.151 | 3 | none | 2246.0 | 2.4 | yes | no | no |
+| zt_xor2_1 | 0.13 / 0.13 | 0.876 to 1.338 | 0.800 to 1.223 | 3 | none | 3728.2 | 3.36 | yes | no | yes |
+| zt_xor2_1 | 0.13 / 0.2 | 0.716 to 1.528 | 0.686 to 1.453 | 5 | MN1 | 3295.6 | 3.84 | yes | no | no |
+| zt_xor2_1 | 0.2 / 0.2 | 0.938 to 2.050 | 0.573 to 2.000 | 3 | none | 1156.3 | 3.84 | yes | no | no |
+| zt_xor2_1 | 0.2 / 0.13 | 1.021 to 3.309 | 0.741 to 3.244 | 7 | MN0 | 1547.1 | 3.84 | yes | no | no |
 
 ## Devices
 
 | Cell | Stage | Drive | Algorithm 1 N (um) | Trimmed N (um) | Algorithm 1 P (um) | Trimmed P (um) |
 |---|---|---|---|---|---|---|
-| zt_aoi21_1 | Y | 1 | MN0 0.72 MN1 0.94 MN2 0.33 | MN0 0.72 MN1 0.94 MN2 0.44 | MP2 0.46 MP0 0.51 MP1 0.51 | MP2 0.51 MP0 0.57 MP1 0.57 |
-| zt_clkbuf_2 | an | 1 | MN0 0.4 | MN0 0.46 | MP0 1.24 | MP0 1.24 |
-| zt_clkbuf_2 | X | 2 | MN1 0.72 | MN1 0.63 | MP1 2.48 | MP1 2.48 |
+| zt_aoi21_1 | Y | 1 | MN0 0.72 MN1 0.94 MN2 0.33 | MN0 0.72 MN1 0.94 MN2 0.45 | MP2 0.46 MP0 0.51 MP1 0.51 | MP2 0.54 MP0 0.6 MP1 0.6 |
+| zt_clkbuf_2 | an | 1 | MN0 0.4 | MN0 0.41 | MP0 1.24 | MP0 1.23 |
+| zt_clkbuf_2 | X | 2 | MN1 0.72 | MN1 0.7 | MP1 2.48 | MP1 2.48 |
 | zt_dfrbp_1 | a | 1 | MN0 0.73 MN1 0.96 | MN0 0.73 MN1 0.96 | MP0 0.34 MP1 0.34 | MP0 0.34 MP1 0.34 |
 | zt_dfrbp_1 | b | 1 | MN2 0.73 MN3 0.96 MN4 0.96 | MN2 0.73 MN3 0.96 MN4 0.96 | MP2 0.3 MP3 0.3 MP4 0.3 | MP2 0.3 MP3 0.3 MP4 0.3 |
 | zt_dfrbp_1 | c | 1 | MN5 0.73 MN6 0.96 MN7 0.96 | MN5 0.73 MN6 0.96 MN7 0.96 | MP5 0.3 MP6 0.3 MP7 0.3 | MP5 0.3 MP6 0.3 MP7 0.3 |
@@ -155,13 +155,13 @@ Every trimmed candidate with its range over both corners before and after its tr
 | zt_dfrbp_1 | Q | 1 | MN16 0.96 | MN16 0.3 | MP16 0.77 | MP16 1.24 |
 | zt_dfrbp_1 | Q_N | 1 | MN17 0.96 | MN17 0.3 | MP17 0.77 | MP17 1.24 |
 | zt_inv_1 | Y | 1 | MN0 0.4 | MN0 0.38 | MP0 1.24 | MP0 1.24 |
-| zt_inv_2 | Y | 2 | MN0 0.72 | MN0 0.82 | MP0 2.48 | MP0 2.48 |
-| zt_mux2_1 | sn | 1 | MN0 0.96 | MN0 0.96 | MP0 0.77 | MP0 0.88 |
-| zt_mux2_1 | xn | 1 | MN1 0.72 MN2 0.94 MN3 0.72 MN4 0.94 | MN1 0.72 MN2 0.94 MN3 0.72 MN4 0.94 | MP1 0.55 MP2 0.55 MP3 0.62 MP4 0.62 | MP1 0.48 MP2 0.48 MP3 0.54 MP4 0.54 |
-| zt_mux2_1 | X | 1 | MN5 0.96 | MN5 0.96 | MP5 0.77 | MP5 0.88 |
-| zt_nand2_1 | Y | 1 | MN0 0.75 MN1 0.96 | MN0 0.75 MN1 0.96 | MP0 1.2 MP1 1.2 | MP0 1.23 MP1 1.1 |
-| zt_nand3_1 | Y | 1 | MN0 0.75 MN1 0.96 MN2 0.96 | MN0 0.75 MN1 0.96 MN2 0.96 | MP0 0.82 MP1 0.82 MP2 0.82 | MP0 0.82 MP1 0.82 MP2 0.82 |
-| zt_nor2_1 | Y | 1 | MN0 0.75 MN1 0.75 | MN0 0.79 MN1 0.79 | MP1 1.1 MP0 1.24 | MP1 1.1 MP0 1.24 |
+| zt_inv_2 | Y | 2 | MN0 0.72 | MN0 0.58 | MP0 2.48 | MP0 2.48 |
+| zt_mux2_1 | sn | 1 | MN0 0.3 | MN0 0.87 | MP0 1.24 | MP0 0.86 |
+| zt_mux2_1 | xn | 1 | MN1 0.64 MN2 0.81 MN3 0.64 MN4 0.81 | MN1 0.64 MN2 0.81 MN3 0.64 MN4 0.81 | MP1 1.1 MP2 1.1 MP3 1.24 MP4 1.24 | MP1 1.1 MP2 1.1 MP3 1.24 MP4 1.24 |
+| zt_mux2_1 | X | 1 | MN5 0.3 | MN5 0.96 | MP5 1.24 | MP5 0.78 |
+| zt_nand2_1 | Y | 1 | MN0 0.75 MN1 0.96 | MN0 0.69 MN1 0.87 | MP0 1.2 MP1 1.2 | MP0 1.24 MP1 1.24 |
+| zt_nand3_1 | Y | 1 | MN0 0.75 MN1 0.96 MN2 0.96 | MN0 0.75 MN1 0.96 MN2 0.96 | MP0 0.82 MP1 0.82 MP2 0.82 | MP0 0.91 MP1 0.91 MP2 0.91 |
+| zt_nor2_1 | Y | 1 | MN0 0.75 MN1 0.75 | MN0 0.76 MN1 0.76 | MP1 1.1 MP0 1.24 | MP1 1.1 MP0 1.24 |
 | zt_oai21_1 | Y | 1 | MN2 0.73 MN0 0.96 MN1 0.96 | MN2 0.73 MN0 0.96 MN1 0.96 | MP1 0.56 MP0 0.63 MP2 0.3 | MP1 0.67 MP0 0.75 MP2 0.35 |
-| zt_xor2_1 | nor_ab | 1 | MN0 0.75 MN1 0.75 | MN0 0.8 MN1 0.8 | MP1 1.1 MP0 1.24 | MP1 1.1 MP0 1.24 |
+| zt_xor2_1 | nor_ab | 1 | MN0 0.75 MN1 0.75 | MN0 0.8 MN1 0.8 | MP1 1.1 MP0 1.24 | MP1 1.09 MP0 1.23 |
 | zt_xor2_1 | X | 1 | MN3 0.72 MN2 0.94 MN4 0.33 | MN3 0.72 MN2 0.94 MN4 0.33 | MP4 0.46 MP2 0.51 MP3 0.51 | MP4 0.49 MP2 0.55 MP3 0.55 |
