@@ -723,6 +723,7 @@ def test_trim_cells_drops_a_candidate_whose_trimmed_widths_fold_one_column_wider
         size=lambda which: (first, [second, first]),
         window=lambda which: WINDOW,
         goal=lambda which: 1920,
+        spread_check=lambda which: (lambda widths, lengths: True),
         benches=lambda which, widths, lengths: [SimpleNamespace(cell=which, corner=corner, widths=widths,
                                                                 lengths=lengths) for corner in (TT, SS)])
 

@@ -140,21 +140,29 @@ def pulse(first, phase, count, vdd):
     return "pwl(" + " ".join(f"{time:.6g} {value:g}" for time, value in points) + ")"
 
 
-def ratio_deck(cell, arcs, corner, cell_netlist, reference, reference_netlist, phase):
+@dataclass(frozen=True)
+class Circuit:
+    """Netlist lines of a bench without its models, what it measures and how long it runs."""
+    lines: list
+    measures: tuple
+    step: float
+    stop: float
+
+
+def ratio_circuit(cell, arcs, vdd, cell_netlist, reference, reference_netlist, phase):
     """The cell driven by the reference cell through a shaping one and loaded by four, one copy per arc.
 
     Every input that an arc times follows the source through two inversions. A combinational arc's
     input rises at the start of the first phase and falls at the start of the second. A flip-flop's
     clock does so twice, with its data at 1 for the first edge and at 0 for the second, set half a
-    phase away from each edge. Returns the deck and the names it measures.
+    phase away from each edge.
     """
-    vdd = corner.vdd
     half = vdd / 2
     clocked = any(arc.clocked for arc in arcs)
     edges = 4 if clocked else 2
     first = phase if clocked else SOURCE_EDGE
     stop = first + edges * phase
-    lines = corners.lines(corner) + cell_netlist + reference_netlist + [
+    lines = list(cell_netlist) + list(reference_netlist) + [
         f"Vvdd vdd 0 {vdd:g}",
         "Vvss vss 0 0",
         f"Vsource source 0 {pulse(first, phase, edges, vdd)}",
@@ -207,8 +215,15 @@ def ratio_deck(cell, arcs, corner, cell_netlist, reference, reference_netlist, p
 
     # The run goes one step past the end, since ngspice finds no value at its last time point
     step = phase / STEPS_PER_PHASE
-    point = point_lines(0, {}, step, stop + step, measures, step)
-    return deck_text(COMMAND, lines, [point]), tuple(name for name, _ in measures)
+    return Circuit(lines, tuple(measures), step, stop + step)
+
+
+def ratio_deck(cell, arcs, corner, cell_netlist, reference, reference_netlist, phase):
+    """The nominal ratio bench at a corner. Returns the deck and the names it measures."""
+    circuit = ratio_circuit(cell, arcs, corner.vdd, cell_netlist, reference, reference_netlist, phase)
+    point = point_lines(0, {}, circuit.step, circuit.stop, circuit.measures, circuit.step)
+    return deck_text(COMMAND, corners.lines(corner) + circuit.lines, [point]), \
+        tuple(name for name, _ in circuit.measures)
 
 
 # FIGURES

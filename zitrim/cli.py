@@ -14,6 +14,7 @@ STEPS = {
     "layout": ("layout", "draw each cell and write build/gds"),
     "lef": ("lef", "write build/lef from the drawn GDS"),
     "characterise": ("characterise", "characterise the extracted cells into build/lib and build/verilog"),
+    "spread": ("study", "measure the delay spread of the cells and their kit neighbours under mismatch"),
     "block-spice": (None, "write ngspice decks of the routed timer"),
     "datasheets": (None, "write one page for each cell from Liberty and the sign-off report"),
 }

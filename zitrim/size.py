@@ -4,8 +4,8 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import bench, corners, kit, models, template, trim, units
-from .cells import Parallel, Series, Transistor, conduction, load_cells, transistors, write_cdl
+from . import bench, corners, kit, models, prediction, spread, template, trim, units
+from .cells import Parallel, Series, Transistor, cdl_text, conduction, load_cells, transistors
 from .errors import StepError
 from .files import read_toml, record_text, write_whole
 from .record import SIZE_COMMAND
@@ -823,7 +823,7 @@ def shortlist_record(entry, kept):
             "after": [rounded(record.best.reading.least().value), rounded(record.best.reading.greatest().value)],
             "runs": len(record.runs), "moved": sorted(record.best.devices),
             "slowest_ss_ns": rounded(record.best.reading.slowest(SLOW_CORNER) * 1e9, 1),
-            "width": units.microns(entry.width), "fits": entry.fits,
+            "width": units.microns(entry.width), "fits": entry.fits, "spread": entry.spread,
             "inside_band": record.best.reading.inside(), "kept": entry is kept}
 
 
@@ -939,8 +939,9 @@ def report_text(documents, outputs=None):
         "those inside the whole window, then the rest, each group by least predicted ss delay.",
         "- A stage drives the gate area on its output, and the last stage four zt_inv_1 inputs as on the ratio "
         "bench. Drain and wire capacitance are left out of the loads.",
-        "- The spread constraint of the architecture, which would hold the sigma of ln(delay) of each edge to "
-        "the kit neighbour's, is not applied yet.",
+        f"- Before the shortlist, every candidate must be predicted at or below {spread.MARGIN:g} times the kit "
+        "neighbour's sigma of ln(delay) on every edge of every arc and state, as Spread below gives it. Where "
+        "no candidate that fits passes, the shortlist is drawn from them all and the cell is a listed miss.",
         "",
         "## Trim",
         "",
@@ -961,9 +962,11 @@ def report_text(documents, outputs=None):
         "only one input's arcs switch through move that input's ratios toward the others, in up to "
         f"{trim.DEVICE_RUNS} runs, and the scale is centred again in up to {trim.RECENTRE_RUNS}. The band "
         "leaves room for the extraction, which moves a ratio by about 1%.",
-        "- Each trimmed candidate is folded again, and one that no longer fits its kit neighbour's width is "
-        "dropped. Of the rest we keep the one of least slowest ss edge inside the band, or, where none is "
-        "inside, the one whose ratio furthest from 1 lies nearest it.",
+        "- Each trimmed candidate is folded again and its spread predicted again. One that no longer fits its "
+        "kit neighbour's width is dropped, and so is one whose predicted spread has risen past the filter "
+        "while another's has not. `make spread` measures the rest under mismatch and records the one to keep "
+        "with the hash of its CDL. The step keeps that candidate and fails where its CDL no longer has the "
+        "recorded hash.",
         "",
         "The balanced ratio is the rise to fall delay ratio of the mean currents, which Equation 3 centres. "
         "The nominal ratio leaves the spread term out and is what a nominal ngspice run should read. For a "
@@ -1036,8 +1039,8 @@ def report_text(documents, outputs=None):
               "Every trimmed candidate with its range over both corners before and after its trim, the devices "
               "moved for one input, its slowest ss edge on the bench and its folded width.", "",
               "| Cell | L N / P (um) | Before | After | Runs | Moved | Slowest ss edge (ns) | Width (um) | "
-              "Fits | In band | Kept |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "Fits | Spread | In band | Kept |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for document in documents:
         for entry in document["shortlist"]:
             moved = " ".join(entry["moved"]) or "none"
@@ -1045,7 +1048,9 @@ def report_text(documents, outputs=None):
                          f"{entry['before'][0]:.3f} to {entry['before'][1]:.3f} | "
                          f"{entry['after'][0]:.3f} to {entry['after'][1]:.3f} | {entry['runs']} | {moved} | "
                          f"{entry['slowest_ss_ns']:.1f} | {entry['width']:g} | {yes(entry['fits'])} | "
-                         f"{yes(entry['inside_band'])} | {yes(entry['kept'])} |")
+                         f"{yes(entry['spread'])} | {yes(entry['inside_band'])} | {yes(entry['kept'])} |")
+
+    lines += spread_lines(documents)
 
     lines += ["", "## Devices", "", "| Cell | Stage | Drive | Algorithm 1 N (um) | Trimmed N (um) | "
               "Algorithm 1 P (um) | Trimmed P (um) |", "|---|---|---|---|---|---|---|"]
@@ -1064,6 +1069,61 @@ def yes(flag):
     return "yes" if flag else "no"
 
 
+def spread_document(cell, fits, record, kept, filtered):
+    """Predicted sigma of ln(delay) of every edge of the kept sizes, beside the kit's figure and the Monte
+    Carlo that make spread ran on the same CDL."""
+    arcs = bench.bench_arcs(cell)
+    limits = record.kit_limits(cell, arcs)
+    predicted = predicted_spreads(cell, fits, kept.trim.best.widths, kept.candidate.lengths, spread_fit(record), arcs)
+    digest = spread.netlist_hash(candidate_cdl(cell, kept.trim.best.widths, kept.candidate.lengths))
+    measured = {(entry.arc, entry.edge): entry.spread for entry in record.figures
+                if entry.cell == cell.name and entry.hash == digest and entry.column == "alone"}
+    edges = []
+    for arc in arcs:
+        for edge in spread.EDGES:
+            found = measured.get((arc.name, edge))
+            edges.append({"arc": arc.label(), "edge": edge, "predicted": rounded(predicted[(arc.name, edge)]),
+                          "kit": rounded(limits[(arc.name, edge)]),
+                          "monte_carlo": None if found is None else rounded(found.sigma_log),
+                          "error": None if found is None else rounded(found.sigma_log_error),
+                          "samples": None if found is None else found.samples})
+    return {"filtered": filtered, "holds": kept.spread, "edges": edges,
+            "fit": {"coefficients": {name: rounded(value, 6) for name, value in record.coefficients.items()},
+                    "points": record.fit_points, "rms_error": rounded(record.fit_rms_error),
+                    "worst_error": rounded(record.fit_worst_error)}}
+
+
+def spread_lines(documents):
+    fit = documents[0]["spread"]["fit"]
+    lines = ["", "## Spread", "",
+             "The sigma of ln(delay) of each edge is predicted from both networks and the input's ramp, with "
+             "coefficients fitted on Monte Carlo of the calibrating sizes and the kit neighbours, as doc/spread.md "
+             f"describes. The fit takes {fit['points']} edges, with an rms relative error of "
+             f"{fit['rms_error']:.1%} and a worst of {fit['worst_error']:+.1%}. Below, the kept sizes of each "
+             "cell are predicted on every edge, beside the kit neighbour's Monte Carlo and the Monte Carlo of "
+             "the same CDL that `make spread` ran on the slowest side state of each arc.", ""]
+    missed = [document["cell"] for document in documents if not document["spread"]["filtered"]]
+    risen = [document["cell"] for document in documents
+             if document["spread"]["filtered"] and not document["spread"]["holds"]]
+    if missed:
+        lines += ["No candidate that fits is predicted below the filter for these cells, which are listed misses: "
+                  + ", ".join(missed) + ".", ""]
+    if risen:
+        lines += ["The kept sizes of these cells are predicted above the filter after their trim, since every "
+                  "trimmed candidate rose past it: " + ", ".join(risen) + ".", ""]
+    lines += ["| Cell | Arc | Edge | Predicted | Monte Carlo | Prediction error | Kit |", "|---|---|---|---|---|---|---|"]
+    for document in documents:
+        for edge in document["spread"]["edges"]:
+            if edge["monte_carlo"] is None:
+                measured, error = "not run", ""
+            else:
+                measured = f"{edge['monte_carlo']:.3f} ± {edge['error']:.3f} ({edge['samples']})"
+                error = f"{edge['predicted'] / edge['monte_carlo'] - 1:+.1%}"
+            lines.append(f"| {document['cell']} | {edge['arc']} | {edge['edge']} | {edge['predicted']:.3f} | "
+                         f"{measured} | {error} | {edge['kit']:.3f} |")
+    return lines
+
+
 # STEP
 
 def arguments(parser):
@@ -1073,6 +1133,8 @@ def arguments(parser):
     parser.add_argument("--models", default=str(models.FOLDER), help="folder of the fitted models")
     parser.add_argument("--limits", default=str(corners.LIMITS), help="limits file with the ratio window")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs of the trim at a time")
+    parser.add_argument("--spread", default=str(spread.RECORD),
+                        help="record of the spread study with the fit, the kit's figures and each choice")
 
 
 @dataclass(frozen=True)
@@ -1091,6 +1153,7 @@ class Setting:
     reference_choice: Candidate
     external: float
     reference_sizes: tuple = None
+    record: object = None
 
     def goal(self, cell):
         return units.database_units(kit.neighbour_width(self.lef_text, cell.neighbour), f"{cell.neighbour} width")
@@ -1126,6 +1189,19 @@ class Setting:
         return [bench.ratio_bench(cell, widths, lengths, corner, self.bench_reference(), self.phase(corner))
                 for corner in corners.library()]
 
+    def spread_check(self, cell):
+        """Whether sizes of the cell are predicted below the filter on every edge."""
+        if self.record is None:
+            raise StepError("the sizing has no spread record to filter its candidates")
+        arcs = bench.bench_arcs(cell)
+        limits = self.record.kit_limits(cell, arcs)
+        fitted = spread_fit(self.record)
+
+        def holds(widths, lengths):
+            return spread_holds(predicted_spreads(cell, self.fits, widths, lengths, fitted, arcs), limits)
+
+        return holds
+
 
 def setting(template_path, models_folder, limits_path, reference):
     """The setting of a sizing run, with the reference cell sized first, since it loads every other arc."""
@@ -1146,14 +1222,22 @@ class CellTrim:
     candidates: list
     trimmed: list
     kept: object
+    filtered: bool = True
 
 
-def trim_cells(cells, found, folder, jobs):
-    """Sizes each cell, trims its shortlist on the ratio bench at every corner and keeps the best."""
-    sized, trims = {}, {}
+def trim_cells(cells, found, folder, jobs, chooser=None):
+    """Sizes each cell, trims its shortlist on the ratio bench at every corner and keeps one.
+
+    The shortlist holds only candidates predicted below the spread filter, or every candidate where
+    none is. chooser(cell, trimmed) picks the one to keep, by default trim.choose.
+    """
+    sized, trims, checks, filtered = {}, {}, {}, {}
     for cell in cells:
         _, candidates = found.size(cell)
-        chosen = shortlist(candidates, found.window(cell))
+        checks[cell.name] = found.spread_check(cell)
+        holding = [entry for entry in candidates if entry.fits and checks[cell.name](entry.widths, entry.lengths)]
+        filtered[cell.name] = bool(holding)
+        chosen = shortlist(holding or candidates, found.window(cell))
         arcs = bench.bench_arcs(cell)
         singles = single_arc_devices(cell, arcs)
         pins = {arc.name: arc.pin for arc in arcs}
@@ -1184,13 +1268,79 @@ def trim_cells(cells, found, folder, jobs):
         for index, candidate in enumerate(chosen):
             record = done[(name, index)]
             width = folded_width(cell, record.best.widths, candidate.lengths, found.limits, found.row)
-            trimmed.append(trim.Trimmed(candidate, record, width <= found.goal(cell), width))
+            trimmed.append(trim.Trimmed(candidate, record, width <= found.goal(cell), width,
+                                        checks[name](record.best.widths, candidate.lengths)))
         try:
-            kept = trim.choose(trimmed)
+            kept = chooser(cell, trimmed) if chooser else trim.choose(trimmed)
         except StepError as error:
             raise StepError(f"{name}: {error}") from None
-        found_trims[name] = CellTrim(cell, candidates, trimmed, kept)
+        found_trims[name] = CellTrim(cell, candidates, trimmed, kept, filtered[name])
     return found_trims
+
+
+def library_trims(cells, reference, found, folder, jobs, chooser=None):
+    """Trims the reference first, since it drives and loads every other bench, then the other cells.
+
+    Returns the setting with the trimmed reference and the trim of every cell.
+    """
+    trims = trim_cells([reference], found, Path(folder) / "reference", jobs, chooser)
+    kept = trims[reference.name].kept
+    found = found.trimmed_reference(kept.trim.best.widths, kept.candidate.lengths)
+    others = [cell for cell in cells if cell.name != reference.name]
+    trims.update(trim_cells(others, found, Path(folder) / "cells", jobs, chooser))
+    return found, trims
+
+
+def candidate_cdl(cell, widths, lengths):
+    """The CDL that the step writes for a cell at these sizes, unfolded."""
+    sizes = {name: (record["w"], record["l"], record["fingers"])
+             for name, record in device_records(cell, widths, lengths).items()}
+    return cdl_text(cell, sizes, COMMAND)
+
+
+def recorded(record):
+    """A chooser that keeps each cell's choice of the spread record, and fails where its CDL would no
+    longer be the one that the study measured."""
+
+    def choose(cell, trimmed):
+        choice = record.choice(cell.name)
+        lengths = f"L {microns(choice.lengths['nmos']):g} um (N) and {microns(choice.lengths['pmos']):g} um (P)"
+        found = [entry for entry in trimmed if entry.candidate.lengths == choice.lengths]
+        if not found:
+            raise StepError(f"the recorded choice at {lengths} is not on the trimmed shortlist; "
+                            f"make spread chooses again")
+        entry = found[0]
+        if entry not in trim.eligible(trimmed):
+            raise StepError(f"the recorded choice at {lengths} no longer folds to the kit neighbour's width "
+                            f"or keeps its predicted spread")
+        digest = spread.netlist_hash(candidate_cdl(cell, entry.trim.best.widths, entry.candidate.lengths))
+        if digest != choice.hash:
+            raise StepError(f"the CDL of the recorded choice at {lengths} has the hash {digest[:12]}, not "
+                            f"{choice.hash[:12]} as recorded, so its spread was measured on other sizes; "
+                            f"make spread measures it again")
+        return entry
+
+    return choose
+
+
+# SPREAD
+
+def spread_fit(record):
+    return prediction.Fit(dict(record.coefficients), record.fit_points, record.fit_worst_error, record.fit_rms_error)
+
+
+def predicted_spreads(cell, fits, widths, lengths, fitted, arcs):
+    """Predicted sigma of ln(delay) of every arc and edge, by arc name and edge."""
+    return {(arc.name, edge): fitted.predict(prediction.edge_terms(cell, fits, widths, lengths, arc, edge))
+            for arc in arcs for edge in spread.EDGES}
+
+
+def spread_holds(predicted, limits, margin=spread.MARGIN):
+    """Every edge predicted at or below margin times the kit neighbour's figure."""
+    missing = sorted(set(limits) - set(predicted))
+    if missing:
+        raise StepError(f"no spread is predicted for {', '.join(f'{arc} {edge}' for arc, edge in missing)}")
+    return all(predicted[key] <= margin * limit for key, limit in limits.items())
 
 
 def run(args):
@@ -1209,24 +1359,23 @@ def run(args):
     for target in targets + ([] if args.cells else [report]):
         target.unlink(missing_ok=True)
 
-    # The reference drives and loads every other bench, so it is trimmed first
-    folder = build / "trim"
-    trims = trim_cells([reference], found, folder / "reference", args.jobs)
-    kept = trims[reference.name].kept
-    found = found.trimmed_reference(kept.trim.best.widths, kept.candidate.lengths)
-    others = [cell for cell in cells if cell.name != reference.name]
-    trims.update(trim_cells(others, found, folder / "cells", args.jobs))
+    record = spread.read_record(args.spread)
+    found = replace(found, record=record)
+    found, trims = library_trims(cells, reference, found, build / "trim", args.jobs, recorded(record))
 
     documents = {}
     for cell in cells:
         documents[cell.name] = sizing_document(cell, trims[cell.name], found.goal(cell), found.row,
                                                found.window(cell))
+        documents[cell.name]["spread"] = spread_document(cell, found.fits, record, trims[cell.name].kept,
+                                                         trims[cell.name].filtered)
 
     for cell in cells:
         document = documents[cell.name]
         write_whole(build / "sizing" / f"{cell.name}.json", record_text(COMMAND, document))
-        sizes = {name: (record["w"], record["l"], record["fingers"]) for name, record in document["devices"].items()}
-        write_cdl(cell, sizes, build / "cdl" / f"{cell.name}.cdl", COMMAND)
+        kept = trims[cell.name].kept
+        write_whole(build / "cdl" / f"{cell.name}.cdl",
+                    candidate_cdl(cell, kept.trim.best.widths, kept.candidate.lengths))
         print(summary(cell, document))
     if not args.cells:
         outputs = {cell.name: set(cell.outputs) for cell in cells if cell.flipflop}

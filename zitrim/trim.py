@@ -281,21 +281,33 @@ def next_or_done(generator, value, done, key, first=False):
 
 @dataclass(frozen=True)
 class Trimmed:
-    """A shortlisted candidate after its trim, with the width it folds to."""
+    """A shortlisted candidate after its trim, with the width it folds to and whether its predicted
+    spread still lies below the filter."""
     candidate: object
     trim: Trim
     fits: bool
     width: int
+    spread: bool = True
+
+
+def eligible(trimmed):
+    """The trimmed candidates that fold to the kit neighbour's width and keep their predicted spread.
+
+    Where no candidate keeps its spread, those that fold are eligible, and the cell is a listed miss.
+    """
+    fitting = [entry for entry in trimmed if entry.fits]
+    if not fitting:
+        raise StepError("no trimmed candidate folds to the kit neighbour's width")
+    return [entry for entry in fitting if entry.spread] or fitting
 
 
 def choose(trimmed):
     """The trimmed candidate to keep: inside the band at least ss delay, else the one nearest the window.
 
-    A candidate whose trimmed widths no longer fold to the kit neighbour's width is dropped.
+    A candidate whose trimmed widths no longer fold to the kit neighbour's width is dropped, and so
+    is one whose predicted spread has risen past the filter while another's has not.
     """
-    fitting = [entry for entry in trimmed if entry.fits]
-    if not fitting:
-        raise StepError("no trimmed candidate folds to the kit neighbour's width")
+    fitting = eligible(trimmed)
     inside_band = [entry for entry in fitting if entry.trim.best.reading.inside()]
     if inside_band:
         return min(inside_band, key=lambda entry: entry.trim.best.reading.slowest(SLOW))
