@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists the fifteen findings of *Design review of the plan*, the fix that *zitrim architecture* took for each, and the test or run that holds the fix in place. The library is at its skeleton, so a row whose test does not exist yet names the step that will carry it. The figures of the first table are the design review's, and those of the second table come from our own runs, each naming its run.
+These tables list findings 1 to 20 and 26 to 30 of *Design review of the plan*, the fix that *zitrim architecture* took for each, and the test or run that holds the fix in place. The library is at its skeleton, so a row whose test does not exist yet names the step that will carry it. The figures of the findings tables are the design review's, and those of the table of cases come from our own runs, each naming its run.
 
 Findings of the design review
 -----------------------------
@@ -84,12 +84,92 @@ Findings of the design review
      - At 100 samples the spread has a standard error near 7.5%, so differences against the kit below about 21% cannot be told apart, and picking the arc by sampled spread favours a high estimate.
      - medium
      - 400 samples in one ngspice process, the arc picked by nominal delay, and the standard error printed beside every spread.
-     - Not built yet: the spread study and its test of the arc choice with unequal delays in both orders.
+     - ``make spread`` (outside CI) runs 400 samples of every netlist in one ngspice process and writes doc/spread.md, which prints the standard error beside every spread. Each of our arcs runs in its slowest side state by nominal delay at tt, which tests/test_spread.py checks with unequal delays in both orders. The Liberty has no table of most cells yet, so the nominal delay comes from a run of the same bench without mismatch.
    * - 15
      - The CI budget left one minute of margin against stages that each overran.
      - medium
      - The budget was recomputed with the fit at 10 minutes, our cells only in characterisation, and the spread study and kit Liberty out of CI, which leaves 7 minutes.
      - The minutes of each CI stage, which ``make test`` prints in every CI run. Characterisation runs inside the library stage. The block stage is not built yet, so the budget is not yet measured whole.
+
+Findings on spread and margins
+------------------------------
+
+These are the findings of *Design review of the plan*, section "Review of the changes after the first cell".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - With setup derated, two levels at a factor of 1.6 need 33.2 us against a 30.5 us period, and at 2.48 a direct flip-flop to flip-flop path needs 36.8 us.
+     - high
+     - zt_dfrbp_1 is sized for a sigma of ln(delay) of at most 0.15 on CLK to Q and setup at ss, the depth follows the derated budget, and a miss fails the slack check and is listed.
+     - Not built yet: the sizing of zt_dfrbp_1 against 0.15 at ss, its setup Monte Carlo and the block's slack check. doc/spread.md gives only the CLK to Q spread of zt_dfrbp_1 at tt, beside the kit's.
+   * - 17
+     - The sigma of ln(I) of the switching network alone ranks zt_inv_1 against the kit wrongly on both edges.
+     - medium
+     - Each edge's spread is predicted from both networks and the input ramp, calibrated on delay Monte Carlo, and the chosen size is confirmed on the ratio bench.
+     - zitrim/prediction.py and its tests in tests/test_prediction.py. ``make spread`` fits the prediction on Monte Carlo of the calibrating sizes and the kit neighbours and confirms every trimmed candidate with 100 samples, and doc/sizing.md prints the prediction beside the Monte Carlo for every edge of the kept sizes.
+   * - 18
+     - One sigma per cell is wrong on one edge by a factor of 1.9 for zt_inv_1, and a factor on a setup or hold near zero gives no margin.
+     - medium
+     - A sigma per arc and edge, applied with rise and fall derates or ocv_sigma tables, and constraint margins from a Monte Carlo of each constraint.
+     - doc/spread.md gives the sigma of ln(delay) of every arc and edge at tt. Not built yet: the figures at ss for the block's cells, the derates that use them, and the Monte Carlo of the flip-flop constraints.
+   * - 19
+     - A quadrature sum of stage sigmas is optimistic, since adjacent stages are correlated through their slews.
+     - medium
+     - The path derate is checked against a Monte Carlo of the extracted critical path and clock branches at ss.
+     - Not built yet: the block and its Monte Carlo of the critical path.
+   * - 20
+     - CI rebuilds the cells but not the spread study, so a halved N gate would still be timed with the old factor.
+     - medium
+     - Each spread figure is stored with a hash of the netlist it was measured on, and a check fails when a rebuilt netlist no longer matches.
+     - models/spread.toml keeps the hash of every netlist that a figure came from. Reading it fails when a committed CDL, an extracted netlist or the kit's CDL has changed since (tests/test_spread_study.py), and the library tests read it against the netlists that CI has just built. Not built yet: the block's slack check, which is to read it the same way.
+
+Findings on the trim and the spread filter
+------------------------------------------
+
+These are the findings of *Design review of the plan*, section "Review of the side-state trim and the spread filter".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A trim after the footprint and spread filters undoes both, as zt_oai21_1 gains a column and zt_nand2_1 the mirror case.
+     - high
+     - The trim runs on a shortlist of up to five candidates, each checked again for its folded width and its spread, and the best that still passes is kept.
+     - tests/test_trim.py folds a trimmed candidate one column wider and expects the next to be kept, and tests/test_spread_choice.py does the same for a trimmed candidate whose predicted spread rises past the filter, in both orders. doc/sizing.md lists every trimmed candidate with its width, whether it fits and whether its spread still holds.
+   * - 27
+     - Centred on the CDL, zt_xor2_1's range of 1.55 leaves 0.4% at each end, less than the extraction moves a ratio.
+     - medium
+     - The trim centres inside a guard band of 0.82 to 1.22 and resizes the devices of one arc where the range is wider, and sign-off's ratio rows on the extracted netlist confirm.
+     - The band tests of tests/test_trim.py, and the ratio rows of ``signoff run`` on zt_inv_1, the one drawn cell. The other cells wait for their layouts.
+   * - 28
+     - One calibration factor per kind of edge from the switching devices alone errs by -19% to +46% on the inverters, where the filter must separate edges within about 13% of the kit.
+     - medium
+     - The prediction is fitted on both networks and the input ramp with the kit neighbours among the calibrating sizes, the filter keeps sizes predicted at least 10% below the kit, and Monte Carlo decides the shortlist.
+     - doc/spread.md gives the fit and the prediction against the Monte Carlo of every calibrating edge, and doc/sizing.md the prediction against the confirming Monte Carlo of every edge of the kept sizes.
+   * - 29
+     - A 100-sample confirmation and a calibration take 8 to 18 minutes on 8 cores, against 3 planned in CI.
+     - medium
+     - Calibration and confirmation run in ``make spread`` outside CI and record each chosen candidate with the hash of its trimmed CDL, and ``zitrim size`` fails when its CDL no longer has that hash.
+     - tests/test_spread_choice.py changes one device of a recorded choice by one step and expects the size step's chooser to fail, and the minutes of each CI stage, which ``make test`` prints.
+   * - 30
+     - A 100-sample confirmation against a 400-sample kit figure leaves five held-out edges within 1.5 standard errors of parity, so the seed decides them.
+     - medium
+     - 400 samples for both cells, more than two standard errors below the kit passes, more than two above fails, and an edge in between is undecided and stays on the pending list.
+     - The decision tests of tests/test_spread.py, with values just inside and past two standard errors on both sides. doc/spread.md decides every edge at 400 samples, and the row ``study:spread:not_above_kit`` names each edge that is above or undecided. The 100-sample confirmation only orders the shortlist.
 
 Cases from the second review
 ----------------------------

@@ -122,3 +122,16 @@ def test_the_trimmed_ratio_of_the_reference_holds_on_its_extracted_netlist(tmp_p
     # The extraction moves a ratio by about 1%, the room that the trim's guard band leaves
     assert ratio == pytest.approx(record["measured"][corner]["least"]["ratio"], rel=0.02)
     assert record["measured"][corner]["least"] == record["measured"][corner]["greatest"]
+
+
+# SPREAD STUDY
+
+def test_the_committed_spread_study_was_measured_on_the_netlists_just_built(monkeypatch):
+    from zitrim import study
+    from zitrim.cells import load_cells
+    monkeypatch.chdir(ROOT)
+    cells = {cell.name: cell for cell in load_cells("cells")}
+    record = study.read_study(cells)
+    measured = {entry.netlist for entry in record.figures}
+    assert {f"cdl/{name}.cdl" for name in cells} <= measured
+    assert "build/extracted/zt_inv_1.spice" in measured

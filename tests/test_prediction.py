@@ -38,39 +38,41 @@ def kit_nand_lines():
 
 # FIT
 
-COEFFICIENTS = {"lone": 1.2, "stack": 0.8, "opposing": 0.3}
+COEFFICIENTS = {"lone": 1.2, "stack": 0.8, "ramped": 0.4, "opposing": 0.3, "behind": 0.1}
 ROWS = [
-    {"lone": 0.0153, "stack": 0.0071, "opposing": 0.1169},
-    {"lone": 0.1593, "stack": 0.0042, "opposing": 0.0069},
-    {"lone": 0.0210, "stack": 0.0412, "opposing": 0.0350},
-    {"lone": 0.0038, "stack": 0.0934, "opposing": 0.0117},
-    {"lone": 0.0871, "stack": 0.0233, "opposing": 0.0026},
-    {"lone": 0.0402, "stack": 0.0605, "opposing": 0.0821},
-    {"lone": 0.0054, "stack": 0.1288, "opposing": 0.0203},
-    {"lone": 0.1120, "stack": 0.0011, "opposing": 0.0519},
+    {"lone": 0.0153, "stack": 0.0071, "ramped": 0.0301, "opposing": 0.1169, "behind": 0.0020},
+    {"lone": 0.1593, "stack": 0.0042, "ramped": 0.0015, "opposing": 0.0069, "behind": 0.0311},
+    {"lone": 0.0210, "stack": 0.0412, "ramped": 0.0222, "opposing": 0.0350, "behind": 0.0007},
+    {"lone": 0.0038, "stack": 0.0934, "ramped": 0.0049, "opposing": 0.0117, "behind": 0.0150},
+    {"lone": 0.0871, "stack": 0.0233, "ramped": 0.0410, "opposing": 0.0026, "behind": 0.0042},
+    {"lone": 0.0402, "stack": 0.0605, "ramped": 0.0087, "opposing": 0.0821, "behind": 0.0260},
+    {"lone": 0.0054, "stack": 0.1288, "ramped": 0.0133, "opposing": 0.0203, "behind": 0.0098},
+    {"lone": 0.1120, "stack": 0.0011, "ramped": 0.0271, "opposing": 0.0519, "behind": 0.0001},
+    {"lone": 0.0301, "stack": 0.0520, "ramped": 0.0002, "opposing": 0.0044, "behind": 0.0185},
+    {"lone": 0.0665, "stack": 0.0180, "ramped": 0.0358, "opposing": 0.0612, "behind": 0.0033},
 ]
 
-# An inverter has no stack and a nand's series fall no lone device, so real edges carry zero terms
+# An inverter has no stack, a nand's series fall no lone device and a single stage nothing behind it,
+# so real edges carry zero terms
 SPARSE_ROWS = [
-    {"lone": 0.0153, "stack": 0.0, "opposing": 0.1169},
-    {"lone": 0.1593, "stack": 0.0, "opposing": 0.0069},
-    {"lone": 0.0210, "stack": 0.0412, "opposing": 0.0350},
-    {"lone": 0.0, "stack": 0.0934, "opposing": 0.0117},
-    {"lone": 0.0871, "stack": 0.0233, "opposing": 0.0},
-    {"lone": 0.0402, "stack": 0.0605, "opposing": 0.0821},
-    {"lone": 0.0054, "stack": 0.1288, "opposing": 0.0203},
-    {"lone": 0.1120, "stack": 0.0071, "opposing": 0.0519},
+    {"lone": 0.0153, "stack": 0.0, "ramped": 0.0301, "opposing": 0.1169, "behind": 0.0},
+    {"lone": 0.1593, "stack": 0.0, "ramped": 0.0015, "opposing": 0.0069, "behind": 0.0},
+    {"lone": 0.0210, "stack": 0.0412, "ramped": 0.0222, "opposing": 0.0350, "behind": 0.0007},
+    {"lone": 0.0, "stack": 0.0934, "ramped": 0.0049, "opposing": 0.0117, "behind": 0.0150},
+    {"lone": 0.0871, "stack": 0.0233, "ramped": 0.0410, "opposing": 0.0, "behind": 0.0},
+    {"lone": 0.0402, "stack": 0.0605, "ramped": 0.0087, "opposing": 0.0821, "behind": 0.0260},
+    {"lone": 0.0054, "stack": 0.1288, "ramped": 0.0133, "opposing": 0.0203, "behind": 0.0},
+    {"lone": 0.1120, "stack": 0.0071, "ramped": 0.0271, "opposing": 0.0519, "behind": 0.0},
+    {"lone": 0.0, "stack": 0.0520, "ramped": 0.0002, "opposing": 0.0044, "behind": 0.0185},
+    {"lone": 0.0665, "stack": 0.0, "ramped": 0.0358, "opposing": 0.0612, "behind": 0.0033},
 ]
-SPARSE_FAILURE = ("fit tries the lone term by itself first, and its prediction for the row with lone 0, stack "
-                  "0.0934 and opposing 0.0117 is zero, so Fit.predict raises 'no positive variance' out of the "
-                  "whole fit instead of the subset being passed over")
 
 
 def exact_sigmas(rows, coefficients=COEFFICIENTS):
     return [math.sqrt(sum(coefficients[name] * row[name] for name in prediction.TERMS)) for row in rows]
 
 
-@pytest.mark.parametrize("count", [len(ROWS), 6])
+@pytest.mark.parametrize("count", [len(ROWS), 8])
 def test_the_fit_recovers_known_coefficients(count):
     rows = ROWS[:count]
     found = prediction.fit(rows, exact_sigmas(rows))
@@ -80,25 +82,29 @@ def test_the_fit_recovers_known_coefficients(count):
     assert abs(found.worst_error) < 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason=SPARSE_FAILURE)
 def test_the_fit_recovers_known_coefficients_from_edges_with_zero_terms():
     found = prediction.fit(SPARSE_ROWS, exact_sigmas(SPARSE_ROWS))
     assert found.coefficients == pytest.approx(COEFFICIENTS, abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="the terms of zt_inv_1 and the kit's sg13g2_nand2_1 hold a zero in every "
-                                       "row (stack 0 on the inverter, lone 0 on the nand's fall), so the fit "
-                                       "that calibration_points feeds fails in Fit.predict with 'no positive "
-                                       "variance'")
-def test_the_fit_of_inverter_and_nand_edges_recovers_known_coefficients(described, fits, kit_nand_lines):
+def test_the_fit_of_inverter_gate_and_buffer_edges_recovers_known_coefficients(described, fits):
     rows = []
-    for name, lines, by_gate in (("zt_inv_1", cdl_lines("zt_inv_1"), False),
-                                 ("zt_nand2_1", kit_nand_lines, True)):
+    text = Path(kit.stdcell_cdl()).read_text(errors="replace")
+    for name, neighbour in (("zt_inv_1", "sg13g2_inv_1"), ("zt_nand2_1", "sg13g2_nand2_1"),
+                            ("zt_clkbuf_2", None)):
         cell = described[name]
-        widths, lengths = prediction.netlist_sizes(cell, lines, name, by_gate=by_gate)
+        if neighbour:
+            lines = spread.spice_lines(spread.subcircuit_text(text, neighbour, "the kit's CDL"), neighbour)
+            widths, lengths = prediction.netlist_sizes(cell, lines, neighbour, by_gate=True)
+        else:
+            widths, lengths = prediction.netlist_sizes(cell, cdl_lines(name), name)
         rows += [prediction.edge_terms(cell, fits, widths, lengths, arc, edge)
                  for arc in bench.bench_arcs(cell) for edge in spread.EDGES]
-    assert len(rows) == 6
+    rows.append(prediction.edge_terms(described["zt_inv_1"], fits, {"MN0": 38, "MP0": 124},
+                                      {"nmos": 20, "pmos": 20}, bench.bench_arcs(described["zt_inv_1"])[0], "fall"))
+    rows.append(prediction.edge_terms(described["zt_inv_1"], fits, {"MN0": 50, "MP0": 100},
+                                      {"nmos": 50, "pmos": 30}, bench.bench_arcs(described["zt_inv_1"])[0], "rise"))
+    assert len(rows) == 10
     found = prediction.fit(rows, exact_sigmas(rows))
     assert found.coefficients == pytest.approx(COEFFICIENTS, abs=1e-6)
 
@@ -106,7 +112,7 @@ def test_the_fit_of_inverter_and_nand_edges_recovers_known_coefficients(describe
 def test_the_fit_drops_a_term_that_no_row_carries():
     rows = [{**row, "stack": 0.0} for row in ROWS]
     found = prediction.fit(rows, exact_sigmas(rows))
-    assert found.coefficients == pytest.approx({"lone": 1.2, "stack": 0.0, "opposing": 0.3}, abs=1e-6)
+    assert found.coefficients == pytest.approx({**COEFFICIENTS, "stack": 0.0}, abs=1e-6)
 
 
 def test_the_fitted_points_are_predicted_back():
@@ -115,9 +121,9 @@ def test_the_fitted_points_are_predicted_back():
     assert [found.predict(row) for row in ROWS] == pytest.approx(sigmas, rel=1e-9)
 
 
-def test_a_fit_of_fewer_than_six_edges_fails():
-    rows = ROWS[:5]
-    with pytest.raises(StepError, match="needs at least 6 edges, not 5"):
+def test_a_fit_of_fewer_than_eight_edges_fails():
+    rows = ROWS[:7]
+    with pytest.raises(StepError, match="needs at least 8 edges, not 7"):
         prediction.fit(rows, exact_sigmas(rows))
 
 
@@ -140,13 +146,16 @@ def test_rows_and_spreads_of_unequal_count_fail(rows, sigmas):
 
 def test_a_prediction_of_known_terms():
     fitted = Fit(COEFFICIENTS, 8, 0.0, 0.0)
-    assert fitted.predict({"lone": 0.01, "stack": 0.02, "opposing": 0.1}) == pytest.approx(math.sqrt(0.058))
+    terms = {"lone": 0.01, "stack": 0.02, "ramped": 0.05, "opposing": 0.1, "behind": 0.2}
+    assert fitted.predict(terms) == pytest.approx(math.sqrt(0.012 + 0.016 + 0.02 + 0.03 + 0.02))
+
+
+NO_TERMS = dict.fromkeys(prediction.TERMS, 0.0)
 
 
 @pytest.mark.parametrize("coefficients, terms", [
-    pytest.param(COEFFICIENTS, {"lone": 0.0, "stack": 0.0, "opposing": 0.0}, id="no-terms"),
-    pytest.param({"lone": 0.0, "stack": 0.8, "opposing": 0.0}, {"lone": 0.02, "stack": 0.0, "opposing": 0.1},
-                 id="terms-outside-the-fit"),
+    pytest.param(COEFFICIENTS, NO_TERMS, id="no-terms"),
+    pytest.param({**NO_TERMS, "stack": 0.8}, {**NO_TERMS, "lone": 0.02, "opposing": 0.1}, id="terms-outside-the-fit"),
 ])
 def test_a_prediction_of_zero_variance_fails(coefficients, terms):
     with pytest.raises(StepError, match="no positive variance"):
@@ -174,8 +183,6 @@ def test_a_garbled_size_fails(text):
         prediction.value_of(text, "MN0 w")
 
 
-@pytest.mark.xfail(strict=True, reason="value_of('inf') and value_of('1e400u') reach round(inf) and raise "
-                                       "OverflowError instead of a StepError")
 @pytest.mark.parametrize("text", ["inf", "1e400u"])
 def test_an_infinite_size_fails(text):
     with pytest.raises(StepError):
@@ -227,65 +234,94 @@ def test_a_device_with_a_bad_size_fails(described, old, new, message):
 
 # EDGE TERMS
 
+INVERTER = Path(__file__).resolve().parent / "cases" / "spread" / "inverter.cdl"
+
+
 @pytest.fixture(scope="module")
-def inverter_terms(described, fits):
-    """The inverter at its committed sizes, with the terms of each edge."""
+def inverter_parts(described, fits):
+    """The fixed inverter of the spread cases, with the stage of each edge."""
     cell = described["zt_inv_1"]
-    widths, lengths = prediction.netlist_sizes(cell, cdl_lines("zt_inv_1"), "zt_inv_1.cdl")
+    lines = spread.spice_lines(INVERTER.read_text(), INVERTER.name)
+    widths, lengths = prediction.netlist_sizes(cell, lines, INVERTER.name)
     arc = bench.bench_arcs(cell)[0]
-    terms = {edge: prediction.edge_terms(cell, fits, widths, lengths, arc, edge) for edge in spread.EDGES}
-    return widths, lengths, terms
+    parts = {edge: prediction.stage_parts(cell, fits, widths, lengths, arc, edge) for edge in spread.EDGES}
+    return widths, lengths, parts
 
 
 def device_sigma(fits, kind, width, length):
     return size.device_current(fits[TT][kind], width, length).sigma
 
 
-def test_the_inverter_fall_is_the_nmos_spread_alone(fits, inverter_terms):
-    widths, lengths, terms = inverter_terms
-    nmos = device_sigma(fits, "nmos", widths["MN0"], lengths["nmos"])
-    pmos = device_sigma(fits, "pmos", widths["MP0"], lengths["pmos"])
+def test_the_inverter_sizes_are_those_of_the_case(inverter_parts):
+    widths, lengths, _ = inverter_parts
+    assert (widths, lengths) == ({"MN0": 38, "MP0": 124}, {"nmos": 20, "pmos": 20})
+
+
+def test_the_inverter_fall_switches_through_the_nmos_device_alone(fits, inverter_parts):
+    _, _, parts = inverter_parts
+    nmos, pmos = device_sigma(fits, "nmos", 38, 20), device_sigma(fits, "pmos", 124, 20)
     assert abs(nmos - pmos) > 0.1
-    assert terms["fall"]["lone"] == pytest.approx(nmos ** 2, rel=1e-12)
-    assert terms["fall"]["stack"] == 0.0
+    (fall,) = parts["fall"]
+    assert fall.lone and fall.own == pytest.approx(nmos, rel=1e-12)
+    assert fall.fight == pytest.approx(pmos, rel=1e-12)
 
 
-def test_the_inverter_rise_is_the_pmos_spread_alone(fits, inverter_terms):
-    widths, lengths, terms = inverter_terms
-    pmos = device_sigma(fits, "pmos", widths["MP0"], lengths["pmos"])
-    assert terms["rise"]["lone"] == pytest.approx(pmos ** 2, rel=1e-12)
-    assert terms["rise"]["stack"] == 0.0
+def test_the_inverter_rise_switches_through_the_pmos_device_alone(fits, inverter_parts):
+    _, _, parts = inverter_parts
+    (rise,) = parts["rise"]
+    assert rise.lone and rise.own == pytest.approx(device_sigma(fits, "pmos", 124, 20), rel=1e-12)
+    assert rise.fight == pytest.approx(device_sigma(fits, "nmos", 38, 20), rel=1e-12)
 
 
-def test_the_fall_is_opposed_by_the_pmos_device(fits, inverter_terms):
-    widths, lengths, terms = inverter_terms
+@pytest.mark.parametrize("edge, switching, driving", [("fall", "nmos", "pmos"), ("rise", "pmos", "nmos")])
+def test_the_delay_and_ramp_of_an_inverter_edge_by_hand(fits, inverter_parts, edge, switching, driving):
+    _, _, parts = inverter_parts
     typical = fits[TT]
+    width = {"nmos": 38, "pmos": 124}[switching]
 
-    # Four kit inverters of 0.74 and 1.12 um at 0.13 um load Y, and the kit's P device drives the rising A
-    delay = 4 * (0.74 + 1.12) * 0.13 / math.exp(size.device_current(typical["nmos"], 38, 20).mean)
-    ramp = (0.38 + 1.24) * 0.2 / math.exp(size.device_current(typical["pmos"], 112, 13).mean)
-    fight = device_sigma(fits, "pmos", widths["MP0"], lengths["pmos"])
-    assert terms["fall"]["opposing"] == pytest.approx(fight ** 2 * ramp / delay, rel=1e-9)
+    # Four kit inverters of 0.74 and 1.12 um at 0.13 um load Y, and the kit's opposite device drives A
+    delay = 4 * (0.74 + 1.12) * 0.13 / math.exp(size.device_current(typical[switching], width, 20).mean)
+    ramp = (0.38 + 1.24) * 0.2 / math.exp(size.device_current(typical[driving], {"nmos": 74, "pmos": 112}[driving],
+                                                                   13).mean)
+    (part,) = parts[edge]
+    assert part.delay == pytest.approx(delay, rel=1e-9)
+    assert part.ramp == pytest.approx(ramp, rel=1e-9)
 
 
-def test_the_rise_is_opposed_by_the_nmos_device(fits, inverter_terms):
-    widths, lengths, terms = inverter_terms
-    typical = fits[TT]
-    delay = 4 * (0.74 + 1.12) * 0.13 / math.exp(size.device_current(typical["pmos"], 124, 20).mean)
-    ramp = (0.38 + 1.24) * 0.2 / math.exp(size.device_current(typical["nmos"], 74, 13).mean)
-    fight = device_sigma(fits, "nmos", widths["MN0"], lengths["nmos"])
-    assert terms["rise"]["opposing"] == pytest.approx(fight ** 2 * ramp / delay, rel=1e-9)
+def test_the_terms_of_one_stage_by_hand():
+    part = prediction.StagePart(delay=2.0, own=0.3, lone=True, fight=0.2, ramp=1.0)
+    terms = prediction.terms_of([part])
+    assert terms["lone"] == pytest.approx(0.09 / 1.5 ** 2)
+    assert terms["stack"] == 0.0
+    assert terms["ramped"] == pytest.approx(0.09 * (0.5 / 1.5) ** 2)
+    assert terms["opposing"] == pytest.approx(0.04 * 0.5 / 1.5 ** 2)
+    assert terms["behind"] == 0.0
+
+
+def test_the_terms_of_two_stages_weigh_each_by_its_share_of_the_edge():
+    first = prediction.StagePart(delay=1.0, own=0.2, lone=False, fight=0.0, ramp=0.5)
+    second = prediction.StagePart(delay=3.0, own=0.4, lone=True, fight=0.1, ramp=1.0)
+    terms = prediction.terms_of([first, second])
+
+    # Each stage counts its delay and half its ramp, 1.25 and 3.5 of 4.75
+    shares = (1.25 / 4.75) ** 2, (3.5 / 4.75) ** 2
+    assert terms["stack"] == pytest.approx(shares[0] * 0.04 / 1.5 ** 2)
+    assert terms["lone"] == pytest.approx(shares[1] * 0.16 / (4 / 3) ** 2)
+    assert terms["ramped"] == pytest.approx(shares[0] * 0.04 * (0.5 / 1.5) ** 2 + shares[1] * 0.16 * (1 / 4) ** 2)
+    assert terms["opposing"] == pytest.approx(shares[1] * 0.01 * (1 / 3) / (4 / 3) ** 2)
+    assert terms["behind"] == pytest.approx(shares[1] * 0.04)
 
 
 def test_the_nand_series_edge_counts_as_a_stack(described, fits, kit_nand_lines):
     cell = described["zt_nand2_1"]
     widths, lengths = prediction.netlist_sizes(cell, kit_nand_lines, "sg13g2_nand2_1", by_gate=True)
     arc = bench.bench_arcs(cell)[0]
-    fall = prediction.edge_terms(cell, fits, widths, lengths, arc, "fall")
-    rise = prediction.edge_terms(cell, fits, widths, lengths, arc, "rise")
-    assert fall["lone"] == 0.0 and fall["stack"] > 0
-    assert rise["stack"] == 0.0
-    assert rise["lone"] == pytest.approx(device_sigma(fits, "pmos", 112, 13) ** 2, rel=1e-12)
+    (fall,) = prediction.stage_parts(cell, fits, widths, lengths, arc, "fall")
+    (rise,) = prediction.stage_parts(cell, fits, widths, lengths, arc, "rise")
+    assert not fall.lone and rise.lone
+    assert rise.own == pytest.approx(device_sigma(fits, "pmos", 112, 13), rel=1e-12)
+    terms = prediction.edge_terms(cell, fits, widths, lengths, arc, "fall")
+    assert terms["lone"] == 0.0 and terms["stack"] > 0
 
 
 # EDGE STAGES

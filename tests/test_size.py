@@ -906,8 +906,15 @@ def report_document(cell, in_window=True, inside_margin=True, centred=True, insi
         "measured_in_window": measured_in_window,
         "trim": {"scale": -0.0101, "devices": {}, "runs": 3, "pin": None, "moved": []},
         "shortlist": [{"l_n": 0.2, "l_p": 0.13, "before": [0.9896, 0.9904], "after": [0.9928, 0.9931], "runs": 3,
-                       "moved": [], "slowest_ss_ns": 483.8, "width": 1.44, "fits": True, "inside_band": True,
-                       "kept": True}],
+                       "moved": [], "slowest_ss_ns": 483.8, "width": 1.44, "fits": True, "spread": True,
+                       "inside_band": True, "kept": True}],
+        "spread": {"filtered": True, "holds": True,
+                   "edges": [{"arc": "A to Y", "edge": "rise", "predicted": 0.081, "kit": 0.12, "monte_carlo": 0.085,
+                              "error": 0.006, "samples": 100},
+                             {"arc": "A to Y", "edge": "fall", "predicted": 0.2, "kit": 0.25, "monte_carlo": None,
+                              "error": None, "samples": None}],
+                   "fit": {"coefficients": {"lone": 0.3, "stack": 0.4, "opposing": 0.1}, "points": 40,
+                           "rms_error": 0.11, "worst_error": -0.25}},
         "area_um2": 5.4432,
         "neighbour": "sg13g2_inv_1",
         "neighbour_area_um2": 5.4432,
@@ -946,7 +953,7 @@ def test_report_gives_the_ends_of_the_range_and_both_sizes():
     assert f"| zt_nand2_1 | {SS} | 0.890 | B to Y (A=1) | 0.975 | A to Y (B=1) |" in section_rows(text, "Ends of the range")
     assert section_rows(text, "Devices") == ["| zt_nand2_1 | Y | 1 | MN0 0.3 | MN0 0.3 | MP0 1.24 | MP0 1.23 |"]
     assert section_rows(text, "Shortlist") == ["| zt_nand2_1 | 0.2 / 0.13 | 0.990 to 0.990 | 0.993 to 0.993 | 3 | none | "
-                                               "483.8 | 1.44 | yes | yes | yes |"]
+                                               "483.8 | 1.44 | yes | yes | yes | yes |"]
 
 
 @pytest.mark.parametrize("flags", [(True, False), (False, True)])
@@ -1058,3 +1065,16 @@ def test_sizing_record_with_a_bad_device_field_fails(tmp_path, field, value, mes
 def test_sizing_record_with_another_device_list_fails(tmp_path):
     path = sizing_record(tmp_path, devices={"MN0": DEVICES["MN0"], "MP9": DEVICES["MP0"]})
     record_refused(path, f"{re.escape(str(path))}: the field devices lists MN0, MP9, while zt_inv_1 has MN0, MP0")
+
+
+def test_report_gives_the_predicted_spread_of_every_edge_beside_its_monte_carlo():
+    rows = section_rows(size.report_text([report_document("zt_inv_1")]), "Spread")
+    assert rows == ["| zt_inv_1 | A to Y | rise | 0.081 | 0.085 ± 0.006 (100) | -4.7% | 0.120 |",
+                    "| zt_inv_1 | A to Y | fall | 0.200 | not run |  | 0.250 |"]
+
+
+def test_report_lists_a_cell_with_no_candidate_below_the_filter():
+    document = report_document("zt_xor2_1")
+    document["spread"] = dict(document["spread"], filtered=False)
+    text = size.report_text([report_document("zt_inv_1"), document])
+    assert "which are listed misses: zt_xor2_1." in text

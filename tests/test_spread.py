@@ -1,6 +1,7 @@
 import math
 import re
 import statistics
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -170,12 +171,9 @@ def test_a_seed_outside_the_run_fails(study, seed):
 
 def test_samples_from_another_first_seed_read_when_told(study):
     lines = [sample_line(500001 + index, figures(index)) for index in range(len(DELAYS))]
-    assert spread.read_samples(log_text(*lines), study, "the log", first_seed=500001) == expected_rows()
+    assert spread.read_samples(log_text(*lines), replace(study, first_seed=500001), "the log") == expected_rows()
 
 
-@pytest.mark.xfail(strict=True, reason="Study keeps no first seed: a study built with first_seed=500001 is "
-                                       "recorded with first_seed 270001, and run_studies reads its seeds "
-                                       "500001 to 500003 against 270001, so every sample lies outside the run")
 def test_a_study_from_another_first_seed_records_its_own_seed(ours, inverter, reference):
     made = spread.monte_carlo(ours, bench.bench_arcs(inverter), reference, 3, first_seed=500001)
     delays = {("a_y", edge): [1e-7, 1.1e-7, 1.2e-7] for edge in spread.EDGES}
@@ -328,7 +326,7 @@ OUR_FIGURES = (
     figure("alone", "a_y", "rise", 0.097, OUR_NETLIST, OUR_HASH),
     figure("path", "a_y", "fall", 0.071, OUR_NETLIST, OUR_HASH),
 )
-RECORD = Record({"lone": 1.21, "stack": 0.84, "opposing": 0.27}, 42, 0.061, -0.143, KIT_FIGURES,
+RECORD = Record({"lone": 1.21, "stack": 0.84, "ramped": 0.33, "opposing": 0.27, "behind": 0.05}, 42, 0.061, -0.143, KIT_FIGURES,
                 (Choice("zt_inv_1", {"nmos": 20, "pmos": 20}, OUR_HASH),
                  Choice("zt_nand2_1", {"nmos": 13, "pmos": 135}, OUR_HASH)),
                 OUR_FIGURES)
@@ -386,7 +384,9 @@ def test_a_garbled_record_fails(record_path, old, new, message):
 FIT_ONLY = """[fit]
 lone = 1.21
 stack = 0.84
+ramped = 0.33
 opposing = 0.27
+behind = 0.05
 points = 42
 rms_error = 0.061
 worst_error = -0.143
@@ -401,8 +401,6 @@ def test_a_record_of_its_fit_alone_reads(tmp_path):
     assert found.coefficients == RECORD.coefficients
 
 
-@pytest.mark.xfail(strict=True, reason="a [choice] table where [[choice]] belongs ends in AttributeError "
-                                       "('str' object has no attribute 'get'), not a StepError")
 def test_a_choice_table_in_place_of_a_list_fails(tmp_path):
     path = tmp_path / "spread.toml"
     path.write_text(FIT_ONLY + '\n[choice]\ncell = "zt_inv_1"\nl_n = 0.2\nl_p = 0.2\nhash = "' + OUR_HASH + '"\n')
@@ -410,8 +408,6 @@ def test_a_choice_table_in_place_of_a_list_fails(tmp_path):
         spread.read_record(path)
 
 
-@pytest.mark.xfail(strict=True, reason="read_figure checks mean, sigma_log and sigma_log_error only, so a "
-                                       "sigma_over_mean of -0.12 reads back as it stands")
 def test_a_negative_sigma_over_mean_fails(record_path):
     text = record_path.read_text()
     record_path.write_text(re.sub(r"^sigma_over_mean = \S+$", "sigma_over_mean = -0.12", text, count=1,
@@ -448,8 +444,6 @@ def test_a_cell_without_kit_figures_fails(described):
         RECORD.kit_limits(inverter, bench.bench_arcs(inverter))
 
 
-@pytest.mark.xfail(strict=True, reason="kit_limits keeps the last of two alone figures for a_y rise "
-                                       "(0.118, then 0.152) and returns 0.152 without a word")
 def test_two_kit_figures_for_one_edge_fail(described):
     nand = described["zt_nand2_1"]
     doubled = KIT_FIGURES + (figure("alone", "a_y", "rise", 0.152),)
@@ -625,8 +619,6 @@ def test_seeds_that_ngspice_would_not_print_whole_fail(ours, inverter, reference
         spread.monte_carlo(ours, bench.bench_arcs(inverter), reference, samples, first_seed=first_seed)
 
 
-@pytest.mark.xfail(strict=True, reason="first seed 999998 with 2 samples draws seeds 999998 and 999999, both "
-                                       "below a million, but the check refuses first_seed + samples = 1000000")
 def test_seeds_up_to_999999_are_taken(ours, inverter, reference):
     spread.monte_carlo(ours, bench.bench_arcs(inverter), reference, 2, first_seed=999_998)
 

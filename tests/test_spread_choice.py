@@ -21,7 +21,7 @@ TT = "tt_0p30V_25C"
 SS = trim.SLOW
 WINDOW = (0.8, 1.25)
 GOAL = 1920
-COEFFICIENTS = {"lone": 0.5, "stack": 0.3, "opposing": 0.1}
+COEFFICIENTS = {"lone": 0.5, "stack": 0.3, "ramped": 0.2, "opposing": 0.1, "behind": 0.05}
 
 
 def described(name):
@@ -301,8 +301,6 @@ def test_a_prediction_that_is_not_a_number_does_not_hold():
     assert not size.spread_holds({("a_y", "rise"): math.nan, ("a_y", "fall"): 0.1}, LIMITS)
 
 
-@pytest.mark.xfail(strict=True, reason="spread_holds({('a_y', 'rise'): 0.5}, {}) returns True: with no kit "
-                                       "figure to compare against, no edge is checked and the filter passes")
 def test_no_kit_figure_at_all_fails():
     with pytest.raises(StepError):
         size.spread_holds({("a_y", "rise"): 0.5}, {})

@@ -1,13 +1,13 @@
 import math
 from dataclasses import dataclass
 
-from . import models
+from . import models, spread
 from . import size as sizing
 from .cells import transistors
 from .errors import StepError
 from .sampling import solve
 
-TERMS = ("lone", "stack", "opposing")
+TERMS = spread.TERMS
 TYPICAL = "tt_0p30V_25C"
 
 # The study's drivers and loads are the kit's sg13g2_inv_1, whose sizes in 10 nm steps the terms need
@@ -76,7 +76,7 @@ def value_of(field, where):
     except (ValueError, IndexError):
         raise StepError(f"{where}: '{field}' is no size") from None
     steps = value / 1e-8
-    if not steps > 0 or abs(steps - round(steps)) > 1e-6:
+    if not (math.isfinite(steps) and steps > 0) or abs(steps - round(steps)) > 1e-6:
         raise StepError(f"{where}: '{field}' is not a whole number of 10 nm steps")
     return round(steps)
 
@@ -156,40 +156,67 @@ def kit_load(length=KIT_LENGTH):
     return LOADS * sum(sizing.microns(width) for width in KIT_INVERTER.values()) * sizing.microns(length)
 
 
-def edge_terms(cell, fits, widths, lengths, arc, edge):
-    """The three squared terms of one edge's sigma of ln(delay).
+@dataclass(frozen=True)
+class StagePart:
+    """One stage of an edge: its model delay, the sigma of ln(I) of its conducting paths and of the
+    devices that turn off against it, and the ramp into it, in the units of the model's delays."""
+    delay: float
+    own: float
+    lone: bool
+    fight: float
+    ramp: float
 
-    Each stage on the chain weighs in by its share of the edge's delay. The conducting paths give its
-    own spread, counted as lone or stack, and the devices of the other network that turn off fight the
-    edge for as long as the stage's input ramps, so their spread counts in proportion to the input's
-    ramp over the stage's delay. The first stage's ramp is the kit inverter's into its pin.
-    """
+
+def stage_parts(cell, fits, widths, lengths, arc, edge):
     model = fits[TYPICAL]
     steps = edge_stages(cell, arc, edge)
     loads = sizing.stage_loads(cell, widths, lengths, kit_load())
-    delays, parts = [], []
-    for step in steps:
+    parts = []
+    for position, step in enumerate(steps):
         stage = cell.stages[step.index]
         rises = step.after[stage.output] == 1
         kind, other = ("pmos", "nmos") if rises else ("nmos", "pmos")
         networks = {"nmos": stage.pull_down, "pmos": stage.pull_up}
         own, lone = switching(model[kind], networks[kind], step.after, kind, widths, lengths[kind])
         fight = opposing(model[other], networks[other], step.before, step.after, other, widths, lengths[other])
-        delays.append(loads[stage.output] / math.exp(own.mean))
-        parts.append((own.sigma, lone, 0.0 if fight is None else fight.sigma, rises))
-    total = sum(delays)
-    terms = dict.fromkeys(TERMS, 0.0)
-    for position, (delay, (own, lone, fight, rises)) in enumerate(zip(delays, parts)):
+        delay = loads[stage.output] / math.exp(own.mean)
         if position == 0:
             # The input rises where this stage's output falls, and the kit's P device drives a rise
-            pin_load = sizing.gate_area(cell, widths, lengths, arc.pin)
-            ramp = pin_load / driver_current(fits, "nmos" if rises else "pmos")
+            ramp = sizing.gate_area(cell, widths, lengths, arc.pin) / driver_current(fits, "nmos" if rises else "pmos")
         else:
-            ramp = delays[position - 1]
-        share = (delay / total) ** 2
-        terms["lone" if lone else "stack"] += share * own ** 2
-        terms["opposing"] += share * fight ** 2 * ramp / delay
+            ramp = parts[-1].delay
+        parts.append(StagePart(delay, own.sigma, lone, 0.0 if fight is None else fight.sigma, ramp))
+    return parts
+
+
+def terms_of(parts):
+    """The squared terms of an edge from its stages.
+
+    A stage weighs in by the square of its share of the edge, each stage taking its delay and half the
+    ramp into it. Its conducting paths count as lone or stack, divided by the square of one plus its
+    ramp over its delay, since a stage that is still waiting for its input moves with the input and
+    not with its own current. The same spread times the square of the ramp's share comes back as the
+    ramped term, which a stage far slower than its input keeps. The devices that turn off fight the
+    edge while the input ramps, and a stage behind another takes the spread of the one before it
+    through the ramp that it receives.
+    """
+    effective = [part.delay + part.ramp / 2 for part in parts]
+    total = sum(effective)
+    terms = dict.fromkeys(TERMS, 0.0)
+    for index, (part, length) in enumerate(zip(parts, effective)):
+        share = (length / total) ** 2
+        slowing = part.ramp / part.delay
+        terms["lone" if part.lone else "stack"] += share * part.own ** 2 / (1 + slowing) ** 2
+        terms["ramped"] += share * part.own ** 2 * (slowing / (1 + slowing)) ** 2
+        terms["opposing"] += share * part.fight ** 2 * slowing / (1 + slowing) ** 2
+        if index:
+            terms["behind"] += share * parts[index - 1].own ** 2
     return terms
+
+
+def edge_terms(cell, fits, widths, lengths, arc, edge):
+    """The squared terms of one edge's sigma of ln(delay), from both networks and the input ramp."""
+    return terms_of(stage_parts(cell, fits, widths, lengths, arc, edge))
 
 
 # FIT
@@ -250,6 +277,9 @@ def fit(rows, sigmas):
             continue
         coefficients = {name: found.get(name, 0.0) for name in TERMS}
         candidate = Fit(coefficients, len(rows), 0.0, 0.0)
+        # A subset that leaves some edge with no term predicts no spread there
+        if any(sum(coefficients[name] * row[name] for name in TERMS) <= 0 for row in rows):
+            continue
         errors = [candidate.predict(row) / sigma - 1 for row, sigma in zip(rows, sigmas)]
         score = math.sqrt(sum(error ** 2 for error in errors) / len(errors))
         if best is None or score < best.rms_error:

@@ -1337,6 +1337,8 @@ def predicted_spreads(cell, fits, widths, lengths, fitted, arcs):
 
 def spread_holds(predicted, limits, margin=spread.MARGIN):
     """Every edge predicted at or below margin times the kit neighbour's figure."""
+    if not limits:
+        raise StepError("no kit figure bounds the predicted spread")
     missing = sorted(set(limits) - set(predicted))
     if missing:
         raise StepError(f"no spread is predicted for {', '.join(f'{arc} {edge}' for arc, edge in missing)}")

@@ -115,12 +115,6 @@ def fitted(points):
 
 # CHOICE AMONG THE SHORTLIST
 
-def nominal_slowest(cell, entry):
-    """The slowest side state of each arc at tt, from the trim's own reading of the candidate."""
-    delays = entry.trim.best.reading.delays[spread.CORNER]
-    return spread.slowest_states(bench.bench_arcs(cell), delays)
-
-
 def candidate_netlist(cell, entry):
     text = size.candidate_cdl(cell, entry.trim.best.widths, entry.candidate.lengths)
     lines = spread.spice_lines(text, cell.name)
@@ -162,15 +156,15 @@ def choose_stage(args, cells, reference, found, kit_figures):
 
     def measure(group, setting):
         batch = size.trim_cells(group, setting, build / "spread" / "trim" / group[0].name, args.jobs)
-        studies, owners = [], []
+        netlists, owners = [], []
         for name, cell_trim in batch.items():
-            cell = cell_trim.cell
             for entry in trim.eligible(cell_trim.trimmed):
-                arcs = nominal_slowest(cell, entry)
-                studies.append(spread.monte_carlo(candidate_netlist(cell, entry), arcs, driver,
-                                                  spread.CONFIRMING_SAMPLES))
+                netlists.append(candidate_netlist(cell_trim.cell, entry))
                 owners.append((name, entry))
-        records = spread.measured(build / "spread" / "shortlist" / group[0].name, studies, args.jobs)
+        where = build / "spread" / "shortlist" / group[0].name
+        studies = spread.planned(netlists, driver, spread.CONFIRMING_SAMPLES, where / "nominal", args.jobs,
+                                 slowest=True)
+        records = spread.measured(where, studies, args.jobs)
         measured = {}
         for (name, entry), record in zip(owners, records):
             measured[id(entry)] = figures_of(record)
@@ -207,19 +201,6 @@ def study_netlists(cells, drawn, build):
     return found
 
 
-def nominal_delays(netlists, driver, folder, jobs):
-    """Delays of every arc and state of each netlist at tt on the study's bench, without mismatch."""
-    corner = corners.library()[spread.CORNER]
-    benches = []
-    for netlist in netlists:
-        arcs = tuple(bench.bench_arcs(netlist.cell))
-        reference = spread.bench_reference(driver)
-        deck, measures = bench.ratio_deck(netlist.cell, arcs, corner, list(netlist.lines), reference,
-                                          spread.renamed(driver.lines, reference.name), bench.TYPICAL_PHASE)
-        benches.append(bench.Bench(netlist.cell, spread.CORNER, deck, measures, arcs))
-    return bench.measured_delays(folder, benches, workers=jobs)
-
-
 # RUN
 
 def run_name():
@@ -248,18 +229,22 @@ def run(args):
     folder = build / "spread"
 
     if args.stage == "kit":
-        write_records(build, "kit", spread.measured(folder / "kit", spread.kit_studies(cells, driver), args.jobs))
+        studies = spread.planned(spread.kit_netlists(cells), driver, spread.SAMPLES, folder / "kit" / "nominal",
+                                 args.jobs, columns=(True, False))
+        write_records(build, "kit", spread.measured(folder / "kit", studies, args.jobs))
         return
 
     found = size.setting(args.template, args.models, args.limits, cells[size.REFERENCE_CELL])
-    calibration = spread.calibration_studies(cells, found, driver)
+    calibration = spread.calibration_netlists(cells, found)
     if args.stage == "calibrate":
-        write_records(build, "calibration", spread.measured(folder / "calibration", calibration, args.jobs))
+        studies = spread.planned(calibration, driver, spread.CALIBRATION_SAMPLES, folder / "calibration" / "nominal",
+                                 args.jobs)
+        write_records(build, "calibration", spread.measured(folder / "calibration", studies, args.jobs))
         return
 
     kit_records = read_records(build, "kit")
     kit_found = kit_figures(cells, kit_records)
-    pairs = checked(read_records(build, "calibration"), [study.netlist for study in calibration], "calibration")
+    pairs = checked(read_records(build, "calibration"), calibration, "calibration")
     points = calibration_points(cells, found.fits, pairs, kit_records)
     fit = fitted(points)
     base = spread.Record(fit.coefficients, fit.points, fit.rms_error, fit.worst_error, tuple(kit_found), (), ())
@@ -279,12 +264,8 @@ def run(args):
     owned = study_netlists(cells, args.drawn, build)
     netlists = [netlist for _, netlist in owned]
     if args.stage == "study":
-        delays = nominal_delays(netlists, driver, folder / "nominal", args.jobs)
-        studies = []
-        for alone in (True, False):
-            for netlist, nominal in zip(netlists, delays):
-                arcs = spread.slowest_states(bench.bench_arcs(netlist.cell), nominal)
-                studies.append(spread.monte_carlo(netlist, arcs, driver, spread.SAMPLES, alone))
+        studies = spread.planned(netlists, driver, spread.SAMPLES, folder / "study" / "nominal", args.jobs,
+                                 columns=(True, False), slowest=True)
         write_records(build, "study", spread.measured(folder / "study", studies, args.jobs))
         return
 
@@ -297,6 +278,11 @@ def run(args):
     write_whole(folder / "spread.toml", spread.record_text(record))
     write_whole(build / "doc" / "spread.md", report_text(cells, record, points, fit, run_name()))
     print(f"zitrim spread: wrote {folder / 'spread.toml'} and {build / 'doc' / 'spread.md'}")
+    for name, ours, theirs, decision in decision_rows(cells, record, cdl_sources):
+        if decision != spread.PASS:
+            print(f"zitrim spread: {name} {arc_labels(cells[name])[ours.arc]} {ours.edge} is {decision}, "
+                  f"{ours.spread.sigma_log:.3f} ± {ours.spread.sigma_log_error:.3f} against the kit's "
+                  f"{theirs.spread.sigma_log:.3f} ± {theirs.spread.sigma_log_error:.3f}")
 
 
 # READING THE COMMITTED STUDY
@@ -419,17 +405,33 @@ def report_text(cells, record, points, fit, run):
     else:
         lines += ["No cell is drawn, so no extracted netlist was measured."]
     lines += ["", "## Prediction", "",
-              "The sizing predicts each edge's sigma of ln(delay) from the square root of three terms. Each "
-              "stage on the edge's chain weighs in by the square of its share of the model's delay. Its "
-              "conducting paths give the lone term (one device) or the stack term, by the square of their "
-              "sigma of ln(I). The devices of the other network that turn off give the opposing term, by the "
-              "square of their sigma of ln(I) times the input's ramp over the stage's delay.",
+              "The sizing predicts each edge's sigma of ln(delay) as the square root of a weighted sum of five "
+              "terms, each from the fitted current models. Every stage on the edge's chain weighs in by the "
+              "square of its share of the edge, taking its model delay and half the ramp into it. The first "
+              "stage's ramp is the kit inverter's into the cell's pin, and a later stage's the delay of the one "
+              "before.",
+              "",
+              "- lone and stack: the sigma of ln(I) of the stage's conducting paths, one device or a stack, "
+              "divided by one plus ramp over delay, all squared.",
+              "- ramped: the same sigma times ramp over delay plus ramp, squared, which a stage far slower "
+              "than its input keeps.",
+              "- opposing: the squared sigma of ln(I) of the devices of the other network that turn off, "
+              "times ramp over delay, divided by the square of one plus ramp over delay.",
+              "- behind: the squared sigma of the stage before, which reaches a later stage through its ramp.",
+              "",
+              "Each subset of the terms is fitted by least squares on the squared sigma relative to each edge's "
+              "own, and the subset of least rms relative error of the sigma whose coefficients are all "
+              "positive is kept.",
               "",
               "| Term | Coefficient |", "|---|---|"]
     lines += [f"| {name} | {value:.4g} |" for name, value in fit.coefficients.items()]
-    lines += ["", f"The fit takes {fit.points} edges of the calibrating netlists at {spread.CALIBRATION_SAMPLES} "
-              f"samples, and the kit neighbours of one stage at {spread.SAMPLES}. Its rms relative error is "
-              f"{fit.rms_error:.1%} and its worst {fit.worst_error:+.1%}.", "",
+    calibrating = ", ".join(spread.CALIBRATION_CELLS)
+    lengths = ", ".join(f"{units.step_microns(n):g}/{units.step_microns(p):g}" for n, p in spread.CALIBRATION_LENGTHS)
+    lines += ["", f"The fit takes {fit.points} edges. They are those of {calibrating}, each at Algorithm 1's "
+              f"untrimmed sizes for the N/P gate lengths {lengths} um and {spread.CALIBRATION_SAMPLES} samples, "
+              f"and those of the kit neighbours of one stage, at {spread.SAMPLES} samples. The kit's buf_2, mux2_1, "
+              "xor2_1 and dfrbp_1 are left out, since their devices do not map onto our descriptions. The rms "
+              f"relative error is {fit.rms_error:.1%} and the worst {fit.worst_error:+.1%}.", "",
               "| Netlist | Arc | Edge | Monte Carlo | Predicted | Error |", "|---|---|---|---|---|---|"]
     for source, arc, edge, terms, value in points:
         predicted = fit.predict(terms)
