@@ -642,3 +642,42 @@ def test_two_samples_make_a_study(ours, inverter, reference):
 def test_a_driver_needs_the_inverter_description(described):
     with pytest.raises(StepError, match="needs the description of zt_inv_1"):
         spread.driver({"zt_nand2_1": described["zt_nand2_1"]})
+
+
+# FINISHED RUNS
+
+@pytest.fixture
+def finished(tmp_path, study, fake_ngspice_script):
+    """A study folder holding the study's deck and a whole log, and an ngspice that marks each call."""
+    where = tmp_path / "runs" / f"00_{study.netlist.cell.name}_alone"
+    where.mkdir(parents=True)
+    (where / "deck.sp").write_text(study.deck)
+    (where / "ngspice.log").write_text(log_text(*good_lines()))
+    mark = tmp_path / "called"
+    script = tmp_path / "ngspice.py"
+    script.write_text(f"import pathlib, sys\npathlib.Path({str(mark)!r}).write_text('called')\nsys.exit(1)\n")
+    fake_ngspice_script(script)
+    return tmp_path / "runs", mark
+
+
+def test_a_finished_run_of_the_same_deck_is_read_again(study, finished):
+    folder, mark = finished
+    (found,) = spread.run_studies(folder, [study], 1)
+    assert found[("a_y", "rise")] == [rise for rise, _ in DELAYS]
+    assert not mark.exists()
+
+
+def test_a_finished_run_of_another_deck_runs_again(study, finished):
+    folder, mark = finished
+    changed = replace(study, deck=study.deck.replace("repeat 3", "repeat 3 "))
+    with pytest.raises(StepError):
+        spread.run_studies(folder, [changed], 1)
+    assert mark.exists()
+
+
+def test_a_run_whose_log_is_cut_short_runs_again(study, finished):
+    folder, mark = finished
+    (folder / f"00_{study.netlist.cell.name}_alone" / "ngspice.log").write_text(log_text(*good_lines()[:2]))
+    with pytest.raises(StepError):
+        spread.run_studies(folder, [study], 1)
+    assert mark.exists()

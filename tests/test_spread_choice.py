@@ -406,14 +406,20 @@ def test_a_recorded_choice_off_the_shortlist_fails(nand2):
         chooser(nand2.cell, [on_shortlist(nand2.first), on_shortlist(nand2.second)])
 
 
-@pytest.mark.parametrize("fits, holds", [(False, True), (True, False)])
-def test_a_recorded_choice_that_is_not_eligible_fails(nand2, fits, holds):
+@pytest.mark.parametrize("holds", [True, False])
+def test_a_recorded_choice_that_no_longer_fits_fails(nand2, holds):
     chooser = size.recorded(record(choices=[choice_of(nand2, nand2.second)]))
-    trimmed = [on_shortlist(nand2.first), on_shortlist(nand2.second, fits=fits, holds=holds)]
+    trimmed = [on_shortlist(nand2.first), on_shortlist(nand2.second, fits=False, holds=holds)]
     for ordered in (trimmed, trimmed[::-1]):
-        with pytest.raises(StepError, match="no longer folds to the kit neighbour's width or keeps its predicted "
-                                            "spread"):
+        with pytest.raises(StepError, match="no longer folds to the kit neighbour's width"):
             chooser(nand2.cell, ordered)
+
+
+def test_a_recorded_choice_whose_spread_rose_while_another_held_is_kept(nand2):
+    chooser = size.recorded(record(choices=[choice_of(nand2, nand2.second)]))
+    trimmed = [on_shortlist(nand2.first), on_shortlist(nand2.second, holds=False)]
+    assert chooser(nand2.cell, trimmed) is trimmed[1]
+    assert chooser(nand2.cell, trimmed[::-1]) is trimmed[1]
 
 
 def test_a_recorded_choice_whose_spread_rose_with_every_other_is_kept(nand2):

@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
@@ -74,22 +75,25 @@ def test_a_kit_neighbour_changed_since_the_study_fails_the_read(project, monkeyp
 
 # CHOICE BY MONTE CARLO
 
-class Reading:
-    def __init__(self, slowest, inside=True, worst=1.0):
-        self.slow, self.within, self.far = slowest, inside, worst
+WINDOW = (0.8, 1.25)
 
-    def inside(self):
-        return self.within
+
+class Reading:
+    def __init__(self, slowest, low, high):
+        self.slow, self.low, self.high = slowest, low, high
+
+    def inside(self, band=trim.BAND):
+        return trim.inside(self.low, self.high, band)
 
     def slowest(self, corner):
         return self.slow
 
     def worst(self):
-        return self.far
+        return max(-math.log(self.low), math.log(self.high))
 
 
-def entry(slowest, inside=True):
-    return trim.Trimmed(None, SimpleNamespace(best=SimpleNamespace(reading=Reading(slowest, inside))), True, 1920)
+def entry(slowest, low=0.95, high=1.05, fits=True):
+    return trim.Trimmed(None, SimpleNamespace(best=SimpleNamespace(reading=Reading(slowest, low, high))), fits, 1920)
 
 
 def spread_figure(sigma, error=0.004, edge="fall"):
@@ -97,33 +101,54 @@ def spread_figure(sigma, error=0.004, edge="fall"):
 
 
 KIT = [spread_figure(0.20), spread_figure(0.10, edge="rise")]
+ABOVE, BELOW = [spread_figure(0.25)], [spread_figure(0.15)]
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_a_candidate_with_an_edge_above_the_kit_is_passed_over_for_a_slower_one(order):
+def chosen(first, second, measured):
+    """The choice with the candidates in both orders, which must agree."""
+    forward = study.monte_carlo_choice([first, second], measured, KIT, WINDOW)
+    backward = study.monte_carlo_choice([second, first], measured, KIT, WINDOW)
+    assert forward is backward
+    return forward
+
+
+def test_a_candidate_with_an_edge_above_the_kit_is_passed_over_for_a_slower_one():
     fast, slow = entry(1e-7), entry(2e-7)
-    measured = {id(fast): [spread_figure(0.25), spread_figure(0.05, edge="rise")],
-                id(slow): [spread_figure(0.15), spread_figure(0.05, edge="rise")]}
-    trimmed = [[fast, slow][index] for index in order]
-    assert study.monte_carlo_choice(trimmed, measured, KIT) is slow
+    assert chosen(fast, slow, {id(fast): ABOVE, id(slow): BELOW}) is slow
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_among_candidates_below_the_kit_the_faster_is_kept(order):
+def test_among_candidates_below_the_kit_the_faster_is_kept():
     fast, slow = entry(1e-7), entry(2e-7)
-    measured = {id(fast): [spread_figure(0.15)], id(slow): [spread_figure(0.12)]}
-    trimmed = [[fast, slow][index] for index in order]
-    assert study.monte_carlo_choice(trimmed, measured, KIT) is fast
+    assert chosen(fast, slow, {id(fast): BELOW, id(slow): [spread_figure(0.12)]}) is fast
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_where_every_candidate_is_above_the_kit_the_least_above_is_kept(order):
-    first, second = entry(1e-7), entry(2e-7)
-    measured = {id(first): [spread_figure(0.30)], id(second): [spread_figure(0.26)]}
-    trimmed = [[first, second][index] for index in order]
-    assert study.monte_carlo_choice(trimmed, measured, KIT) is second
+def test_a_candidate_inside_the_window_and_below_the_kit_is_kept_over_one_inside_the_band_above_it():
+    window, band = entry(2e-7, 0.81, 1.1), entry(1e-7)
+    assert chosen(window, band, {id(window): BELOW, id(band): ABOVE}) is window
+
+
+def test_balance_comes_before_spread():
+    balanced, lopsided = entry(2e-7, 0.85, 1.2), entry(1e-7, 0.7, 1.4)
+    assert chosen(balanced, lopsided, {id(balanced): ABOVE, id(lopsided): BELOW}) is balanced
+
+
+def test_outside_the_window_the_one_nearest_it_is_kept():
+    near, far = entry(2e-7, 0.78, 1.2), entry(1e-7, 0.6, 1.1)
+    assert chosen(near, far, {id(near): ABOVE, id(far): BELOW}) is near
+
+
+def test_a_candidate_that_monte_carlo_did_not_measure_counts_as_above_the_kit():
+    measured, unmeasured = entry(2e-7), entry(1e-7)
+    assert chosen(measured, unmeasured, {id(measured): BELOW}) is measured
 
 
 def test_an_undecided_edge_does_not_pass_a_candidate_over():
-    only = entry(1e-7)
-    assert study.monte_carlo_choice([only], {id(only): [spread_figure(0.205)]}, KIT) is only
+    undecided, slow = entry(1e-7), entry(2e-7)
+    assert chosen(undecided, slow, {id(undecided): [spread_figure(0.205)], id(slow): BELOW}) is undecided
+
+
+def test_a_candidate_that_does_not_fit_is_never_kept():
+    unfit, fitting = entry(1e-7, fits=False), entry(2e-7, 0.6, 1.6)
+    assert chosen(unfit, fitting, {id(unfit): BELOW, id(fitting): ABOVE}) is fitting
+    with pytest.raises(StepError, match="no trimmed candidate folds"):
+        study.monte_carlo_choice([unfit], {id(unfit): BELOW}, KIT, WINDOW)

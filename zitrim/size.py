@@ -963,9 +963,12 @@ def report_text(documents, outputs=None):
         f"{trim.DEVICE_RUNS} runs, and the scale is centred again in up to {trim.RECENTRE_RUNS}. The band "
         "leaves room for the extraction, which moves a ratio by about 1%.",
         "- Each trimmed candidate is folded again and its spread predicted again. One that no longer fits its "
-        "kit neighbour's width is dropped, and so is one whose predicted spread has risen past the filter "
-        "while another's has not. `make spread` measures the rest under mismatch and records the one to keep "
-        "with the hash of its CDL. The step keeps that candidate and fails where its CDL no longer has the "
+        "kit neighbour's width is dropped. `make spread` measures under mismatch those whose predicted spread "
+        "still lies below the filter, or all of them where none does, and records the one to keep with the "
+        "hash of its CDL. Balance comes first, since the ratio window is the specification's. It takes, in "
+        "turn, a candidate inside the band with no edge above the kit's, inside the window with none above, "
+        "inside the band, and inside the window, each by least slowest ss edge, and otherwise the one nearest "
+        "the window. The step keeps the recorded candidate and fails where its CDL no longer has the "
         "recorded hash.",
         "",
         "The balanced ratio is the rise to fall delay ratio of the mean currents, which Equation 3 centres. "
@@ -1310,9 +1313,8 @@ def recorded(record):
             raise StepError(f"the recorded choice at {lengths} is not on the trimmed shortlist; "
                             f"make spread chooses again")
         entry = found[0]
-        if entry not in trim.eligible(trimmed):
-            raise StepError(f"the recorded choice at {lengths} no longer folds to the kit neighbour's width "
-                            f"or keeps its predicted spread")
+        if not entry.fits:
+            raise StepError(f"the recorded choice at {lengths} no longer folds to the kit neighbour's width")
         digest = spread.netlist_hash(candidate_cdl(cell, entry.trim.best.widths, entry.candidate.lengths))
         if digest != choice.hash:
             raise StepError(f"the CDL of the recorded choice at {lengths} has the hash {digest[:12]}, not "

@@ -267,6 +267,17 @@ def run_studies(folder, studies, workers):
     def one(indexed):
         index, study = indexed
         where = Path(folder) / f"{index:02d}_{study.netlist.cell.name}_{'alone' if study.alone else 'path'}"
+        deck, log = where / "deck.sp", where / "ngspice.log"
+
+        # A folder that holds the same deck and its whole log is read again rather than run, since the
+        # seeds make every run repeat exactly
+        if deck.is_file() and log.is_file() and deck.read_text() == study.deck:
+            try:
+                found = edge_delays(read_samples(log.read_text(), study, where))
+                print(f"zitrim spread: read the finished run of {where}")
+                return found
+            except StepError:
+                pass
         text = run_deck(where, study.deck, TIMEOUT)
         return edge_delays(read_samples(text, study, where))
 

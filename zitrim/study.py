@@ -122,10 +122,6 @@ def candidate_netlist(cell, entry):
     return spread.Netlist(cell, tuple(lines), label, spread.netlist_hash(text))
 
 
-def worst_over_kit(figures, limits):
-    return max(entry.spread.sigma_log / limits[(entry.arc, entry.edge)] for entry in figures)
-
-
 def decided(figures, kit_figures):
     """Decision of each edge against the kit's figure of the same arc, state and edge."""
     kit_by_key = {(entry.arc, entry.edge): entry.spread for entry in kit_figures}
@@ -133,19 +129,35 @@ def decided(figures, kit_figures):
             for entry in figures}
 
 
-def monte_carlo_choice(trimmed, measured, kit_figures):
-    """The eligible candidate to keep once Monte Carlo has measured each.
+def monte_carlo_choice(trimmed, measured, kit_figures, window):
+    """The trimmed candidate to keep once Monte Carlo has measured the eligible ones.
 
-    Those with no edge above the kit's come first and are chosen among as trim.choose does. Where every
-    candidate has an edge above, the one whose worst edge lies least above the kit is kept.
+    The ratio window is the specification's and the spread only the study's, so balance comes first.
+    The groups in turn are inside the band with no edge above the kit, inside the window with none
+    above, inside the band, and inside the window, each taken by least slowest ss edge. Where no
+    candidate reaches the window, the one whose ratio furthest from 1 lies nearest it is kept. A
+    candidate that Monte Carlo did not measure, since its predicted spread rose past the filter,
+    counts as above.
     """
-    pool = trim.eligible(trimmed)
-    limits = {(entry.arc, entry.edge): entry.spread.sigma_log for entry in kit_figures}
-    holding = [entry for entry in pool
-               if spread.FAIL not in decided(measured[id(entry)], kit_figures).values()]
-    if holding:
-        return trim.choose(holding)
-    return min(pool, key=lambda entry: worst_over_kit(measured[id(entry)], limits))
+    fitting = [entry for entry in trimmed if entry.fits]
+    if not fitting:
+        raise StepError("no trimmed candidate folds to the kit neighbour's width")
+
+    def holds(entry):
+        return id(entry) in measured and spread.FAIL not in decided(measured[id(entry)], kit_figures).values()
+
+    def in_band(entry):
+        return entry.trim.best.reading.inside()
+
+    def in_window(entry):
+        return entry.trim.best.reading.inside(window)
+
+    for test in (lambda entry: in_band(entry) and holds(entry), lambda entry: in_window(entry) and holds(entry),
+                 in_band, in_window):
+        group = [entry for entry in fitting if test(entry)]
+        if group:
+            return min(group, key=lambda entry: entry.trim.best.reading.slowest(trim.SLOW))
+    return min(fitting, key=lambda entry: entry.trim.best.reading.worst())
 
 
 def choose_stage(args, cells, reference, found, kit_figures):
@@ -171,7 +183,7 @@ def choose_stage(args, cells, reference, found, kit_figures):
             figures.extend(measured[id(entry)])
         for name, cell_trim in batch.items():
             neighbours = [entry for entry in kit_figures if entry.cell == name and entry.column == "alone"]
-            kept = monte_carlo_choice(cell_trim.trimmed, measured, neighbours)
+            kept = monte_carlo_choice(cell_trim.trimmed, measured, neighbours, setting.window(cell_trim.cell))
             text = size.candidate_cdl(cell_trim.cell, kept.trim.best.widths, kept.candidate.lengths)
             choices.append(spread.Choice(name, dict(kept.candidate.lengths), spread.netlist_hash(text)))
             trims[name] = replace(cell_trim, kept=kept)

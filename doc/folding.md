@@ -19,12 +19,12 @@ For the same reason the comparison of the reduced and the exhaustive search in t
 
 ## Library heights
 
-The library folds at P 1.24 um and N 0.96 um, chosen from 42 P and 40 N candidates, for an estimate of 118.9944 um2 over 11 cells.
+The library folds at P 1.24 um and N 0.96 um, chosen from 44 P and 35 N candidates, for an estimate of 137.0250 um2 over 11 cells.
 
 | Kind | Least (um) | Largest (um) | Candidates | Chosen (um) | Candidate heights (um) |
 |---|---|---|---|---|---|
-| P | 0.15 | 1.24 | 42 | 1.24 | 1.24, 1.23, 1.1, 1.09, 0.91, 0.86, 0.83, 0.78, 0.75, 0.67, 0.62, 0.6, 0.55, 0.54, 0.5, 0.49, 0.46, 0.43, 0.42, 0.41, 0.39, 0.38, 0.37, 0.36, 0.35, 0.34, 0.31, 0.3, 0.29, 0.28, 0.27, 0.26, 0.25, 0.23, 0.22, 0.21, 0.2, 0.19, 0.18, 0.17, 0.16, 0.15 |
-| N | 0.15 | 0.96 | 40 | 0.96 | 0.96, 0.94, 0.87, 0.81, 0.8, 0.76, 0.75, 0.73, 0.72, 0.7, 0.69, 0.64, 0.58, 0.48, 0.47, 0.45, 0.44, 0.41, 0.4, 0.38, 0.37, 0.36, 0.35, 0.33, 0.32, 0.3, 0.29, 0.27, 0.26, 0.25, 0.24, 0.23, 0.22, 0.21, 0.2, 0.19, 0.18, 0.17, 0.16, 0.15 |
+| P | 0.15 | 1.24 | 44 | 1.24 | 1.24, 1.23, 1.21, 1.2, 1.18, 1.13, 1.08, 1.03, 0.91, 0.83, 0.75, 0.62, 0.61, 0.6, 0.59, 0.57, 0.56, 0.54, 0.52, 0.5, 0.46, 0.42, 0.41, 0.4, 0.38, 0.36, 0.35, 0.31, 0.3, 0.29, 0.28, 0.27, 0.26, 0.25, 0.24, 0.23, 0.22, 0.21, 0.2, 0.19, 0.18, 0.17, 0.16, 0.15 |
+| N | 0.15 | 0.96 | 35 | 0.96 | 0.96, 0.95, 0.93, 0.87, 0.81, 0.75, 0.73, 0.7, 0.69, 0.64, 0.58, 0.48, 0.47, 0.44, 0.43, 0.41, 0.38, 0.37, 0.35, 0.32, 0.31, 0.3, 0.29, 0.27, 0.25, 0.24, 0.23, 0.22, 0.21, 0.2, 0.19, 0.18, 0.17, 0.16, 0.15 |
 
 ## Cells
 
@@ -32,12 +32,12 @@ The library folds at P 1.24 um and N 0.96 um, chosen from 42 P and 40 N candidat
 |---|---|---|---|---|
 | zt_aoi21_1 | 2.40 | sg13g2_a21oi_1 | 2.40 | MN0 1, MN1 1, MN2 1, MP0 1, MP1 1, MP2 1 |
 | zt_clkbuf_2 | 2.40 | sg13g2_buf_2 | 2.40 | MN0 1, MN1 1, MP0 1, MP1 2 |
-| zt_dfrbp_1 | 10.08 | sg13g2_dfrbp_1 | 13.92 | MN0 1, MN1 1, MN2 1, MN3 1, MN4 1, MN5 1, MN6 1, MN7 1, MN8 1, MN9 1, MN10 1, MN11 1, MN12 1, MN13 1, MN14 1, MN15 1, MN16 1, MN17 1, MP0 1, MP1 1, MP2 1, MP3 1, MP4 1, MP5 1, MP6 1, MP7 1, MP8 1, MP9 1, MP10 1, MP11 1, MP12 1, MP13 1, MP14 1, MP15 1, MP16 1, MP17 1 |
+| zt_dfrbp_1 | 12.96 | sg13g2_dfrbp_1 | 13.92 | MN0 1, MN1 1, MN2 1, MN3 1, MN4 1, MN5 1, MN6 1, MN7 1, MN8 1, MN9 1, MN10 1, MN11 1, MN12 1, MN13 1, MN14 1, MN15 1, MN16 1, MN17 1, MP0 1, MP1 1, MP2 1, MP3 1, MP4 1, MP5 1, MP6 1, MP7 1, MP8 1, MP9 1, MP10 1, MP11 1, MP12 1, MP13 1, MP14 1, MP15 1, MP16 1, MP17 1 |
 | zt_inv_1 | 1.44 | sg13g2_inv_1 | 1.44 | MN0 1, MP0 1 |
 | zt_inv_2 | 1.92 | sg13g2_inv_2 | 1.92 | MN0 1, MP0 2 |
-| zt_mux2_1 | 4.32 | sg13g2_mux2_1 | 4.80 | MN0 1, MN1 1, MN2 1, MN3 1, MN4 1, MN5 1, MP0 1, MP1 1, MP2 1, MP3 1, MP4 1, MP5 1 |
+| zt_mux2_1 | 4.80 | sg13g2_mux2_1 | 4.80 | MN0 1, MN1 1, MN2 1, MN3 1, MN4 1, MN5 1, MP0 1, MP1 1, MP2 1, MP3 1, MP4 1, MP5 1 |
 | zt_nand2_1 | 1.92 | sg13g2_nand2_1 | 1.92 | MN0 1, MN1 1, MP0 1, MP1 1 |
 | zt_nand3_1 | 2.40 | sg13g2_nand3_1 | 2.40 | MN0 1, MN1 1, MN2 1, MP0 1, MP1 1, MP2 1 |
 | zt_nor2_1 | 1.92 | sg13g2_nor2_1 | 1.92 | MN0 1, MN1 1, MP0 1, MP1 1 |
 | zt_oai21_1 | 2.40 | sg13g2_o21ai_1 | 2.40 | MN0 1, MN1 1, MN2 1, MP0 1, MP1 1, MP2 1 |
-| zt_xor2_1 | 3.36 | sg13g2_xor2_1 | 3.84 | MN0 1, MN1 1, MN2 1, MN3 1, MN4 1, MP0 1, MP1 1, MP2 1, MP3 1, MP4 1 |
+| zt_xor2_1 | 3.84 | sg13g2_xor2_1 | 3.84 | MN0 1, MN1 1, MN2 1, MN3 1, MN4 1, MP0 1, MP1 1, MP2 1, MP3 1, MP4 1 |
