@@ -152,3 +152,43 @@ def test_a_candidate_that_does_not_fit_is_never_kept():
     assert chosen(unfit, fitting, {id(unfit): BELOW, id(fitting): ABOVE}) is fitting
     with pytest.raises(StepError, match="no trimmed candidate folds"):
         study.monte_carlo_choice([unfit], {id(unfit): BELOW}, KIT, WINDOW)
+
+
+# STAGE RECORDS
+
+def stage_record(samples=3, count=3):
+    return {"cell": "zt_inv_1", "netlist": "cdl/zt_inv_1.cdl", "hash": "a" * 64, "alone": True, "samples": samples,
+            "delays": {"a_y": {"rise": [1e-7, 1.1e-7, 1.2e-7][:count], "fall": [2e-7, 2.1e-7, 1.9e-7][:count]}}}
+
+
+def test_a_stage_file_reads_back(tmp_path):
+    study.write_records(tmp_path, "kit", [stage_record()])
+    assert study.read_records(tmp_path, "kit") == [stage_record()]
+
+
+@pytest.mark.parametrize("text", ["", "[]", "{\"cell\": 1}", "[{\"cell\": \"zt_inv_1\"}]", "[1, 2"])
+def test_a_missing_empty_or_garbled_stage_file_fails(tmp_path, text):
+    path = study.stage_file(tmp_path, "kit")
+    path.parent.mkdir(parents=True)
+    if text:
+        path.write_text(text)
+    with pytest.raises(StepError):
+        study.read_records(tmp_path, "kit")
+
+
+def test_an_edge_with_fewer_samples_than_its_record_says_fails():
+    with pytest.raises(StepError, match="holds no 3 samples"):
+        study.spreads_of(stage_record(count=2))
+
+
+def test_a_stage_record_is_refused_when_its_netlist_has_moved(project):
+    cells, _, folder = project
+    netlist = spread.file_netlist(cells["zt_inv_1"], "cdl/zt_inv_1.cdl")
+    record = {**stage_record(), "hash": netlist.digest}
+    assert study.checked([record], [netlist], "study") == [(netlist, record)]
+    with pytest.raises(StepError, match="has changed since the study stage measured it"):
+        study.checked([{**record, "hash": "b" * 64}], [netlist], "study")
+    with pytest.raises(StepError, match="holds 2 studies, where 1 are asked for"):
+        study.checked([record, record], [netlist], "study")
+    with pytest.raises(StepError, match="not among its netlists"):
+        study.checked([{**record, "netlist": "cdl/zt_inv_2.cdl"}], [netlist], "study")

@@ -4,7 +4,7 @@ from dataclasses import replace
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import bench, corners, kit, prediction, size, spread, trim, units
+from . import bench, corners, prediction, size, spread, trim, units
 from .cells import load_cells
 from .errors import StepError
 from .files import read_json, write_whole

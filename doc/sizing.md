@@ -21,7 +21,7 @@ The ratio bench drives each input of the CDL through two zt_inv_1 and loads each
 - One ln scale moves the P to N strength of every stage. It makes a stage's P stronger where the stage rises with the output on every chain, and its N stronger where the stage falls with it. A stage that does both, such as a latch of the flip-flop, stays as Algorithm 1 left it. The network that must gain grows first, up to its largest unit, and the other then shrinks.
 - Secant steps on that scale centre the log of the least and greatest ratio, over every arc, state and corner, on 1. The first step takes ln ratio to fall one for one with the scale. A candidate runs at most 3 times, and stops early once the centre lies within 0.005 of ln 1 or the 10 nm grid gives no new widths.
 - Where the centred range is wider than the guard band of 0.82 to 1.22, the devices that only one input's arcs switch through move that input's ratios toward the others, in up to 2 runs, and the scale is centred again in up to 3. The band leaves room for the extraction, which moves a ratio by about 1%.
-- Each trimmed candidate is folded again and its spread predicted again. One that no longer fits its kit neighbour's width is dropped, and so is one whose predicted spread has risen past the filter while another's has not. `make spread` measures the rest under mismatch and records the one to keep with the hash of its CDL. The step keeps that candidate and fails where its CDL no longer has the recorded hash.
+- Each trimmed candidate is folded again and its spread predicted again. One that no longer fits its kit neighbour's width is dropped. `make spread` measures under mismatch those whose predicted spread still lies below the filter, or all of them where none does, and records the one to keep with the hash of its CDL. Balance comes first, since the ratio window is the specification's. It takes, in turn, a candidate inside the band with no edge above the kit's, inside the window with none above, inside the band, and inside the window, each by least slowest ss edge, and otherwise the one nearest the window. The step keeps the recorded candidate and fails where its CDL no longer has the recorded hash.
 
 The balanced ratio is the rise to fall delay ratio of the mean currents, which Equation 3 centres. The nominal ratio leaves the spread term out and is what a nominal ngspice run should read. For a cell of several stages both are those of the whole arc furthest from 1. A flip-flop's arcs run from its clock along the stages that switch, in unit steps, after the active edge, so an output may rise and fall through different numbers of stages.
 
@@ -31,27 +31,27 @@ The predicted ratios are Algorithm 1's for the kept pair of lengths before its t
 
 | Cell | L N / P (um) | Predicted tt_0p30V_25C | Predicted ss_0p30V_25C | Before tt_0p30V_25C | Before ss_0p30V_25C | After tt_0p30V_25C | After ss_0p30V_25C | Runs | Area (um2) | Neighbour area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| zt_aoi21_1 | 0.2 / 0.2 | 1.949 | 1.010 | 1.347 to 2.089 | 0.877 to 1.755 | 1.347 to 2.089 | 0.877 to 1.755 | 3 | 9.07 | 9.07 |
+| zt_aoi21_1 | 0.13 / 0.13 | 0.908 | 0.823 | 0.710 to 1.149 | 0.629 to 1.317 | 0.826 to 1.188 | 0.809 to 1.168 | 8 | 9.07 | 9.07 |
 | zt_clkbuf_2 | 0.2 / 0.2 | 0.979 | 1.068 | 0.988 to 0.988 | 1.079 to 1.079 | 0.966 to 0.966 | 1.044 to 1.044 | 2 | 9.07 | 9.07 |
-| zt_dfrbp_1 | 0.2 / 0.3 | 1.466 | 1.381 | 1.328 to 1.413 | 1.212 to 1.444 | 1.256 to 1.338 | 1.089 to 1.295 | 3 | 48.99 | 52.62 |
+| zt_dfrbp_1 | 0.13 / 0.13 | 1.537 | 1.508 | 1.284 to 1.651 | 1.313 to 1.573 | 0.913 to 1.163 | 0.849 to 1.018 | 3 | 38.10 | 52.62 |
 | zt_inv_1 | 0.2 / 0.2 | 1.195 | 0.707 | 1.148 to 1.148 | 0.917 to 0.917 | 1.124 to 1.124 | 0.891 to 0.891 | 3 | 5.44 | 5.44 |
 | zt_inv_2 | 0.2 / 0.3 | 1.228 | 0.743 | 1.155 to 1.155 | 1.215 to 1.215 | 1.006 to 1.006 | 0.998 to 0.998 | 3 | 7.26 | 7.26 |
 | zt_mux2_1 | 0.2 / 0.3 | 0.904 | 0.707 | 0.751 to 0.898 | 0.792 to 0.901 | 0.824 to 1.014 | 0.924 to 1.170 | 3 | 18.14 | 18.14 |
 | zt_nand2_1 | 0.2 / 0.3 | 1.246 | 0.775 | 1.163 to 1.232 | 0.991 to 1.052 | 1.059 to 1.119 | 0.887 to 0.939 | 3 | 7.26 | 7.26 |
 | zt_nand3_1 | 0.2 / 0.2 | 1.154 | 0.863 | 1.128 to 1.195 | 0.970 to 1.041 | 1.036 to 1.102 | 0.896 to 0.967 | 3 | 9.07 | 9.07 |
 | zt_nor2_1 | 0.13 / 0.2 | 1.268 | 0.717 | 1.230 to 1.245 | 0.807 to 0.819 | 1.229 to 1.230 | 0.807 to 0.807 | 2 | 7.26 | 7.26 |
-| zt_oai21_1 | 0.2 / 0.2 | 1.234 | 0.751 | 1.159 to 1.634 | 0.811 to 1.180 | 1.027 to 1.470 | 0.681 to 1.000 | 2 | 9.07 | 9.07 |
+| zt_oai21_1 | 0.13 / 0.13 | 0.944 | 1.044 | 0.931 to 1.337 | 1.039 to 1.701 | 0.759 to 1.089 | 0.841 to 1.318 | 3 | 9.07 | 9.07 |
 | zt_xor2_1 | 0.2 / 0.2 | 1.949 | 1.010 | 1.059 to 2.050 | 0.938 to 1.822 | 0.740 to 2.000 | 0.573 to 1.794 | 3 | 14.52 | 14.52 |
 
-After the trim 6 of 11 cells lie inside the guard band and 7 inside the specification's window, on the CDL at both corners.
-These cells have no shortlisted candidate inside the band: zt_aoi21_1, zt_dfrbp_1, zt_nor2_1, zt_oai21_1, zt_xor2_1.
-These cells miss the window on the CDL: zt_aoi21_1, zt_dfrbp_1, zt_oai21_1, zt_xor2_1.
+After the trim 7 of 11 cells lie inside the guard band and 9 inside the specification's window, on the CDL at both corners.
+These cells have no shortlisted candidate inside the band: zt_aoi21_1, zt_nor2_1, zt_oai21_1, zt_xor2_1.
+These cells miss the window on the CDL: zt_oai21_1, zt_xor2_1.
 
-In zt_dfrbp_1 Q rises through 4 stages and falls through 3 and Q_N rises through 4 stages and falls through 3. The latches of zt_dfrbp_1 feed back, so the trim moves only its output stages. They end at MN16 0.3 um, MP16 1.24 um, MN17 0.3 um, MP17 1.24 um, and the range over both corners reaches 1.089 to 1.338.
+In zt_dfrbp_1 Q rises through 4 stages and falls through 3 and Q_N rises through 4 stages and falls through 3. The latches of zt_dfrbp_1 feed back, so the trim moves only its output stages. They end at MN16 0.3 um, MP16 1.24 um, MN17 0.3 um, MP17 1.24 um, and the range over both corners reaches 0.849 to 1.163.
 
-Before the trim these cells have a predicted ratio outside the specification's window: zt_aoi21_1, zt_clkbuf_2, zt_dfrbp_1, zt_inv_1, zt_inv_2, zt_mux2_1, zt_nand2_1, zt_nor2_1, zt_oai21_1, zt_xor2_1.
-These cells have a predicted ratio inside the window but within the prediction's tolerance of its edge: zt_nand3_1.
-In these cells Algorithm 1 leaves a stage at the least width of its stronger network, whose balance therefore leans away from zero: zt_aoi21_1 (Y), zt_mux2_1 (xn), zt_xor2_1 (nor_ab, X).
+Before the trim these cells have a predicted ratio outside the specification's window: zt_clkbuf_2, zt_dfrbp_1, zt_inv_1, zt_inv_2, zt_mux2_1, zt_nand2_1, zt_nor2_1, zt_xor2_1.
+These cells have a predicted ratio inside the window but within the prediction's tolerance of its edge: zt_aoi21_1, zt_nand3_1.
+In these cells Algorithm 1 leaves a stage at the least width of its stronger network, whose balance therefore leans away from zero: zt_dfrbp_1 (b, c, dn, iqn), zt_mux2_1 (xn), zt_xor2_1 (nor_ab, X).
 
 ## Ends of the range
 
@@ -59,12 +59,12 @@ The arc and side state of the least and greatest ratio after the trim, at each c
 
 | Cell | Corner | Least | Arc | Greatest | Arc |
 |---|---|---|---|---|---|
-| zt_aoi21_1 | tt_0p30V_25C | 1.347 | B1 to Y (A1=0, A2=0) | 2.089 | A1 to Y (A2=1, B1=0) |
-| zt_aoi21_1 | ss_0p30V_25C | 0.877 | B1 to Y (A1=0, A2=0) | 1.755 | A1 to Y (A2=1, B1=0) |
+| zt_aoi21_1 | tt_0p30V_25C | 0.826 | B1 to Y (A1=0, A2=0) | 1.188 | B1 to Y (A1=1, A2=0) |
+| zt_aoi21_1 | ss_0p30V_25C | 0.809 | B1 to Y (A1=0, A2=0) | 1.168 | B1 to Y (A1=1, A2=0) |
 | zt_clkbuf_2 | tt_0p30V_25C | 0.966 | A to X | 0.966 | A to X |
 | zt_clkbuf_2 | ss_0p30V_25C | 1.044 | A to X | 1.044 | A to X |
-| zt_dfrbp_1 | tt_0p30V_25C | 1.256 | CLK to Q_N (RESET_B=1) | 1.338 | CLK to Q (RESET_B=1) |
-| zt_dfrbp_1 | ss_0p30V_25C | 1.089 | CLK to Q_N (RESET_B=1) | 1.295 | CLK to Q (RESET_B=1) |
+| zt_dfrbp_1 | tt_0p30V_25C | 0.913 | CLK to Q_N (RESET_B=1) | 1.163 | CLK to Q (RESET_B=1) |
+| zt_dfrbp_1 | ss_0p30V_25C | 0.849 | CLK to Q_N (RESET_B=1) | 1.018 | CLK to Q (RESET_B=1) |
 | zt_inv_1 | tt_0p30V_25C | 1.124 | A to Y | 1.124 | A to Y |
 | zt_inv_1 | ss_0p30V_25C | 0.891 | A to Y | 0.891 | A to Y |
 | zt_inv_2 | tt_0p30V_25C | 1.006 | A to Y | 1.006 | A to Y |
@@ -77,8 +77,8 @@ The arc and side state of the least and greatest ratio after the trim, at each c
 | zt_nand3_1 | ss_0p30V_25C | 0.896 | C to Y (A=1, B=1) | 0.967 | A to Y (B=1, C=1) |
 | zt_nor2_1 | tt_0p30V_25C | 1.229 | B to Y (A=0) | 1.230 | A to Y (B=0) |
 | zt_nor2_1 | ss_0p30V_25C | 0.807 | B to Y (A=0) | 0.807 | A to Y (B=0) |
-| zt_oai21_1 | tt_0p30V_25C | 1.027 | B1 to Y (A1=1, A2=0) | 1.470 | B1 to Y (A1=1, A2=1) |
-| zt_oai21_1 | ss_0p30V_25C | 0.681 | B1 to Y (A1=1, A2=0) | 1.000 | B1 to Y (A1=1, A2=1) |
+| zt_oai21_1 | tt_0p30V_25C | 0.759 | B1 to Y (A1=1, A2=0) | 1.089 | B1 to Y (A1=1, A2=1) |
+| zt_oai21_1 | ss_0p30V_25C | 0.841 | A1 to Y (A2=0, B1=1) | 1.318 | B1 to Y (A1=1, A2=1) |
 | zt_xor2_1 | tt_0p30V_25C | 0.740 | A to X (B=0) | 2.000 | B to X (A=1) |
 | zt_xor2_1 | ss_0p30V_25C | 0.573 | A to X (B=0) | 1.794 | B to X (A=1) |
 
@@ -88,17 +88,17 @@ Every trimmed candidate with its range over both corners before and after its tr
 
 | Cell | L N / P (um) | Before | After | Runs | Moved | Slowest ss edge (ns) | Width (um) | Fits | Spread | In band | Kept |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| zt_aoi21_1 | 0.13 / 0.13 | 0.629 to 1.317 | 0.809 to 1.188 | 8 | MN2 | 2414.6 | 2.4 | yes | no | no | no |
+| zt_aoi21_1 | 0.13 / 0.13 | 0.629 to 1.317 | 0.809 to 1.188 | 8 | MN2 | 2414.6 | 2.4 | yes | no | no | yes |
 | zt_aoi21_1 | 0.13 / 0.2 | 0.469 to 1.537 | 0.609 to 1.599 | 6 | MN2 | 2165.1 | 2.4 | yes | no | no | no |
-| zt_aoi21_1 | 0.2 / 0.2 | 0.877 to 2.089 | 0.877 to 2.089 | 3 | none | 693.5 | 2.4 | yes | no | no | yes |
+| zt_aoi21_1 | 0.2 / 0.2 | 0.877 to 2.089 | 0.877 to 2.089 | 3 | none | 693.5 | 2.4 | yes | no | no | no |
 | zt_aoi21_1 | 0.2 / 0.13 | 1.457 to 3.336 | 1.457 to 3.336 | 3 | none | 1294.8 | 2.4 | yes | no | no | no |
 | zt_clkbuf_2 | 0.13 / 0.13 | 1.008 to 1.084 | 0.958 to 1.035 | 3 | none | 1430.6 | 2.4 | yes | yes | yes | no |
 | zt_clkbuf_2 | 0.13 / 0.2 | 1.018 to 1.177 | 0.929 to 1.086 | 3 | none | 1174.8 | 2.4 | yes | yes | yes | no |
 | zt_clkbuf_2 | 0.2 / 0.2 | 0.988 to 1.079 | 0.966 to 1.044 | 2 | none | 567.3 | 2.4 | yes | yes | yes | yes |
 | zt_dfrbp_1 | 0.2 / 0.13 | 1.255 to 1.414 | 1.255 to 1.414 | 1 | none | 2466.6 | 11.04 | yes | yes | no | no |
 | zt_dfrbp_1 | 0.2 / 0.2 | 1.222 to 1.405 | 1.117 to 1.343 | 3 | none | 1951.6 | 11.04 | yes | yes | no | no |
-| zt_dfrbp_1 | 0.2 / 0.3 | 1.212 to 1.444 | 1.089 to 1.338 | 3 | none | 1946.5 | 12.96 | yes | yes | no | yes |
-| zt_dfrbp_1 | 0.13 / 0.13 | 1.284 to 1.651 | 0.849 to 1.163 | 3 | none | 8960.8 | 10.08 | yes | no | yes | no |
+| zt_dfrbp_1 | 0.2 / 0.3 | 1.212 to 1.444 | 1.089 to 1.338 | 3 | none | 1946.5 | 12.96 | yes | yes | no | no |
+| zt_dfrbp_1 | 0.13 / 0.13 | 1.284 to 1.651 | 0.849 to 1.163 | 3 | none | 8960.8 | 10.08 | yes | no | yes | yes |
 | zt_dfrbp_1 | 0.13 / 0.2 | 1.224 to 1.827 | 0.761 to 1.235 | 3 | none | 7901.7 | 11.04 | yes | no | no | no |
 | zt_inv_1 | 0.2 / 0.2 | 0.917 to 1.148 | 0.891 to 1.124 | 3 | none | 363.0 | 1.44 | yes | yes | yes | yes |
 | zt_inv_1 | 0.2 / 0.3 | 0.902 to 1.215 | 0.864 to 1.176 | 3 | none | 368.8 | 1.44 | yes | yes | yes | no |
@@ -125,8 +125,8 @@ Every trimmed candidate with its range over both corners before and after its tr
 | zt_nor2_1 | 0.3 / 0.3 | 2.277 to 3.493 | 2.277 to 3.493 | 1 | none | 506.4 | 1.92 | yes | yes | no | no |
 | zt_nor2_1 | 0.3 / 0.2 | 2.634 to 3.630 | 2.634 to 3.630 | 1 | none | 567.0 | 1.92 | yes | yes | no | no |
 | zt_oai21_1 | 0.2 / 0.13 | 1.025 to 1.657 | 1.025 to 1.657 | 1 | none | 1127.4 | 2.4 | yes | no | no | no |
-| zt_oai21_1 | 0.13 / 0.13 | 0.931 to 1.701 | 0.759 to 1.318 | 3 | none | 2293.8 | 2.4 | yes | no | no | no |
-| zt_oai21_1 | 0.2 / 0.2 | 0.811 to 1.634 | 0.681 to 1.470 | 2 | none | 875.8 | 2.4 | yes | no | no | yes |
+| zt_oai21_1 | 0.13 / 0.13 | 0.931 to 1.701 | 0.759 to 1.318 | 3 | none | 2293.8 | 2.4 | yes | no | no | yes |
+| zt_oai21_1 | 0.2 / 0.2 | 0.811 to 1.634 | 0.681 to 1.470 | 2 | none | 875.8 | 2.4 | yes | no | no | no |
 | zt_oai21_1 | 0.13 / 0.2 | 0.487 to 1.151 | 0.487 to 1.151 | 3 | none | 2246.0 | 2.4 | yes | no | no | no |
 | zt_xor2_1 | 0.2 / 0.2 | 0.938 to 2.050 | 0.573 to 2.000 | 3 | none | 1156.3 | 3.84 | yes | yes | no | yes |
 
@@ -136,26 +136,26 @@ The sigma of ln(delay) of each edge is predicted from both networks and the inpu
 
 No candidate that fits is predicted below the filter for these cells, which are listed misses: zt_aoi21_1, zt_nand3_1, zt_oai21_1.
 
-The kept sizes of these cells are predicted above the filter after their trim, since every trimmed candidate rose past it: zt_inv_2.
+The kept sizes of these cells are predicted above the filter after their trim, since every trimmed candidate rose past it: zt_dfrbp_1, zt_inv_2.
 
 | Cell | Arc | Edge | Predicted | Monte Carlo | Prediction error | Kit |
 |---|---|---|---|---|---|---|
-| zt_aoi21_1 | A1 to Y (A2=1, B1=0) | rise | 0.061 | 0.056 ± 0.004 (100) | +8.2% | 0.082 |
-| zt_aoi21_1 | A1 to Y (A2=1, B1=0) | fall | 0.130 | 0.133 ± 0.009 (100) | -2.3% | 0.254 |
-| zt_aoi21_1 | A2 to Y (A1=1, B1=0) | rise | 0.060 | 0.053 ± 0.003 (100) | +12.7% | 0.081 |
-| zt_aoi21_1 | A2 to Y (A1=1, B1=0) | fall | 0.127 | 0.126 ± 0.007 (100) | +0.6% | 0.251 |
-| zt_aoi21_1 | B1 to Y (A1=0, A2=0) | rise | 0.039 | not run |  | 0.072 |
-| zt_aoi21_1 | B1 to Y (A1=0, A2=0) | fall | 0.273 | not run |  | 0.292 |
-| zt_aoi21_1 | B1 to Y (A1=0, A2=1) | rise | 0.065 | not run |  | 0.081 |
-| zt_aoi21_1 | B1 to Y (A1=0, A2=1) | fall | 0.273 | not run |  | 0.279 |
-| zt_aoi21_1 | B1 to Y (A1=1, A2=0) | rise | 0.065 | 0.069 ± 0.004 (100) | -5.7% | 0.079 |
-| zt_aoi21_1 | B1 to Y (A1=1, A2=0) | fall | 0.273 | 0.273 ± 0.020 (100) | +0.2% | 0.270 |
+| zt_aoi21_1 | A1 to Y (A2=1, B1=0) | rise | 0.129 | 0.124 ± 0.009 (100) | +4.0% | 0.082 |
+| zt_aoi21_1 | A1 to Y (A2=1, B1=0) | fall | 0.222 | 0.240 ± 0.016 (100) | -7.3% | 0.254 |
+| zt_aoi21_1 | A2 to Y (A1=1, B1=0) | rise | 0.127 | 0.117 ± 0.007 (100) | +8.9% | 0.081 |
+| zt_aoi21_1 | A2 to Y (A1=1, B1=0) | fall | 0.221 | 0.227 ± 0.013 (100) | -2.5% | 0.251 |
+| zt_aoi21_1 | B1 to Y (A1=0, A2=0) | rise | 0.088 | not run |  | 0.072 |
+| zt_aoi21_1 | B1 to Y (A1=0, A2=0) | fall | 0.341 | not run |  | 0.292 |
+| zt_aoi21_1 | B1 to Y (A1=0, A2=1) | rise | 0.131 | not run |  | 0.081 |
+| zt_aoi21_1 | B1 to Y (A1=0, A2=1) | fall | 0.341 | not run |  | 0.279 |
+| zt_aoi21_1 | B1 to Y (A1=1, A2=0) | rise | 0.131 | 0.141 ± 0.009 (100) | -7.2% | 0.079 |
+| zt_aoi21_1 | B1 to Y (A1=1, A2=0) | fall | 0.341 | 0.421 ± 0.028 (100) | -19.1% | 0.270 |
 | zt_clkbuf_2 | A to X | rise | 0.105 | 0.148 ± 0.009 (100) | -28.9% | 0.249 |
 | zt_clkbuf_2 | A to X | fall | 0.065 | 0.071 ± 0.005 (100) | -8.3% | 0.104 |
-| zt_dfrbp_1 | CLK to Q (RESET_B=1) | rise | 0.047 | 0.069 ± 0.005 (100) | -31.6% | 0.147 |
-| zt_dfrbp_1 | CLK to Q (RESET_B=1) | fall | 0.081 | 0.126 ± 0.011 (100) | -35.8% | 0.140 |
-| zt_dfrbp_1 | CLK to Q_N (RESET_B=1) | rise | 0.041 | 0.070 ± 0.005 (100) | -42.0% | 0.151 |
-| zt_dfrbp_1 | CLK to Q_N (RESET_B=1) | fall | 0.080 | 0.127 ± 0.008 (100) | -36.8% | 0.155 |
+| zt_dfrbp_1 | CLK to Q (RESET_B=1) | rise | 0.072 | not run |  | 0.147 |
+| zt_dfrbp_1 | CLK to Q (RESET_B=1) | fall | 0.229 | not run |  | 0.140 |
+| zt_dfrbp_1 | CLK to Q_N (RESET_B=1) | rise | 0.070 | not run |  | 0.151 |
+| zt_dfrbp_1 | CLK to Q_N (RESET_B=1) | fall | 0.207 | not run |  | 0.155 |
 | zt_inv_1 | A to Y | rise | 0.063 | 0.057 ± 0.004 (100) | +10.0% | 0.072 |
 | zt_inv_1 | A to Y | fall | 0.227 | 0.195 ± 0.013 (100) | +16.9% | 0.279 |
 | zt_inv_2 | A to Y | rise | 0.033 | 0.025 ± 0.002 (100) | +31.3% | 0.037 |
@@ -186,16 +186,16 @@ The kept sizes of these cells are predicted above the filter after their trim, s
 | zt_nor2_1 | A to Y (B=0) | fall | 0.200 | 0.216 ± 0.014 (100) | -7.5% | 0.296 |
 | zt_nor2_1 | B to Y (A=0) | rise | 0.067 | 0.066 ± 0.004 (100) | +1.7% | 0.078 |
 | zt_nor2_1 | B to Y (A=0) | fall | 0.199 | 0.238 ± 0.017 (100) | -16.5% | 0.286 |
-| zt_oai21_1 | A1 to Y (A2=0, B1=1) | rise | 0.063 | 0.059 ± 0.005 (100) | +6.9% | 0.076 |
-| zt_oai21_1 | A1 to Y (A2=0, B1=1) | fall | 0.234 | 0.239 ± 0.016 (100) | -1.9% | 0.209 |
-| zt_oai21_1 | A2 to Y (A1=0, B1=1) | rise | 0.064 | 0.074 ± 0.005 (100) | -14.0% | 0.078 |
-| zt_oai21_1 | A2 to Y (A1=0, B1=1) | fall | 0.235 | 0.237 ± 0.013 (100) | -0.8% | 0.225 |
-| zt_oai21_1 | B1 to Y (A1=0, A2=1) | rise | 0.121 | not run |  | 0.070 |
-| zt_oai21_1 | B1 to Y (A1=0, A2=1) | fall | 0.251 | not run |  | 0.223 |
-| zt_oai21_1 | B1 to Y (A1=1, A2=0) | rise | 0.121 | 0.135 ± 0.009 (100) | -10.7% | 0.070 |
-| zt_oai21_1 | B1 to Y (A1=1, A2=0) | fall | 0.251 | 0.274 ± 0.015 (100) | -8.3% | 0.243 |
-| zt_oai21_1 | B1 to Y (A1=1, A2=1) | rise | 0.121 | not run |  | 0.074 |
-| zt_oai21_1 | B1 to Y (A1=1, A2=1) | fall | 0.164 | not run |  | 0.182 |
+| zt_oai21_1 | A1 to Y (A2=0, B1=1) | rise | 0.111 | 0.112 ± 0.009 (100) | -0.5% | 0.076 |
+| zt_oai21_1 | A1 to Y (A2=0, B1=1) | fall | 0.218 | 0.226 ± 0.015 (100) | -3.6% | 0.209 |
+| zt_oai21_1 | A2 to Y (A1=0, B1=1) | rise | 0.112 | 0.132 ± 0.009 (100) | -15.0% | 0.078 |
+| zt_oai21_1 | A2 to Y (A1=0, B1=1) | fall | 0.218 | 0.225 ± 0.012 (100) | -2.9% | 0.225 |
+| zt_oai21_1 | B1 to Y (A1=0, A2=1) | rise | 0.190 | not run |  | 0.070 |
+| zt_oai21_1 | B1 to Y (A1=0, A2=1) | fall | 0.222 | not run |  | 0.223 |
+| zt_oai21_1 | B1 to Y (A1=1, A2=0) | rise | 0.190 | 0.228 ± 0.014 (100) | -16.8% | 0.070 |
+| zt_oai21_1 | B1 to Y (A1=1, A2=0) | fall | 0.222 | 0.258 ± 0.015 (100) | -14.1% | 0.243 |
+| zt_oai21_1 | B1 to Y (A1=1, A2=1) | rise | 0.190 | not run |  | 0.074 |
+| zt_oai21_1 | B1 to Y (A1=1, A2=1) | fall | 0.153 | not run |  | 0.182 |
 | zt_xor2_1 | A to X (B=0) | rise | 0.083 | 0.068 ± 0.005 (100) | +22.9% | 0.216 |
 | zt_xor2_1 | A to X (B=0) | fall | 0.103 | 0.097 ± 0.008 (100) | +6.0% | 0.148 |
 | zt_xor2_1 | A to X (B=1) | rise | 0.050 | not run |  | 0.073 |
@@ -209,17 +209,17 @@ The kept sizes of these cells are predicted above the filter after their trim, s
 
 | Cell | Stage | Drive | Algorithm 1 N (um) | Trimmed N (um) | Algorithm 1 P (um) | Trimmed P (um) |
 |---|---|---|---|---|---|---|
-| zt_aoi21_1 | Y | 1 | MN0 0.73 MN1 0.93 MN2 0.3 | MN0 0.73 MN1 0.93 MN2 0.3 | MP2 1.18 MP0 1.24 MP1 1.24 | MP2 1.18 MP0 1.24 MP1 1.24 |
+| zt_aoi21_1 | Y | 1 | MN0 0.72 MN1 0.94 MN2 0.33 | MN0 0.72 MN1 0.94 MN2 0.45 | MP2 0.46 MP0 0.51 MP1 0.51 | MP2 0.54 MP0 0.6 MP1 0.6 |
 | zt_clkbuf_2 | an | 1 | MN0 0.4 | MN0 0.41 | MP0 1.24 | MP0 1.23 |
 | zt_clkbuf_2 | X | 2 | MN1 0.72 | MN1 0.7 | MP1 2.48 | MP1 2.48 |
-| zt_dfrbp_1 | a | 1 | MN0 0.75 MN1 0.96 | MN0 0.75 MN1 0.96 | MP0 1.2 MP1 1.2 | MP0 1.2 MP1 1.2 |
-| zt_dfrbp_1 | b | 1 | MN2 0.75 MN3 0.96 MN4 0.96 | MN2 0.75 MN3 0.96 MN4 0.96 | MP2 0.75 MP3 0.75 MP4 0.75 | MP2 0.75 MP3 0.75 MP4 0.75 |
-| zt_dfrbp_1 | c | 1 | MN5 0.75 MN6 0.96 MN7 0.96 | MN5 0.75 MN6 0.96 MN7 0.96 | MP5 0.75 MP6 0.75 MP7 0.75 | MP5 0.75 MP6 0.75 MP7 0.75 |
-| zt_dfrbp_1 | dn | 1 | MN8 0.75 MN9 0.96 MN10 0.96 | MN8 0.75 MN9 0.96 MN10 0.96 | MP8 0.75 MP9 0.75 MP10 0.75 | MP8 0.75 MP9 0.75 MP10 0.75 |
-| zt_dfrbp_1 | iq | 1 | MN11 0.75 MN12 0.96 | MN11 0.75 MN12 0.96 | MP11 1.2 MP12 1.2 | MP11 1.2 MP12 1.2 |
-| zt_dfrbp_1 | iqn | 1 | MN13 0.75 MN14 0.96 MN15 0.96 | MN13 0.75 MN14 0.96 MN15 0.96 | MP13 0.75 MP14 0.75 MP15 0.75 | MP13 0.75 MP14 0.75 MP15 0.75 |
-| zt_dfrbp_1 | Q | 1 | MN16 0.43 | MN16 0.3 | MP16 1.24 | MP16 1.24 |
-| zt_dfrbp_1 | Q_N | 1 | MN17 0.43 | MN17 0.3 | MP17 1.24 | MP17 1.24 |
+| zt_dfrbp_1 | a | 1 | MN0 0.73 MN1 0.96 | MN0 0.73 MN1 0.96 | MP0 0.34 MP1 0.34 | MP0 0.34 MP1 0.34 |
+| zt_dfrbp_1 | b | 1 | MN2 0.73 MN3 0.96 MN4 0.96 | MN2 0.73 MN3 0.96 MN4 0.96 | MP2 0.3 MP3 0.3 MP4 0.3 | MP2 0.3 MP3 0.3 MP4 0.3 |
+| zt_dfrbp_1 | c | 1 | MN5 0.73 MN6 0.96 MN7 0.96 | MN5 0.73 MN6 0.96 MN7 0.96 | MP5 0.3 MP6 0.3 MP7 0.3 | MP5 0.3 MP6 0.3 MP7 0.3 |
+| zt_dfrbp_1 | dn | 1 | MN8 0.73 MN9 0.96 MN10 0.96 | MN8 0.73 MN9 0.96 MN10 0.96 | MP8 0.3 MP9 0.3 MP10 0.3 | MP8 0.3 MP9 0.3 MP10 0.3 |
+| zt_dfrbp_1 | iq | 1 | MN11 0.73 MN12 0.96 | MN11 0.73 MN12 0.96 | MP11 0.34 MP12 0.34 | MP11 0.34 MP12 0.34 |
+| zt_dfrbp_1 | iqn | 1 | MN13 0.73 MN14 0.96 MN15 0.96 | MN13 0.73 MN14 0.96 MN15 0.96 | MP13 0.3 MP14 0.3 MP15 0.3 | MP13 0.3 MP14 0.3 MP15 0.3 |
+| zt_dfrbp_1 | Q | 1 | MN16 0.96 | MN16 0.3 | MP16 0.77 | MP16 1.24 |
+| zt_dfrbp_1 | Q_N | 1 | MN17 0.96 | MN17 0.3 | MP17 0.77 | MP17 1.24 |
 | zt_inv_1 | Y | 1 | MN0 0.4 | MN0 0.38 | MP0 1.24 | MP0 1.24 |
 | zt_inv_2 | Y | 2 | MN0 0.76 | MN0 0.58 | MP0 2.48 | MP0 2.48 |
 | zt_mux2_1 | sn | 1 | MN0 0.43 | MN0 0.75 | MP0 1.24 | MP0 1.24 |
@@ -228,6 +228,6 @@ The kept sizes of these cells are predicted above the filter after their trim, s
 | zt_nand2_1 | Y | 1 | MN0 0.75 MN1 0.96 | MN0 0.69 MN1 0.87 | MP0 1.2 MP1 1.2 | MP0 1.24 MP1 1.24 |
 | zt_nand3_1 | Y | 1 | MN0 0.75 MN1 0.96 MN2 0.96 | MN0 0.75 MN1 0.96 MN2 0.96 | MP0 0.82 MP1 0.82 MP2 0.82 | MP0 0.91 MP1 0.91 MP2 0.91 |
 | zt_nor2_1 | Y | 1 | MN0 0.96 MN1 0.96 | MN0 0.95 MN1 0.96 | MP1 1.08 MP0 1.13 | MP1 1.08 MP0 1.13 |
-| zt_oai21_1 | Y | 1 | MN2 0.4 MN0 0.5 MN1 0.5 | MN2 0.35 MN0 0.43 MN1 0.43 | MP1 1.18 MP0 1.24 MP2 0.56 | MP1 1.18 MP0 1.24 MP2 0.56 |
+| zt_oai21_1 | Y | 1 | MN2 0.73 MN0 0.96 MN1 0.96 | MN2 0.73 MN0 0.96 MN1 0.96 | MP1 0.56 MP0 0.63 MP2 0.3 | MP1 0.67 MP0 0.75 MP2 0.35 |
 | zt_xor2_1 | nor_ab | 1 | MN0 0.3 MN1 0.3 | MN0 0.96 MN1 0.96 | MP1 1.18 MP0 1.24 | MP1 1.03 MP0 1.08 |
 | zt_xor2_1 | X | 1 | MN3 0.73 MN2 0.93 MN4 0.3 | MN3 0.73 MN2 0.93 MN4 0.3 | MP4 1.18 MP2 1.24 MP3 1.24 | MP4 1.18 MP2 1.24 MP3 1.24 |
