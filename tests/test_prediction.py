@@ -222,8 +222,15 @@ def test_two_lengths_for_one_type_fail(described):
         prediction.netlist_sizes(described["zt_nand2_1"], lines, "zt_nand2_1.cdl")
 
 
+@pytest.mark.parametrize("multiplier", ["m=1", "m=1.0"])
+def test_a_multiplier_of_one_is_read(described, multiplier):
+    lines = [line + f" {multiplier}" if line.startswith("XMN0") else line for line in cdl_lines("zt_inv_1")]
+    assert prediction.netlist_sizes(described["zt_inv_1"], lines, "zt_inv_1.cdl")[0]["MN0"] == 38
+
+
 @pytest.mark.parametrize("old, new, message", [
     pytest.param("l=0.2u ", "", "MN0 has no w or l", id="no-length"),
+    pytest.param("ng=1", "ng=1 m=2", "MN0 has m=2", id="multiplier"),
     pytest.param("w=0.38u", "w=0.385u", "'0.385u' is not a whole number", id="width-off-grid"),
 ])
 def test_a_device_with_a_bad_size_fails(described, old, new, message):

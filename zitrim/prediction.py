@@ -98,6 +98,9 @@ def netlist_sizes(cell, lines, where, by_gate=False):
         values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
         if "w" not in values or "l" not in values:
             raise StepError(f"{where}: {fields[0]} has no w or l")
+        if values.get("m", "1") not in ("1", "1.0"):
+            raise StepError(f"{where}: {fields[0]} has m={values['m']}, and the prediction reads one device "
+                            "for each name")
         found[fields[0][1:]] = (kind, fields[2], value_of(values["w"], where), value_of(values["l"], where))
     widths, lengths = {}, {}
     for device in cell.devices:

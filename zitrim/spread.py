@@ -52,11 +52,17 @@ def spice_lines(text, where):
     """ngspice lines of one subcircuit from a CDL or extracted netlist.
 
     The kit's devices are subcircuits, so a CDL device line takes the X prefix in front of its name.
+    A continuation line is joined to the line it continues.
     """
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise StepError(f"{where} begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
             continue
         if line[0] in "Mm":
             line = "X" + line
