@@ -91,12 +91,12 @@ spread: build/fit/done
 	$(ZITRIM) spread calibrate --jobs $(JOBS)
 	$(ZITRIM) spread fit
 	$(ZITRIM) spread choose --jobs $(JOBS)
-	cp build/spread/spread.toml models/spread.toml
+	cp build/spread/spread.toml studies/spread.toml
 	$(MAKE) library
 	$(MAKE) views
 	$(ZITRIM) spread study --drawn $(DRAWN) --jobs $(JOBS)
 	$(ZITRIM) spread report --drawn $(DRAWN)
-	cp build/spread/spread.toml models/spread.toml
+	cp build/spread/spread.toml studies/spread.toml
 	cp build/doc/spread.md doc/spread.md
 
 clean:

@@ -129,7 +129,7 @@ These are the findings of *Design review of the plan*, section "Review of the ch
      - CI rebuilds the cells but not the spread study, so a halved N gate would still be timed with the old factor.
      - medium
      - Each spread figure is stored with a hash of the netlist it was measured on, and a check fails when a rebuilt netlist no longer matches.
-     - models/spread.toml keeps the hash of every netlist that a figure came from. Reading it fails when a committed CDL, an extracted netlist or the kit's CDL has changed since (tests/test_spread_study.py), and the library tests read it against the netlists that CI has just built. Not built yet: the block's slack check, which is to read it the same way.
+     - studies/spread.toml keeps the hash of every netlist that a figure came from. Reading it fails when a committed CDL, an extracted netlist or the kit's CDL has changed since (tests/test_spread_study.py), and the library tests read it against the netlists that CI has just built. Not built yet: the block's slack check, which is to read it the same way.
 
 Findings on the trim and the spread filter
 ------------------------------------------

@@ -426,7 +426,7 @@ def calibration_netlists(cells, found):
 
 # RECORD
 
-RECORD = Path("models/spread.toml")
+RECORD = Path("studies/spread.toml")
 MARGIN = 0.9
 EDGES = ("rise", "fall")
 TERMS = ("lone", "stack", "ramped", "opposing", "behind")

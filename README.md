@@ -20,7 +20,7 @@ Both commands run from the repository's root on a fresh machine of the project's
 
 Studies that CI does not rebuild have targets of their own. `make review-cases` runs the decks in benches/review/ on the kit's cells and prints the tables that doc/design_review.rst quotes. `make fit-seeds` replays the fit's acceptance splits with three seed bases against the committed models and writes doc/fit_seeds.md. `make fold-speed` times the reduced and the exhaustive folding search side by side on the generated width sets of tests/cases/folding, with the bounds of the committed template, and writes doc/folding_speed.md. It needs no build, and its times change from run to run, so the note names the commit, date, Python and processor of its run. The library's fold heights are in doc/folding.md, which `zitrim fold` writes in `make library`.
 
-`make spread` measures the delay spread of every cell and of its kit neighbour under the kit's mismatch models, 400 samples a netlist. The run that doc/spread.md names took 121 minutes on 8 cores, of which the kit neighbours took 44, the trimmed shortlists 17 and our committed netlists 39. It fits the spread prediction that the sizing filters on, runs the trimmed shortlist of every cell under mismatch, records each cell's chosen sizes with the hash of their CDL, rebuilds the library on that choice, and then measures our committed CDL, the extracted netlists of the drawn cells and their kit neighbours. It writes models/spread.toml and doc/spread.md. `zitrim size` reads models/spread.toml in `make library`, keeps the recorded choice of each cell, and fails when the CDL it would write no longer has the recorded hash, so a change that moves a cell's sizes needs a new `make spread`.
+`make spread` measures the delay spread of every cell and of its kit neighbour under the kit's mismatch models, 400 samples a netlist. The run that doc/spread.md names took 121 minutes on 8 cores, of which the kit neighbours took 44, the trimmed shortlists 17 and our committed netlists 39. It fits the spread prediction that the sizing filters on, runs the trimmed shortlist of every cell under mismatch, records each cell's chosen sizes with the hash of their CDL, rebuilds the library on that choice, and then measures our committed CDL, the extracted netlists of the drawn cells and their kit neighbours. It writes studies/spread.toml and doc/spread.md. `zitrim size` reads studies/spread.toml in `make library`, keeps the recorded choice of each cell, and fails when the CDL it would write no longer has the recorded hash, so a change that moves a cell's sizes needs a new `make spread`.
 
 ## Tools
 
@@ -45,7 +45,8 @@ The kit is ihp-sg13g2 under PDK_ROOT (default /opt/pdk). ngspice runs with PDK=i
 |---|---|
 | zitrim/ | the package: one module for each step of `zitrim`, PCells in zitrim/pcells |
 | cells/ | one description for each cell, and the committed template |
-| models/ | the fitted current, stack and parallel models of each corner, copied from build/ by `make views`, and the record of the spread study, which `make spread` writes |
+| models/ | the fitted current, stack and parallel models of each corner, copied from build/ by `make views` |
+| studies/ | the record of the spread study, which `make spread` writes and CI only reads. It stays out of models/, since sign-off pairs every file there with a copy that CI has just built |
 | cdl/, lef/, lib/, verilog/ | committed views, copied from build/ by `make views` |
 | benches/ | the ratio benches that sign-off runs, and the decks of the review cases |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
