@@ -139,9 +139,7 @@ def monte_carlo_choice(trimmed, measured, kit_figures, window):
     candidate that Monte Carlo did not measure, since its predicted spread rose past the filter,
     counts as above.
     """
-    fitting = [entry for entry in trimmed if entry.fits]
-    if not fitting:
-        raise StepError("no trimmed candidate folds to the kit neighbour's width")
+    fitting = trim.fitting(trimmed)
 
     def holds(entry):
         return id(entry) in measured and spread.FAIL not in decided(measured[id(entry)], kit_figures).values()
@@ -156,8 +154,8 @@ def monte_carlo_choice(trimmed, measured, kit_figures, window):
                  in_band, in_window):
         group = [entry for entry in fitting if test(entry)]
         if group:
-            return min(group, key=lambda entry: entry.trim.best.reading.slowest(trim.SLOW))
-    return min(fitting, key=lambda entry: entry.trim.best.reading.worst())
+            return trim.fastest(group)
+    return trim.nearest(fitting)
 
 
 def choose_stage(args, cells, reference, found, kit_figures):

@@ -295,10 +295,25 @@ def eligible(trimmed):
 
     Where no candidate keeps its spread, those that fold are eligible, and the cell is a listed miss.
     """
-    fitting = [entry for entry in trimmed if entry.fits]
-    if not fitting:
+    found = fitting(trimmed)
+    return [entry for entry in found if entry.spread] or found
+
+
+def fitting(trimmed):
+    """The trimmed candidates that still fold to the kit neighbour's width."""
+    found = [entry for entry in trimmed if entry.fits]
+    if not found:
         raise StepError("no trimmed candidate folds to the kit neighbour's width")
-    return [entry for entry in fitting if entry.spread] or fitting
+    return found
+
+
+def fastest(entries):
+    return min(entries, key=lambda entry: entry.trim.best.reading.slowest(SLOW))
+
+
+def nearest(entries):
+    """The candidate whose ratio furthest from 1 lies nearest it."""
+    return min(entries, key=lambda entry: entry.trim.best.reading.worst())
 
 
 def choose(trimmed):
@@ -307,9 +322,7 @@ def choose(trimmed):
     A candidate whose trimmed widths no longer fold to the kit neighbour's width is dropped, and so
     is one whose predicted spread has risen past the filter while another's has not.
     """
-    fitting = eligible(trimmed)
-    inside_band = [entry for entry in fitting if entry.trim.best.reading.inside()]
-    if inside_band:
-        return min(inside_band, key=lambda entry: entry.trim.best.reading.slowest(SLOW))
-    return min(fitting, key=lambda entry: entry.trim.best.reading.worst())
+    found = eligible(trimmed)
+    inside_band = [entry for entry in found if entry.trim.best.reading.inside()]
+    return fastest(inside_band) if inside_band else nearest(found)
 
