@@ -1104,7 +1104,8 @@ def spread_lines(documents):
              f"describes. The fit takes {fit['points']} edges, with an rms relative error of "
              f"{fit['rms_error']:.1%} and a worst of {fit['worst_error']:+.1%}. Below, the kept sizes of each "
              "cell are predicted on every edge, beside the kit neighbour's Monte Carlo and the Monte Carlo of "
-             "the same CDL that `make spread` ran on the slowest side state of each arc.", ""]
+             "the same CDL that `make spread` ran on the slowest side state of each arc. The fit and every Monte Carlo "
+             "figure come from the run of `make spread` that doc/spread.md names.", ""]
     missed = [document["cell"] for document in documents if not document["spread"]["filtered"]]
     risen = [document["cell"] for document in documents
              if document["spread"]["filtered"] and not document["spread"]["holds"]]

@@ -132,7 +132,7 @@ Every trimmed candidate with its range over both corners before and after its tr
 
 ## Spread
 
-The sigma of ln(delay) of each edge is predicted from both networks and the input's ramp, with coefficients fitted on Monte Carlo of the calibrating sizes and the kit neighbours, as doc/spread.md describes. The fit takes 98 edges, with an rms relative error of 11.6% and a worst of -42.1%. Below, the kept sizes of each cell are predicted on every edge, beside the kit neighbour's Monte Carlo and the Monte Carlo of the same CDL that `make spread` ran on the slowest side state of each arc.
+The sigma of ln(delay) of each edge is predicted from both networks and the input's ramp, with coefficients fitted on Monte Carlo of the calibrating sizes and the kit neighbours, as doc/spread.md describes. The fit takes 98 edges, with an rms relative error of 11.6% and a worst of -42.1%. Below, the kept sizes of each cell are predicted on every edge, beside the kit neighbour's Monte Carlo and the Monte Carlo of the same CDL that `make spread` ran on the slowest side state of each arc. The fit and every Monte Carlo figure come from the run of `make spread` that doc/spread.md names.
 
 No candidate that fits is predicted below the filter for these cells, which are listed misses: zt_aoi21_1, zt_nand3_1, zt_oai21_1.
 
