@@ -25,8 +25,8 @@ The indices are chosen for each corner from a calibration run of zt_inv_1. The s
 
 | Corner | Input slew (ns) | Load (pF) |
 |---|---|---|
-| tt_0p30V_25C | 16.3 to 133 | 0.00231 to 0.0234 |
-| ss_0p30V_25C | 168 to 1230 | 0.00226 to 0.0231 |
+| tt_0p30V_25C | 15.9 to 113 | 0.00267 to 0.0263 |
+| ss_0p30V_25C | 100 to 1210 | 0.0026 to 0.0258 |
 
 These come from the committed libraries, which `make library` wrote from the sources of the commit that added them.
 
@@ -46,21 +46,23 @@ Liberty and Verilog read the same operators with different precedence. Liberty b
 
 ## Rise to fall ratio
 
-`benches/ratio_zt_inv_1.sp` drives zt_inv_1 from a zt_inv_1, which a third zt_inv_1 shapes, and loads it with four zt_inv_1. Sign-off runs it on the extracted netlists at both corners. The deck prints the rise and fall delay of each arc, named by its pins and, for a cell with side states, by the state. `python3 -m zitrim.ratio benches/ratio_zt_inv_1.sp` pairs rise and fall of the same name and prints the least and greatest ratio at full precision, so that a ratio just past a limit is never printed on it. It reads the delay measures from the deck and fails when one of them is missing from the log or when the log holds any ngspice error, a failed measure among them. Sign-off itself voids a run on a failed measure only when another line uses it, so without this an arc whose measures both failed would drop out of the ratio unseen. The figures below are from `signoff sim signoff/zitrim.toml ratio_zt_inv_1` on the library that `make library` built from this commit.
+`benches/ratio_zt_inv_1.sp` drives zt_inv_1 from a zt_inv_1, which a third zt_inv_1 shapes, and loads it with four zt_inv_1. Sign-off runs it on the extracted netlists at both corners. The deck prints the rise and fall delay of each arc, named by its pins and, for a cell with side states, by the state. `python3 -m zitrim.ratio benches/ratio_zt_inv_1.sp` pairs rise and fall of the same name and prints the least and greatest ratio at full precision, so that a ratio just past a limit is never printed on it. It reads the delay measures from the deck and fails when one of them is missing from the log or when the log holds any ngspice error, a failed measure among them. Sign-off itself voids a run on a failed measure only when another line uses it, so without this an arc whose measures both failed would drop out of the ratio unseen. The figures below are from the ratio bench of `signoff run signoff/zitrim.toml` in `.ci/run` on a fresh clone at 1836c66, whose extracted netlist and libraries are the ones committed here.
 
 | Corner | Rise delay (ns) | Fall delay (ns) | Ratio | Input slew, rise and fall (ns) |
 |---|---|---|---|---|
-| tt_0p30V_25C | 44.77 | 45.28 | 0.9888 | 16.6, 17.7 |
-| ss_0p30V_25C | 465.0 | 469.8 | 0.9898 | 172.7, 185.8 |
+| tt_0p30V_25C | 48.54 | 43.34 | 1.1199 | 16.94, 16.39 |
+| ss_0p30V_25C | 311.4 | 348.4 | 0.8939 | 103.1, 141.8 |
 
 ## Known offsets
 
-The Liberty tables predict a slower fanout of four than the bench measures. Interpolated bilinearly at the bench's input slew and at four times the pin capacitance, the tables that `make library` built from this commit give at tt 49.1 ns (rise) and 50.7 ns (fall), and at ss 508.3 ns and 525.5 ns, 9 to 12% above the bench. Charge over swing counts the charge that the load inverters draw through their gate to drain capacitance after the edge has passed its 50% point, and that charge does little to slow the edge. Timing of the block on these tables is therefore pessimistic for setup and optimistic for hold by about that much on short nets.
+For the single stage of the ratio bench, the Liberty tables predict a slower fanout of four than the bench measures. We read the committed tables bilinearly at four times the pin capacitance, with each output edge at the bench's slew of the input edge that causes it. At tt they give 53.3 ns (rise) and 48.2 ns (fall), 10% and 11% above the bench, and at ss 318.1 ns and 408.8 ns, 2% and 17% above. Charge over swing counts the charge that the load inverters draw through their gate to drain capacitance after the edge has passed its 50% point, and that charge does little to slow the edge.
 
-The falling output of zt_inv_1 has a small negative internal energy at many points, down to -1.6e-5 pJ in the tt table against about 1.9e-4 pJ on the rise. The input's rising edge pushes charge back into the supply through the pmos gate to source capacitance while the output falls. The sum of rise and fall, which sign-off compares with ngspice, is positive.
+This excess does not carry over to a path. The tables are taken with straight ramps, and the edge of a sub-threshold inverter has a long tail outside its 20% to 80% span, so a stage that another cell drives switches later than a ramp of the same slew would make it. The tables therefore hold for a stage driven by a ramp but read fast in a chain of cells, as the review runs of *zitrim architecture*, section "Timing in a path", found on zt_inv_1 chains. Setup checks on these tables are optimistic and hold checks pessimistic. The project has no chain bench of its own yet, so we give no figure for the error here, and the pending row `block:timer:critical_path` keeps it open.
+
+The falling output of zt_inv_1 has a small negative internal energy at every point of both tables. The committed tt table holds -2.39e-5 to -4.07e-5 pJ on the fall against 2.07e-4 to 2.26e-4 pJ on the rise. The input's rising edge pushes charge back into the supply through the pmos gate to source capacitance while the output falls. The sum of rise and fall, which sign-off compares with ngspice, is positive.
 
 ## Checks of our own
 
-Sign-off repeats the delays, slews, capacitances, leakage and energies with its own ngspice runs. Besides that, `make library-tests` runs a deck of its own on the extracted zt_inv_1 at the tt point where rise and fall differ most, and holds both delays to 2% and to the right edge. On the library of this commit that point is the largest slew and the smallest load, where the table gives 94.22 ns (rise) and 100.13 ns (fall) and the deck 94.39 ns and 100.26 ns. The unit tests hold the specify delays to the table entries at the stated point, the energy of one point to a hand calculation, and the ratio pickers to unequal values in both orders.
+Sign-off repeats the delays, slews, capacitances, leakage and energies with its own ngspice runs. Besides that, `make library-tests` runs a deck of its own on the extracted zt_inv_1 at the tt point where rise and fall differ most, and holds both delays to 2% and to the right edge. On the committed library that point is the smallest slew and the largest load (15.9 ns and 0.0263 pF), where the table gives 102.63 ns (rise) and 90.97 ns (fall) and the same deck, run on the extracted netlist that `.ci/run` built at 1836c66, gives 102.80 ns and 91.13 ns. The unit tests hold the specify delays to the table entries at the stated point, the energy of one point to a hand calculation, and the ratio pickers to unequal values in both orders.
 
 The step parses each library it has made before it writes anything, and fails when an index of a timing or power table runs past the input's `max_transition` or the output's `max_capacitance`. Both limits are the last index of the tables, and the library tests hold the built libraries to that. A run with `--cells` that names only some of the drawn cells (those whose description names a PCell) writes its views to build/charac/subset/ and leaves build/lib/ and build/verilog/ alone, because each library's indices come from its own run's calibration. A library of a corner that the limits no longer list is removed.
