@@ -46,7 +46,7 @@ Liberty and Verilog read the same operators with different precedence. Liberty b
 
 ## Rise to fall ratio
 
-`benches/ratio_zt_inv_1.sp` drives zt_inv_1 from a zt_inv_1, which a third zt_inv_1 shapes, and loads it with four zt_inv_1. Sign-off runs it on the extracted netlists at both corners. The deck prints the rise and fall delay of each arc, named by its pins and, for a cell with side states, by the state. `python3 -m zitrim.ratio benches/ratio_zt_inv_1.sp` pairs rise and fall of the same name and prints the least and greatest ratio at full precision, so that a ratio just past a limit is never printed on it. It reads the delay measures from the deck and fails when one of them is missing from the log or when the log holds any ngspice error, a failed measure among them. Sign-off itself voids a run on a failed measure only when another line uses it, so without this an arc whose measures both failed would drop out of the ratio unseen. The figures below are from the ratio bench of `signoff run signoff/zitrim.toml` in `.ci/run` on a fresh clone at 1836c66, whose extracted netlist and libraries are the ones committed here.
+`benches/ratio_zt_inv_1.sp` drives zt_inv_1 from a zt_inv_1, which a third zt_inv_1 shapes, and loads it with four zt_inv_1. Sign-off runs it on the extracted netlists at both corners. The deck prints the rise and fall delay of each arc, named by its pins and, for a cell with side states, by the state. `python3 -m zitrim.ratio benches/ratio_zt_inv_1.sp` pairs rise and fall of the same name and prints the least and greatest ratio at full precision, so that a ratio just past a limit is never printed on it. It reads the delay measures from the deck and fails when one of them is missing from the log or when the log holds any ngspice error, a failed measure among them. Sign-off itself voids a run on a failed measure only when another line uses it, so without this an arc whose measures both failed would drop out of the ratio unseen. The figures below are from the ratio bench of `signoff run signoff/zitrim.toml` in `.ci/run` on a fresh clone at 1836c66, on the extracted netlist that the run built and against the libraries committed here.
 
 | Corner | Rise delay (ns) | Fall delay (ns) | Ratio | Input slew, rise and fall (ns) |
 |---|---|---|---|---|
